@@ -1,0 +1,120 @@
+"""Footer parameter reader tests"""
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from ugmora.params import ParamError, load
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "params"
+FOOTER = REPO / "params" / "ugm_tmfooter_hv_1.toml"
+
+# case, key named in the message, part of the message
+FAILING = [
+    ("absent", "", "no such parameter file"),
+    ("garbled", "", "not valid TOML"),
+    ("zero_width", "ms1.w_um", "must be a positive number"),
+    ("negative_width", "ms2.w_um", "must be a positive number"),
+    ("text_width", "md.w_um", "is not a number"),
+    ("md_split_sections", "md1", "assumes W(MD1) = W(MD2)"),
+    ("md_split_keys", "md.w_md1_um", "assumes W(MD1) = W(MD2)"),
+    ("lv_width_under_min", "ms2.w_um", "under the least W of 0.15 um"),
+    ("hv_length_under_min", "md.l_um", "under the least L of 0.45 um"),
+    ("kit_nokit", "kit", "'nokit' is not the kit"),
+    ("odd_fingers", "ms.fingers", "must be a positive even number"),
+    ("zero_fingers", "ms.fingers", "must be a positive even number"),
+    ("wrong_polarity", "ms1.model", "sg13_lv_nmos is nmos, pmos is needed here"),
+    ("wrong_polarity_inverter", "inverter.nmos_model", "sg13_hv_pmos is pmos, nmos is needed here"),
+    ("unknown_model", "ms.model", "is not a model of ihp-sg13g2"),
+    ("off_grid", "ms1.w_um", "off the 0.005 um grid"),
+    ("finger_under_min", "ms.w_um", "finger width 2.0 / 8 = 0.25 um is under the least W of 0.3 um"),
+    ("finger_off_grid", "ms.w_um", "finger width 16.01 / 8"),
+    ("unknown_key", "ms.vt", "unknown key"),
+    ("missing_key", "ms2.l_um", "missing"),
+    ("missing_section", "inverter", "missing"),
+]
+
+
+def case_path(name):
+    return CASES / f"{name}.toml"
+
+
+@pytest.mark.parametrize("name, key, fragment", FAILING, ids=[row[0] for row in FAILING])
+def test_fault(name, key, fragment):
+    path = case_path(name)
+    assert path.exists() != (name == "absent"), f"case file {path.name} is in the wrong state"
+    print(f"params: {name} must fail on '{key or 'file'}'")
+
+    with pytest.raises(ParamError) as caught:
+        load(path)
+    message = str(caught.value)
+    print(f"params:   {message}")
+
+    assert message.startswith(f"{path}: ")
+    if key:
+        assert f": {key}: " in message
+    assert fragment in message
+
+
+def test_md_message_cites_theorem():
+    print("params: split MD1 and MD2 name the paper's Theorem 1")
+    with pytest.raises(ParamError) as caught:
+        load(case_path("md_split_keys"))
+    message = str(caught.value)
+    assert "MD1 and MD2 take one width" in message
+    assert "Design and Application of Multimodal Power Gating Structures" in message
+    assert "Section 2.2" in message
+
+
+def test_param_error_is_value_error():
+    assert issubclass(ParamError, ValueError)
+
+
+def test_footer_loads():
+    print(f"params: loading {FOOTER.relative_to(REPO)}")
+    params = load(FOOTER)
+    assert params.cell == "ugm_tmfooter_hv_1"
+    assert params.kit == "ihp-sg13g2"
+    assert (params.ms.model, params.ms.w_um, params.ms.l_um, params.ms.fingers) == (
+        "sg13_hv_nmos", 16.0, 0.45, 8)
+    assert params.ms.finger_w_um == 2.0
+    assert (params.ms1.model, params.ms1.w_um, params.ms1.l_um) == ("sg13_lv_pmos", 1.0, 0.13)
+    assert (params.ms2.model, params.ms2.w_um, params.ms2.l_um) == ("sg13_lv_nmos", 0.15, 0.13)
+    assert (params.md.model, params.md.w_um, params.md.l_um) == ("sg13_hv_nmos", 0.30, 0.45)
+    inverter = params.inverter
+    assert (inverter.nmos_model, inverter.pmos_model) == ("sg13_hv_nmos", "sg13_hv_pmos")
+    assert (inverter.wn_um, inverter.wp_um, inverter.ln_um, inverter.lp_um) == (0.30, 0.30, 0.45, 0.40)
+
+
+def test_footer_is_frozen():
+    print("params: parameter sets are read-only")
+    params = load(FOOTER)
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        params.ms.w_um = 32.0
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        params.cell = "other"
+
+
+def test_lv_width_at_min_passes():
+    print("params: lv devices at W = 0.15 um load")
+    params = load(case_path("lv_width_at_min"))
+    assert params.ms1.w_um == 0.15
+    assert params.ms2.w_um == 0.15
+
+
+def test_hv_length_at_min_passes():
+    print("params: hv nmos at L = 0.45 um load")
+    params = load(case_path("hv_length_at_min"))
+    assert params.ms.l_um == 0.45
+    assert params.md.l_um == 0.45
+    assert params.inverter.ln_um == 0.45
+
+
+def test_lv_long_footer_passes():
+    print("params: longer-L lv devices load for ms and md")
+    params = load(case_path("lv_long_footer"))
+    assert params.cell == "ugm_tmfooter_lv_1"
+    assert (params.ms.model, params.ms.l_um) == ("sg13_lv_nmos", 0.5)
+    assert (params.md.model, params.md.l_um) == ("sg13_lv_nmos", 0.5)

@@ -1,0 +1,1 @@
+"""ugmora retention cells"""

@@ -1,0 +1,101 @@
+"""Kit device PCells"""
+
+import os
+import sys
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from ugmora import kit
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+# PCell names of the kit's device library
+PCELLS = {
+    "sg13_lv_nmos": "nmos",
+    "sg13_lv_pmos": "pmos",
+    "sg13_hv_nmos": "nmosHV",
+    "sg13_hv_pmos": "pmosHV",
+}
+
+
+def library():
+    """The kit's SG13_dev PCell library, loaded into this Python."""
+    found = db.Library.library_by_name("SG13_dev")
+    if found:
+        return found
+    base = kit.kit_dir() / "libs.tech" / "klayout" / "python"
+    for path in (base, base / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    found = db.Library.library_by_name("SG13_dev")
+    if not found:
+        raise RuntimeError("the kit's PCell library SG13_dev did not register")
+    return found
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+@dataclass
+class Device:
+    """A flattened PCell: its shapes and, left to right, its source/drain stripes and gates."""
+    activ: db.Box
+    stripes: list
+    gates: list
+
+
+def shape_of(layout, model, w_um, l_um, fingers):
+    """The PCell variant and its stripes and gates, with the active area's lower left corner at the origin."""
+    library()
+    variant = layout.create_cell(PCELLS[model], "SG13_dev", {
+        "model": model, "w": um(w_um), "l": um(l_um), "ng": str(fingers), "m": "1",
+    })
+    if variant is None:
+        raise RuntimeError(f"no PCell for {model}")
+    activ = db.Region(variant.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).bbox()
+    home = db.Trans(-activ.left, -activ.bottom)
+    metal = db.Region(variant.begin_shapes_rec(layout.layer(*LAYERS["Metal1"]))).merged()
+    poly = db.Region(variant.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"]))).merged()
+    stripes = sorted((home * piece.bbox() for piece in metal.each()), key=lambda piece: piece.left)
+    gates = sorted((home * piece.bbox() for piece in poly.each()), key=lambda piece: piece.left)
+    return variant, home, Device(home * activ, stripes, gates)
+
+
+def moved(device, x, y):
+    move = db.Trans(x, y)
+    return Device(move * device.activ, [move * one for one in device.stripes], [move * one for one in device.gates])
+
+
+def place(layout, top, model, w_um, l_um, fingers, x, y, drop=("ThickGateOx",)):
+    """Flatten a PCell into top with its active area's lower left corner at (x, y), in nm."""
+    variant, home, device = shape_of(layout, model, w_um, l_um, fingers)
+    move = db.Trans(x, y) * home
+    dropped = {layout.layer(*LAYERS[name]) for name in drop}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if index in dropped or (info.layer, info.datatype) == (63, 0):
+            continue
+        target = top.shapes(index)
+        for shape in variant.begin_shapes_rec(index).each():
+            polygon = shape.shape().polygon
+            if polygon is not None:
+                target.insert(polygon.transformed(db.ICplxTrans(move) * shape.trans()))
+    return moved(device, x, y)

@@ -1,0 +1,198 @@
+"""Footer parameter sets"""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugmora import kit
+
+
+class ParamError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Switch:
+    model: str
+    w_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def finger_w_um(self):
+        return self.w_um / self.fingers
+
+
+@dataclass(frozen=True)
+class Inverter:
+    nmos_model: str
+    pmos_model: str
+    wn_um: float
+    wp_um: float
+    ln_um: float
+    lp_um: float
+
+
+@dataclass(frozen=True)
+class FooterParams:
+    cell: str
+    kit: str
+    ms: Switch
+    ms1: Device
+    ms2: Device
+    md: Device
+    inverter: Inverter
+    source: Path
+
+
+TOP_KEYS = ("cell", "kit")
+SECTIONS = ("ms", "ms1", "ms2", "md", "inverter")
+DEVICE_KEYS = ("model", "w_um", "l_um")
+SECTION_KEYS = {
+    "ms": DEVICE_KEYS + ("fingers",),
+    "ms1": DEVICE_KEYS,
+    "ms2": DEVICE_KEYS,
+    "md": DEVICE_KEYS,
+    "inverter": ("nmos_model", "pmos_model", "wn_um", "wp_um", "ln_um", "lp_um"),
+}
+
+SPLIT_MD = (
+    "MD1 and MD2 take one width and length, set once in [md], because Theorem 1 of "
+    "\"Design and Application of Multimodal Power Gating Structures\" (Section 2.2) "
+    "assumes W(MD1) = W(MD2)"
+)
+
+
+class _Reader:
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, key, text):
+        raise ParamError(f"{self.path}: {key}: {text}")
+
+    def check_names(self, table, allowed, prefix):
+        for name in table:
+            key = prefix + name
+            if name in allowed:
+                continue
+            if re.search(r"md[12]", name.lower()):
+                self.fail(key, SPLIT_MD)
+            self.fail(key, f"unknown key (expected {', '.join(allowed)})")
+        for name in allowed:
+            if name not in table:
+                self.fail(prefix + name, "missing")
+
+    def grid_steps(self, key, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(key, f"{value!r} is not a number")
+        if not math.isfinite(value) or value <= 0:
+            self.fail(key, f"{value} must be a positive number of um")
+
+        # compare in whole grid steps to keep float error out of the limits
+        steps = round(value / kit.GRID_UM)
+        if abs(value - steps * kit.GRID_UM) > 1e-9:
+            self.fail(key, f"{value} um is off the {kit.GRID_UM} um grid")
+        return steps
+
+    def size(self, key, value, least, what):
+        steps = self.grid_steps(key, value)
+        if steps < round(least / kit.GRID_UM):
+            self.fail(key, f"{value} um is under the least {what} of {least} um")
+        return float(value)
+
+    def model(self, key, name, polarity):
+        if not isinstance(name, str) or name not in kit.MODELS:
+            self.fail(key, f"{name!r} is not a model of {kit.KIT} "
+                           f"(known: {', '.join(kit.MODELS)})")
+        if kit.MODELS[name]["type"] != polarity:
+            self.fail(key, f"{name} is {kit.MODELS[name]['type']}, {polarity} is needed here")
+        return kit.MODELS[name]
+
+    def device(self, section, table, polarity):
+        prefix = f"{section}."
+        facts = self.model(prefix + "model", table["model"], polarity)
+        w_um = self.size(prefix + "w_um", table["w_um"], facts["min_w_um"], "W")
+        l_um = self.size(prefix + "l_um", table["l_um"], facts["min_l_um"], "L")
+        return table["model"], w_um, l_um
+
+    def switch(self, table):
+        model, w_um, l_um = self.device("ms", table, "nmos")
+
+        # check the finger count and the width of one finger
+        fingers = table["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int):
+            self.fail("ms.fingers", f"{fingers!r} is not an integer")
+        if fingers <= 0 or fingers % 2:
+            self.fail("ms.fingers", f"{fingers} must be a positive even number, "
+                                    "half the fingers go in each row")
+        steps = round(w_um / kit.GRID_UM)
+        finger_w = w_um / fingers
+        if steps % fingers:
+            self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
+                                 f"is off the {kit.GRID_UM} um grid")
+        least = kit.MODELS[model]["min_w_um"]
+        if steps // fingers < round(least / kit.GRID_UM):
+            self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
+                                 f"is under the least W of {least} um")
+        return Switch(model, w_um, l_um, fingers)
+
+    def inverter(self, table):
+        n_facts = self.model("inverter.nmos_model", table["nmos_model"], "nmos")
+        p_facts = self.model("inverter.pmos_model", table["pmos_model"], "pmos")
+        return Inverter(
+            nmos_model=table["nmos_model"],
+            pmos_model=table["pmos_model"],
+            wn_um=self.size("inverter.wn_um", table["wn_um"], n_facts["min_w_um"], "W"),
+            wp_um=self.size("inverter.wp_um", table["wp_um"], p_facts["min_w_um"], "W"),
+            ln_um=self.size("inverter.ln_um", table["ln_um"], n_facts["min_l_um"], "L"),
+            lp_um=self.size("inverter.lp_um", table["lp_um"], p_facts["min_l_um"], "L"),
+        )
+
+    def read(self):
+        try:
+            with open(self.path, "rb") as stream:
+                data = tomllib.load(stream)
+        except FileNotFoundError:
+            raise ParamError(f"{self.path}: no such parameter file") from None
+        except OSError as error:
+            raise ParamError(f"{self.path}: cannot read: {error.strerror}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ParamError(f"{self.path}: not valid TOML: {error}") from None
+
+        # check names before values
+        self.check_names(data, TOP_KEYS + SECTIONS, "")
+        for section in SECTIONS:
+            if not isinstance(data[section], dict):
+                self.fail(section, "must be a [section]")
+            self.check_names(data[section], SECTION_KEYS[section], f"{section}.")
+
+        # check the cell and the kit
+        cell = data["cell"]
+        if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
+            self.fail("cell", f"{cell!r} is not a cell name (lower case, digits, underscores)")
+        if data["kit"] != kit.KIT:
+            self.fail("kit", f"{data['kit']!r} is not the kit of this project ({kit.KIT})")
+
+        return FooterParams(
+            cell=cell,
+            kit=data["kit"],
+            ms=self.switch(data["ms"]),
+            ms1=Device(*self.device("ms1", data["ms1"], "pmos")),
+            ms2=Device(*self.device("ms2", data["ms2"], "nmos")),
+            md=Device(*self.device("md", data["md"], "nmos")),
+            inverter=self.inverter(data["inverter"]),
+            source=self.path,
+        )
+
+
+def load(path):
+    return _Reader(Path(path)).read()
