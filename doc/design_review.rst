@@ -1,0 +1,160 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and it is reviewed again each
+time a change alters it. Each review looks for failing cases, worked through
+with numbers. This page keeps every case that held, how severe it is, what
+was done about it, and the test or run that covers it. A row whose test does
+not exist yet names the part that brings it, and that part stands on the open
+list ``signoff/pending``.
+
+Review of the plan
+------------------
+
+Stand-in figures come from schematic netlists (32 cross-coupled sg13_lv
+inverter pairs on an hv footer), not from the project's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A drowsy operating point seeded only by ``.nodeset`` on the storage
+       nodes lands on the latch's balance point at the sf corner (both nodes
+       at 0.96 V, VVSS at 563 mV instead of 364 mV), and flips with MS width.
+       Retention, Theorem 1 and critical charge would then be false.
+     - serious
+     - Two-step settle: an operating point with the node that stores 1 held
+       at VDD by a source, then one without the source seeded with the whole
+       first solution. Nodes closer than half of (VDD - VVSS) are undecided,
+       and an undecided result fails the bench.
+     - Bench unit test at the sf corner, modes and retention rows. Brought by
+       the proofs (brief:proof:theorem1).
+   * - P2
+     - MS sized on a read of the latch bit sees only leakage on VVSS, so the
+       bisection returns the smallest MS, and a write's Q fall then slows from
+       about 15 ps to about 120 ps at ss.
+     - serious
+     - MS is sized on each cell's own footer-loaded operation: the latch
+       bit's D-to-Q write, the register-file bit's RBL discharge.
+     - delay_loss bench and row. Brought by the sizing loop
+       (brief:loop:sizing).
+   * - P3
+     - A signal that reaches every cell of a section switches all N cells on
+       one footer. A CAM search with 32 compare stacks on VVSS takes 452 ps
+       against 151 ps, and 5% would need about 500 hv fingers.
+     - serious
+     - No column line switches a stage whose sources are on VVSS. The latch
+       bit has no input inverter on D, the CAM compare stack has its sources
+       on VSS, and sections are sized for the K cells that switch together.
+     - delay_loss bench with K from the block, CAM bench. Brought by the
+       latch bit, sizing loop and CAM bit (brief:cell:ugm_latbit_1,
+       brief:loop:sizing, brief:cell:ugm_cambit_1).
+   * - P4
+     - Critical charge over every node, value, mode, cell and corner is
+       3,840 transients and 70 to 270 min with full sections, against a
+       20 min sign-off slot. One cell alone shifts drowsy VVSS by 90 to
+       180 mV.
+     - serious
+     - Struck cell, footer and the other N - 1 cells as one instance with
+       m = N - 1, checked once against N explicit instances. Bracket and
+       bisect to 2% in at most 10 steps in one ngspice process.
+     - CI time of each landing, qcrit bench. Brought by the proofs
+       (brief:proof:qcrit).
+   * - P5
+     - An lv-long footer keeps its data in deep sleep (VVSS 395 mV at tt),
+       its drowsy VVSS sits below 5% of VDD, and the MD1/MD2 swap on it
+       exchanges two retaining modes.
+     - serious
+     - Deep-sleep loss is measured from both starting states. The loss row
+       binds the hv footer only. Ready latency is 0 where VVSS starts below
+       5% of VDD. The fault is planted in the hv footer and must also fail
+       Theorem 1.
+     - Retention bench on both footers, fault entries. Brought by the proofs,
+       the lv footer and the fault (brief:proof:sleep_lost,
+       brief:cell:ugm_tmfooter_lv_1, brief:fault:md_crosswire).
+   * - P6
+     - The VVSS wire of a 32-cell section (261 um to the far cell) adds 75 to
+       100 ohm against an R(MS) of 115 to 380 ohm, so the far cell loses 6 to
+       9%.
+     - serious
+     - The footer sits in the middle of its section, and the section's VVSS
+       wire with its vias is in every delay-loss bench.
+     - delay_loss bench. Brought by the sizing loop (brief:loop:sizing).
+   * - P7
+     - The fault's build redraws and then extracts, and extraction refuses a
+       layout that does not match its schematic, so a crash counts as no
+       catch.
+     - minor
+     - ``make layout`` draws GDS and LEF only and is the fault's build.
+     - ``make layout`` exists and does not extract (Makefile). The fault
+       entry itself is brought by brief:fault:md_crosswire.
+   * - P8
+     - The hv width penalty was quoted at tt (6.6 times). At ss 1.08 V 125 C
+       it is 9.2 times a minimum-L lv footer and 5.2 times an lv footer at
+       L = 0.3 um.
+     - minor
+     - Ratios are quoted at ss 125 C.
+     - Device study (brief:study:footer_devices).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification, with no
+simulation. Every part they touch is not built yet, so each rule below is
+carried to the part that brings it, and each case stands on the open list
+under that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Open row
+   * - S1
+     - Drowsy mode with GATE_N = 1 and D parked at 0 V. If the latch bit
+       makes its own enable with an inverter whose NMOS source is on VVSS,
+       the write gate's NMOS sees about 364 mV on its gate and 0 V on D. At
+       about 90 mV a decade its leakage rises by some four decades, and a
+       32-cell section leaks about 2 uA instead of about 1 nA.
+     - serious
+     - An internal enable inverter has its NMOS source on VSS, never VVSS.
+       The always-on periphery holds D at VDD through every standby mode,
+       and the leakage and retention benches drive D at VDD.
+     - brief:cell:ugm_latbit_1:enable_on_vss
+   * - S2
+     - The retention_mismatch row simulated as one measured cell plus one
+       instance with m = 31 takes one mismatch draw for 31 cells, so 30
+       samples test 30 cells. A defect that loses 1% of cells passes with
+       probability 0.74.
+     - serious
+     - For retention_mismatch every one of the N cells is its own instance
+       with its own mismatch draw, and drowsy_held is 1 only if every cell
+       holds both values.
+     - brief:corners:ff_sf_fs:retention_mismatch_per_cell
+   * - S3
+     - The default section (N = 32, K = 1) is sized and signed off at K = 1,
+       while the routed block puts two bit slices on each footer, so a word
+       write switches two cells through one MS and the loss nears 10%.
+     - serious
+     - The default parameter set and the delay_loss bench use K = 2. Each
+       footer's datasheet states the largest K it is sized for, and the
+       block build fails when a section exceeds it.
+     - brief:loop:sizing:k_of_block
+   * - S4
+     - The bit cells' Verilog, generated from Liberty alone, keeps its data
+       through deep sleep, so a controller that lowers DROWSY by mistake or
+       skips the reload passes gate-level simulation and fails in silicon.
+     - serious
+     - The footer's model drives VVSS to 0 in active and drowsy modes and to
+       X in deep sleep. Each bit cell's model sets its state to X whenever
+       VVSS is not 0.
+     - brief:proof:sleep_lost:verilog_vvss

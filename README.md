@@ -1,0 +1,69 @@
+# ugmora
+
+ugmora is a library of retention-capable storage cells for IHP SG13G2. Its
+centre is the tri-modal footer `ugm_tmfooter_hv_1`, a double-height power
+switch with active, deep-sleep and drowsy modes that gives a row section of bit
+cells a switched ground (VVSS). The latch-array, register-file and CAM bit
+cells that run on that ground follow. A Python package turns each parameter
+set into a schematic, a layout and a LEF view, and the kit's own tools extract
+and check them.
+
+## Building
+
+You need two commands. Both do all set-up on a fresh machine, including the
+Python environment in `.venv` with the pinned packages of `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the library from the default parameter sets in `params/`: schematic, layout (GDS), LEF and the extracted netlist, all under `build/` |
+| `make test` | builds, runs the unit tests, then runs `signoff run signoff/ugmora.toml` whole, and fails when sign-off fails |
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws GDS and LEF only, with no extraction |
+| `make extract` | writes `build/extracted/CELL.spice` with `signoff extract` |
+| `make views` | copies the rebuilt LEF over the committed one in `cells/` |
+| `make unit` | runs the unit tests alone |
+
+## Tools
+
+The project needs these tools on the path, with `PDK_ROOT` pointing at the
+folder that holds `ihp-sg13g2`:
+
+| Tool | Used for |
+|---|---|
+| `python3` (3.11 or newer) | the package and its tests, in `.venv` |
+| KLayout's Python module (`klayout` from PyPI, pinned) | drawing with the kit's SG13_dev PCells |
+| Magic | the LEF view (`lef write`), and extraction inside signoff |
+| `signoff` | sign-off of the whole library |
+
+`signoff` is the project's sign-off. Only a run whose last line is
+`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
+failure stands on the open list `signoff/pending`, which CI prints. The files
+`signoff/ugmora.limits.toml` and `signoff/pending` are locked copies of the
+specification: you may drop or narrow rows of the open list as work lands, and
+you may add only rows whose reason starts with `tool:`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer |
+| `scripts/` | Magic Tcl scripts |
+| `params/` | parameter sets |
+| `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout) and `CELL.lef` |
+| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `doc/` | cell descriptions and the design review |
+
+GDS, extraction output and logs are built under `build/` and never committed.
+
+## LEF
+
+The LEF view is written by Magic's `lef write` from the built GDS
+(`scripts/lef.tcl`, driven by `ugmora/lef.py`). It carries SITE CoreSite and
+the cell's true size, so the footer's LEF is 7.56 um high. The committed LEF
+must equal the rebuilt one, which signoff's `rebuilt` check compares. After a
+layout change, run `make views` and commit the new LEF.
