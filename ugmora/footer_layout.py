@@ -8,7 +8,7 @@ import klayout.db as db
 from ugmora import params as parameters
 from ugmora.devices import LAYERS, place, shape_of
 
-# row template, nm (measured from the kit's sg13g2_stdcell rows)
+# row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
 HEIGHT = 2 * ROW
 SITE = 480
@@ -21,12 +21,24 @@ SIDE_OVERHANG = 70
 NWELL_OVERHANG = 240
 NWELL_LOW = 1750
 PSD_BAND = (1760, 3600)
+PMOS_BOTTOM = 2075
+PCELL_PSD_OVER_ACTIV = 300
 
 # kit layout rules used in placing, nm
 CONT = 160
 VIA = 190
 VIA_SPACE = 220
 VIA_END = 50
+ACTIV_SPACE = 210
+POLY_END = 180
+POLY_TO_ACTIV = 70
+POLY_OVER_CONT = 70
+ACTIV_OVER_CONT = 70
+CONT_TO_ACTIV = 140
+M1_SPACE = 180
+M1_WIDE_SPACE = 220
+M1_LEAST_LENGTH = 430
+M2_WIDTH = 280
 TGO_OVER_ACTIV = 270
 TGO_TO_ACTIV = 270
 TGO_OVER_GATE = 340
@@ -34,28 +46,29 @@ TGO_SPACE = 860
 NWELL_TO_HV_N = 620
 NWELL_OVER_HV_P = 620
 NWELL_OVER_LV_P = 310
-POLY_END = 180
-M1_SPACE = 180
-M2_WIDTH = 280
-M1_LEAST_LENGTH = 430
+NWELL_OVER_TIE = 240
+
+# Metal2 keeps this far from every rail centre: half the 0.29 um Metal2 pad of a
+# power-grid via stack (ORFS ihp-sg13g2 pdn.tcl, Metal1 to TopMetal1) plus 0.21 um of spacing
+RAIL_KEEPOUT = 145 + 210
 
 # floorplan, nm
-MS_LEFT = 860
-MS_BOTTOM = 770
-SMALL_BOTTOM = 840
-X_LINE = (440, 620)
-GS_LINE = (2960, 3220)
+# the widest NWell overhang of a kit cell (sg13g2_dlhq_1, sg13g2_slgcp_1)
+NEIGHBOUR_NWELL_OVERHANG = 300
+MS_LEFT = NEIGHBOUR_NWELL_OVERHANG + NWELL_TO_HV_N
+MS_BOTTOM = TGO_SPACE // 2 + TGO_OVER_GATE
 BAR = 300
-STRAP = (1300, 1580)
-INVP_BOTTOM = 4700
-DN_LINK = (4200, 4460)
-DROWSY_PAD = (5480, 5980)
-SLEEP_PAD = (1400, 1750)
-LV_RIGHT_MARGIN = 320
+SMALL_BOTTOM = 820
+SLEEP_PAD = (1450, 1800)
+DROWSY_BAR = 280
+DN_CONTACT_DROP = 600
+LANDING = 210
+LINK_LEFT = 260
+LINK_LANDING_GROWTH = 130
 
 
-def nm(value_um):
-    return round(value_um * 1000)
+class LayoutError(ValueError):
+    pass
 
 
 def box(left, bottom, right, top):
@@ -67,13 +80,32 @@ def mirror(shape):
     return box(shape.left, HEIGHT - shape.bottom, shape.right, HEIGHT - shape.top)
 
 
+def square(x, y, size):
+    return box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
 class Footer:
     def __init__(self, params):
         self.params = params
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(params.cell)
+        self.check_sizes()
+
+    def check_sizes(self):
+        ms, md, inverter = self.params.ms, self.params.md, self.params.inverter
+        finger = round(ms.finger_w_um * 1000)
+        island_top = MS_BOTTOM + finger + POLY_END + BAR - 20
+        if island_top > ROW - RAIL_HALF - M1_WIDE_SPACE:
+            raise LayoutError(f"{self.params.cell}: an MS finger of {ms.finger_w_um:g} um does not fit one row under its gate bar")
+        if ms.fingers < 4:
+            raise LayoutError(f"{self.params.cell}: MS needs at least two fingers in each row")
+        shared = (inverter.nmos_model, inverter.wn_um, inverter.ln_um) == (md.model, md.w_um, md.l_um)
+        if not shared:
+            raise LayoutError(f"{self.params.cell}: MD1, MD2 and the inverter NMOS share one active area, "
+                              "so [md] and the inverter's NMOS must have the same model, width and length")
+        if PMOS_BOTTOM + round(self.params.ms1.w_um * 1000) + PCELL_PSD_OVER_ACTIV > PSD_BAND[1]:
+            raise LayoutError(f"{self.params.cell}: MS1 wider than one finger of the PMOS band is not drawn")
 
     def layer(self, name):
         return self.top.shapes(self.layout.layer(*LAYERS[name]))
@@ -84,18 +116,17 @@ class Footer:
     def device(self, model, w_um, l_um, fingers, x, y):
         return place(self.layout, self.top, model, w_um, l_um, fingers, x, y)
 
-    def gate_offset(self, model, w_um, l_um):
-        """Distance from a one-finger device's active edge to its gate centre."""
-        device = shape_of(self.layout, model, w_um, l_um, 1)[2]
-        return device.gates[0].center().x - device.activ.left
+    def gate_offset(self, model, w_um, l_um, fingers=1, gate=0):
+        """Distance from a device's active edge to the centre of one of its gates."""
+        device = shape_of(self.layout, model, w_um, l_um, fingers)[2]
+        return device.gates[gate].center().x - device.activ.left
 
-    def contact_on(self, shape):
-        """A contact in the middle of shape."""
-        center = shape.center()
-        self.add("Cont", box(center.x - CONT // 2, center.y - CONT // 2, center.x + CONT // 2, center.y + CONT // 2))
+    def contacts(self, area):
+        cuts = db.Region(self.layer("Cont")) & db.Region(area)
+        return sorted((piece.bbox() for piece in cuts.each()), key=lambda piece: (piece.bottom, piece.left))
 
-    def via_column(self, x, bottom, top):
-        """Via1 cuts on a vertical line from bottom to top, with the metal around them."""
+    def via_pad(self, x, bottom, top, upward=True):
+        """Via1 cuts on a vertical line, with Metal1 around them grown to the least area."""
         count = max(1, (top - bottom - 2 * VIA_END + VIA_SPACE) // (VIA + VIA_SPACE))
         used = count * VIA + (count - 1) * VIA_SPACE
         start = bottom + (top - bottom - used) // 2
@@ -103,158 +134,212 @@ class Footer:
             low = start + index * (VIA + VIA_SPACE)
             self.add("Via1", box(x - VIA // 2, low, x + VIA // 2, low + VIA))
         low, high = start - VIA_END, start + used + VIA_END
-        # grow short pads upward only, away from the X line below
-        high = max(high, low + M1_LEAST_LENGTH)
+        if upward:
+            high = max(high, low + M1_LEAST_LENGTH)
+        else:
+            low = min(low, high - M1_LEAST_LENGTH)
         self.add("Metal1", box(x - 105, low, x + 105, high))
 
-    def via_at(self, x, y):
-        self.add("Via1", box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+    def poly_contact(self, x, y):
+        """A contact on poly at (x, y), with the poly and Metal1 around it."""
+        self.add("Cont", square(x, y, CONT))
+        self.add("GatPoly", square(x, y, CONT + 2 * POLY_OVER_CONT))
 
-    def pin(self, name, layer, shape, label_at=None):
+    def pin(self, name, layer, shape):
         self.add(layer + ".pin", shape)
-        where = label_at or shape.center()
-        self.layer(layer + ".text").insert(db.Text(name, db.Trans(where.x, where.y)))
+        center = shape.center()
+        self.layer(layer + ".text").insert(db.Text(name, db.Trans(center.x, center.y)))
 
-    # main switch in both rows
+    # main switch, half in each row, drains at both ends
     def draw_switch(self):
         ms = self.params.ms
         half = ms.fingers // 2
-        finger = nm(ms.finger_w_um)
-        rows = {}
-        for row, bottom in (("A", MS_BOTTOM), ("B", HEIGHT - MS_BOTTOM - finger)):
-            rows[row] = self.device(ms.model, ms.w_um / 2, ms.l_um, half, MS_LEFT, bottom)
-        self.switch = rows
+        finger = round(ms.finger_w_um * 1000)
+        lower = self.device(ms.model, ms.w_um / 2, ms.l_um, half, MS_LEFT, MS_BOTTOM)
+        upper = self.device(ms.model, ms.w_um / 2, ms.l_um, half, MS_LEFT, HEIGHT - MS_BOTTOM - finger)
+        self.lower, self.upper = lower, upper
 
-        lower = rows["A"]
+        # tie sources to the outer rails and lift drains to Metal2, one line in each row
         self.vvss_columns = []
         for index, stripe in enumerate(lower.stripes):
             x = stripe.center().x
-            if index % 2 == 0:
-                # tie sources to the outer VSS rails
+            if (half - index) % 2:
                 self.add("Metal1", box(stripe.left, 0, stripe.right, stripe.top))
                 self.add("Metal1", mirror(box(stripe.left, 0, stripe.right, stripe.top)))
-            else:
-                self.via_column(x, lower.activ.bottom, lower.activ.top)
-                self.via_column(x, HEIGHT - lower.activ.top, HEIGHT - lower.activ.bottom)
-                self.vvss_columns.append(x)
-                self.add("Metal2", box(x - M2_WIDTH // 2, lower.activ.bottom, x + M2_WIDTH // 2, HEIGHT - lower.activ.bottom))
+                continue
+            self.vvss_columns.append(x)
+            for device in (lower, upper):
+                self.via_pad(x, device.activ.bottom, device.activ.top)
+                self.add("Metal2", box(x - M2_WIDTH // 2, device.activ.bottom, x + M2_WIDTH // 2, device.activ.top))
 
-        # join the gates with a contacted poly bar above each half
+        # strap the drain lines of each row
+        middle = lower.activ.center().y
+        strap = box(self.vvss_columns[0] - M2_WIDTH // 2, middle - M2_WIDTH // 2, self.vvss_columns[-1] + M2_WIDTH // 2, middle + M2_WIDTH // 2)
+        self.add("Metal2", strap)
+        self.add("Metal2", mirror(strap))
+
+        # run every gate straight across the middle rail, so that no metal but the rail crosses it
+        for low, high in zip(lower.gates, upper.gates):
+            self.add("GatPoly", box(low.left, low.top, low.right, high.bottom))
+
+        # contacted poly bar over the lower half, the GS island
         left, right = lower.gates[0].left, lower.gates[-1].right
         bar = box(left, lower.activ.top + POLY_END, right, lower.activ.top + POLY_END + BAR)
         self.add("GatPoly", bar)
-        self.add("GatPoly", mirror(bar))
         for gate in lower.gates:
-            contact = box(gate.left, bar.bottom, gate.right, bar.top)
-            self.contact_on(contact)
-            self.contact_on(mirror(contact))
-        island = box(left, GS_LINE[0], right, GS_LINE[1])
-        self.add("Metal1", island)
-        self.add("Metal1", mirror(island))
+            self.add("Cont", square(gate.center().x, bar.center().y, CONT))
+        self.gs_line = (bar.bottom + 20, bar.top - 20)
+        first = lower.gates[0].center().x
+        self.add("Metal1", box(first - CONT // 2 - 50, self.gs_line[0], right, self.gs_line[1]))
 
-        # link the two gate islands on Metal2 over a source
-        link = lower.stripes[2 if len(lower.stripes) > 2 else 0].center().x
-        self.via_at(link, sum(GS_LINE) // 2)
-        self.via_at(link, HEIGHT - sum(GS_LINE) // 2)
-        self.add("Metal2", box(link - M2_WIDTH // 2, GS_LINE[0] - 15, link + M2_WIDTH // 2, HEIGHT - GS_LINE[0] + 15))
-        self.switch_right = lower.activ.right
+        # join the two halves' VVSS through a poly link at the left edge
+        drain = lower.stripes[0]
+        if (half - 0) % 2:
+            raise LayoutError(f"{self.params.cell}: MS must have an even number of fingers in each row")
+        self.poly_link(LINK_LEFT, drain.right)
+        self.add("Metal1", box(drain.left, lower.activ.top, drain.right, ROW - RAIL_HALF - M1_SPACE))
+        self.add("Metal1", mirror(box(drain.left, lower.activ.top, drain.right, ROW - RAIL_HALF - M1_SPACE)))
 
-    # MD1, MD2 and the drowsy inverter
+    def poly_link(self, left, metal_right):
+        """Poly strip across the middle rail, contacted just clear of the rail on both sides."""
+        low_cut = ROW - RAIL_HALF - M1_SPACE - LANDING // 2
+        cuts = [left + POLY_OVER_CONT + CONT // 2 + step * (CONT + 180) for step in range(2)]
+        right = cuts[-1] + CONT // 2 + POLY_OVER_CONT
+        self.add("GatPoly", box(left, low_cut - CONT // 2 - POLY_OVER_CONT, right, HEIGHT - low_cut + CONT // 2 + POLY_OVER_CONT))
+        for y in (low_cut, HEIGHT - low_cut):
+            for x in cuts:
+                self.add("Cont", square(x, y, CONT))
+            self.add("Metal1", box(cuts[0] - CONT // 2 - 50, y - LANDING // 2, metal_right, y + LANDING // 2))
+
+    # MD1, MD2 and the inverter NMOS on one active area, sharing the last MS drain
     def draw_drowsy(self):
-        md, inverter = self.params.md, self.params.inverter
-        start = self.switch_right + NWELL_TO_HV_N + NWELL_OVER_HV_P
+        md, inverter, upper = self.params.md, self.params.inverter, self.upper
+        stripe = upper.stripes[-1]
+        top_cut = self.contacts(box(stripe.left, upper.activ.bottom, stripe.right, upper.activ.top))[-1]
+        # share the diffusion of the last MS drain, with the MD1 gate just clear of the MS active area
+        probe = shape_of(self.layout, md.model, 3 * md.w_um, md.l_um, 3)[2]
+        start = upper.activ.right + POLY_TO_ACTIV + 10 - (probe.gates[0].left - probe.activ.left)
+        bottom = top_cut.bottom - ACTIV_OVER_CONT
+        kept = self.contacts(upper.activ)
+        trio = self.device(md.model, 3 * md.w_um, md.l_um, 3, start, bottom)
+        if trio.activ.top > upper.activ.top:
+            raise LayoutError(f"{self.params.cell}: MD1 and MD2 are wider than the MS contact row they share")
 
-        # MD2 then MD1 on one active: VSS, X, VVSS
-        pair = self.device(md.model, 2 * md.w_um, md.l_um, 2, start, SMALL_BOTTOM)
-        drowsy_gate, sleep_gate = pair.gates[1], pair.gates[0]
-        center = drowsy_gate.center().x
+        # drop the trio's own contacts on the shared stripe, which sit off the MS contacts
+        shared = box(trio.activ.left, trio.activ.bottom, trio.gates[0].left, trio.activ.top)
+        cuts = self.layer("Cont")
+        for shape in list(cuts.each_overlapping(shared)):
+            if shape.bbox() not in kept:
+                cuts.erase(shape)
+        self.trio = trio
+        vvss, x_node, vss, drowsy_n = trio.stripes
+        md1, md2, invn = trio.gates
 
-        # inverter on the MD1 gate line, PMOS low and NMOS high in the upper row
-        offset = self.gate_offset(inverter.pmos_model, inverter.wp_um, inverter.lp_um)
-        invp = self.device(inverter.pmos_model, inverter.wp_um, inverter.lp_um, 1, center - offset, INVP_BOTTOM)
-        offset = self.gate_offset(inverter.nmos_model, inverter.wn_um, inverter.ln_um)
-        wn = nm(inverter.wn_um)
-        invn = self.device(inverter.nmos_model, inverter.wn_um, inverter.ln_um, 1, center - offset, HEIGHT - SMALL_BOTTOM - wn)
+        # inverter PMOS under the inverter NMOS gate, clear of the well tie by the oxide rules
+        thick_bottom = ROW + TAP_HALF + TGO_TO_ACTIV
+        invp_x = invn.center().x - self.gate_offset(inverter.pmos_model, inverter.wp_um, inverter.lp_um)
+        invp = self.device(inverter.pmos_model, inverter.wp_um, inverter.lp_um, 1, invp_x, thick_bottom + TGO_OVER_GATE)
+        self.invp = invp
 
-        vss, x_node, vvss = pair.stripes
-        self.add("Metal1", box(vss.left, 0, vss.right, vss.top))
-        self.add("Metal1", box(x_node.left, X_LINE[0], x_node.right, x_node.bottom))
-        self.x_line_left = x_node.left
-        self.via_column(vvss.center().x, pair.activ.bottom, pair.activ.top)
-        self.add("Metal2", box(vvss.center().x - M2_WIDTH // 2, pair.activ.bottom, vvss.center().x + M2_WIDTH // 2, STRAP[1]))
-        self.add("Metal2", box(self.vvss_columns[0] - M2_WIDTH // 2, STRAP[0], vvss.center().x + M2_WIDTH // 2, STRAP[1]))
+        # VSS up to the top rail
+        self.add("Metal1", box(vss.left, vss.bottom, vss.right, HEIGHT))
 
-        # DROWSY line from MD1 up through both inverter gates
-        wide = drowsy_gate.width()
-        self.add("GatPoly", box(drowsy_gate.left, drowsy_gate.top, drowsy_gate.right, invp.activ.bottom - POLY_END))
-        self.add("GatPoly", box(drowsy_gate.left, invp.activ.top + POLY_END, drowsy_gate.right, invn.activ.bottom - POLY_END))
-        pad = box(center - wide // 2, DROWSY_PAD[0], center + wide // 2, DROWSY_PAD[1])
-        self.contact_on(pad)
-        dn_left, dn_right = invn.stripes[0], invp.stripes[0]
-        drowsy_pin = box(max(dn_left.right, dn_right.right) + 200, DROWSY_PAD[0], center + 400, DROWSY_PAD[1])
-        self.add("Metal1", drowsy_pin)
-        self.pin("DROWSY", "Metal1", drowsy_pin)
+        # DROWSY: contacts on MD1 and the inverter gate joined by a Metal1 bar, the pin
+        cut_y = trio.activ.bottom - M1_SPACE - DROWSY_BAR // 2
+        for gate in (md1, invn):
+            self.add("GatPoly", box(gate.left, cut_y - CONT // 2 - POLY_OVER_CONT, gate.right, gate.bottom))
+            self.add("Cont", square(gate.center().x, cut_y, CONT))
+        drowsy = box(md1.center().x - CONT // 2 - 50, cut_y - DROWSY_BAR // 2, invn.center().x + CONT // 2 + 50, cut_y + DROWSY_BAR // 2)
+        self.add("Metal1", drowsy)
+        self.pin("DROWSY", "Metal1", drowsy)
+        wide_bottom = invp.activ.top + POLY_END
+        self.add("GatPoly", box(invn.left, wide_bottom, invn.right, cut_y))
 
-        # DROWSY_N from both drains down to the MD2 gate
-        dn_x0 = min(dn_left.left, dn_right.left)
-        dn_x1 = max(dn_left.right, dn_right.right)
-        self.add("Metal1", box(dn_x0, DN_LINK[0], dn_x1, invn.activ.top))
-        self.add("GatPoly", box(sleep_gate.left, sleep_gate.top, sleep_gate.right, DN_LINK[1] + 20))
-        md2_contact = box(sleep_gate.left, DN_LINK[0] - 20, sleep_gate.right, DN_LINK[1] + 20)
-        self.contact_on(md2_contact)
-        self.add("Metal1", box(md2_contact.center().x - CONT // 2, DN_LINK[0], dn_x1, DN_LINK[1]))
+        # DROWSY_N: both drains, and a contact low on the MD2 gate
+        dn_left = min(drowsy_n.left, invp.stripes[1].left)
+        dn_right = max(drowsy_n.right, invp.stripes[1].right)
+        self.add("Metal1", box(dn_left, invp.activ.bottom, dn_right, trio.activ.top))
+        dn_y = cut_y - DN_CONTACT_DROP
+        self.add("GatPoly", box(md2.left, dn_y - CONT // 2 - POLY_OVER_CONT, md2.right, md2.bottom))
+        self.add("Cont", square(md2.center().x, dn_y, CONT))
+        self.add("Metal1", box(md2.center().x - CONT // 2 - 50, dn_y - 130, dn_right, dn_y + 130))
 
-        # inverter sources to the rails
-        vdd_stripe, vss_stripe = invp.stripes[1], invn.stripes[1]
-        self.add("Metal1", box(vdd_stripe.left, ROW, vdd_stripe.right, vdd_stripe.top))
-        self.add("Metal1", box(vss_stripe.left, vss_stripe.bottom, vss_stripe.right, HEIGHT))
+        # inverter PMOS source down to VDD
+        source = invp.stripes[0]
+        self.add("Metal1", box(source.left, ROW, source.right, source.top))
 
-        # one thick-oxide region over every hv device
-        right = max(pair.activ.right, invp.activ.right, invn.activ.right)
-        # keep half the least oxide spacing from the outer edges, so that stacked footers keep 0.86 um apart
-        self.add("ThickGateOx", box(MS_LEFT - TGO_OVER_ACTIV, TGO_SPACE // 2, right + TGO_OVER_ACTIV, HEIGHT - TGO_SPACE // 2))
-        self.thick_right = right + TGO_OVER_ACTIV
+        # X lifted to Metal2 for the trip down to MS2
+        self.via_pad(x_node.center().x, trio.activ.bottom, trio.activ.top)
+        self.x_riser = x_node.center().x
+        self.riser_top = trio.activ.center().y + VIA // 2 + VIA_END
 
-        # NWell of the inverter PMOS, joined to the column of thin devices
-        self.pmos_well = box(invp.activ.left - NWELL_OVER_HV_P, invp.activ.bottom - NWELL_OVER_HV_P,
-                             invp.activ.right + NWELL_OVER_HV_P, invp.activ.top + NWELL_OVER_HV_P)
+        # thick oxide over the switch and, in the upper row, over the drowsy devices
+        right = max(trio.activ.right, invp.activ.right) + TGO_OVER_ACTIV
+        main = box(MS_LEFT - TGO_OVER_ACTIV, TGO_SPACE // 2, self.lower.activ.right + TGO_OVER_ACTIV, HEIGHT - TGO_SPACE // 2)
+        upper_part = box(main.right, thick_bottom, right, HEIGHT - TGO_SPACE // 2)
+        self.layer("ThickGateOx").insert((db.Region(main) + db.Region(upper_part)).merged())
+        self.thick = (main.right, right)
 
     # MS1 and MS2 on one SLEEP gate, in the style of a kit inverter
     def draw_sleep(self):
         ms1, ms2 = self.params.ms1, self.params.ms2
-        left = self.thick_right + TGO_TO_ACTIV
+        well_left = self.lower.activ.right + NWELL_TO_HV_N
+        nmos_offset = self.gate_offset(ms2.model, ms2.w_um, ms2.l_um)
+        pmos_offset = self.gate_offset(ms1.model, ms1.w_um, ms1.l_um)
+        left = max(self.thick[0] + TGO_TO_ACTIV, well_left + NWELL_OVER_LV_P + pmos_offset - nmos_offset)
         nmos = self.device(ms2.model, ms2.w_um, ms2.l_um, 1, left, SMALL_BOTTOM)
-        offset = self.gate_offset(ms1.model, ms1.w_um, ms1.l_um)
         gate = nmos.gates[0]
-        pmos = self.device(ms1.model, ms1.w_um, ms1.l_um, 1, gate.center().x - offset, 2075)
-
-        # X enters the NMOS source from the left, under its drain
+        pmos = self.device(ms1.model, ms1.w_um, ms1.l_um, 1, gate.center().x - pmos_offset, PMOS_BOTTOM)
         gs_n, x_n = nmos.stripes
         gs_p, vdd_p = pmos.stripes
-        self.add("Metal1", box(x_n.left, X_LINE[0], x_n.right, x_n.top))
-        self.add("Metal1", box(self.x_line_left, X_LINE[0], x_n.right, X_LINE[1]))
 
-        # GS down the left side and over to the switch gates
-        self.add("Metal1", box(min(gs_n.left, gs_p.left), gs_n.bottom, max(gs_n.right, gs_p.right), gs_p.top))
-        self.add("Metal1", box(self.switch.get("A").gates[0].left, GS_LINE[0], max(gs_n.right, gs_p.right), GS_LINE[1]))
+        # GS down the left side and across to the switch gates
+        gs_left, gs_right = min(gs_n.left, gs_p.left), max(gs_n.right, gs_p.right)
+        self.add("Metal1", box(gs_left, gs_n.bottom, gs_right, max(gs_p.top, self.gs_line[1])))
+        self.add("Metal1", box(self.lower.gates[0].center().x - CONT // 2 - 50, self.gs_line[0], gs_right, self.gs_line[1]))
         self.add("Metal1", box(vdd_p.left, vdd_p.bottom, vdd_p.right, ROW))
+
+        # X crosses the middle rail in poly, between the switch and the well tie
+        tie_left = max(well_left + NWELL_OVER_TIE, self.thick[0] + TGO_TO_ACTIV)
+        link = min(tie_left - POLY_TO_ACTIV, gs_left - M1_SPACE - VIA // 2 - VIA_END + 150) - 150
+        if link - 150 < self.lower.gates[-1].right + 180:
+            raise LayoutError(f"{self.params.cell}: no room for the X link beside the switch")
+        low_cut = self.gs_line[0] - M1_SPACE - LANDING // 2
+        high_cut = ROW + RAIL_HALF + M1_SPACE + LANDING // 2
+        self.add("GatPoly", box(link - 150, low_cut - 150, link + 150, high_cut + 150))
+        for y in (low_cut, high_cut):
+            self.add("Cont", square(link, y, CONT))
+            self.add("Via1", square(link, y, VIA))
+            # grow each landing away from the rail to the least Metal1 area
+            low, high = y - LANDING // 2, y + LANDING // 2
+            low, high = (low, high + LINK_LANDING_GROWTH) if y > ROW else (low - LINK_LANDING_GROWTH, high)
+            self.add("Metal1", box(link - VIA // 2 - VIA_END, low, link + VIA // 2 + VIA_END, high))
+
+        # X on Metal2 from MD1 down to the link, and from the link to the MS2 source
+        riser, x = self.x_riser, x_n.center().x
+        self.add("Metal2", box(riser - M2_WIDTH // 2, high_cut - LANDING // 2 - 40, riser + M2_WIDTH // 2, self.riser_top))
+        self.add("Metal2", box(min(link, riser) - M2_WIDTH // 2, high_cut - LANDING // 2 - 40, max(link, riser) + M2_WIDTH // 2, high_cut + LANDING // 2 + 40))
+        self.add("Metal2", box(link - M2_WIDTH // 2, low_cut - LANDING // 2 - 40, x + M2_WIDTH // 2, low_cut + LANDING // 2 + 40))
+        self.via_pad(x, nmos.activ.bottom, nmos.activ.top, upward=False)
+        self.add("Metal2", box(x - M2_WIDTH // 2, nmos.activ.bottom - 40, x + M2_WIDTH // 2, low_cut + LANDING // 2 + 40))
 
         # SLEEP contact to the right of the gate
         self.add("GatPoly", box(gate.left, gate.top, gate.right, pmos.gates[0].bottom))
-        pad = box(gate.left, SLEEP_PAD[0] + 25, gate.left + 320, SLEEP_PAD[1] - 25)
-        self.add("GatPoly", pad)
-        self.add("Cont", box(gate.left + 90, pad.center().y - CONT // 2, gate.left + 90 + CONT, pad.center().y + CONT // 2))
-        sleep_pin = box(gate.left + 90, SLEEP_PAD[0], max(x_n.right, vdd_p.right) + 100, SLEEP_PAD[1])
+        pad_y = sum(SLEEP_PAD) // 2
+        cut_x = gate.left + POLY_OVER_CONT + CONT // 2 + 20
+        self.add("GatPoly", box(gate.left, pad_y - 150, cut_x + CONT // 2 + POLY_OVER_CONT, pad_y + 150))
+        self.add("Cont", square(cut_x, pad_y, CONT))
+        sleep_pin = box(cut_x - CONT // 2, SLEEP_PAD[0], max(x_n.right, vdd_p.right) + 100, SLEEP_PAD[1])
         self.add("Metal1", sleep_pin)
         self.pin("SLEEP", "Metal1", sleep_pin)
 
-        right = max(nmos.activ.right, pmos.activ.right) + LV_RIGHT_MARGIN
+        self.pmos = pmos
+        self.well_left = well_left
+        self.tie_left = tie_left
+        right = max(nmos.activ.right + ACTIV_SPACE // 2, self.thick[1] + TGO_SPACE // 2)
         self.width = -(-right // SITE) * SITE
-        self.thin_left = left
-        self.psd_left = pmos.activ.left - 180
-        self.thin_well = box(pmos.activ.left - NWELL_OVER_LV_P, NWELL_LOW, self.width + NWELL_OVERHANG, HEIGHT - NWELL_LOW)
 
-    # rails, taps, wells and pins
+    # rails, taps, wells, implants and pins
     def draw_rows(self):
         width = self.width
         for y in (0, ROW, HEIGHT):
@@ -267,39 +352,47 @@ class Footer:
             for x in range(TAP_OFFSET, width - CONT, TAP_PITCH):
                 self.add("Cont", box(x, y - CONT // 2, x + CONT, y + CONT // 2))
 
-        # well tie under VDD, only beside the thin devices
-        tie_left = self.thick_right + TGO_TO_ACTIV
+        # well tie under VDD, only inside the well and clear of the thick oxide
+        tie_left = self.tie_left
         self.add("Activ", box(tie_left, ROW - TAP_HALF, width, ROW + TAP_HALF))
         for x in range(TAP_OFFSET, width - CONT, TAP_PITCH):
             if x - 70 >= tie_left:
                 self.add("Cont", box(x, ROW - CONT // 2, x + CONT, ROW + CONT // 2))
 
-        self.add("pSD", box(self.psd_left, PSD_BAND[0], width + SIDE_OVERHANG, PSD_BAND[1]))
-        well = db.Region(self.thin_well)
-        well += db.Region(box(self.pmos_well.left, self.pmos_well.bottom, width + NWELL_OVERHANG, self.pmos_well.top))
-        self.layer("NWell").insert(well.merged())
+        self.add("NWell", box(self.well_left, NWELL_LOW, width + NWELL_OVERHANG, HEIGHT - NWELL_LOW))
+        self.add("pSD", box(self.pmos.activ.left - 180, PSD_BAND[0], width + SIDE_OVERHANG, PSD_BAND[1]))
 
         self.add("prBoundary", box(0, 0, width, HEIGHT))
         self.pin("VSS", "Metal1", box(0, -RAIL_HALF, width, RAIL_HALF))
         self.pin("VSS", "Metal1", box(0, HEIGHT - RAIL_HALF, width, HEIGHT + RAIL_HALF))
         self.pin("VDD", "Metal1", box(0, ROW - RAIL_HALF, width, ROW + RAIL_HALF))
         for x in self.vvss_columns:
-            shape = box(x - M2_WIDTH // 2, MS_BOTTOM, x + M2_WIDTH // 2, HEIGHT - MS_BOTTOM)
-            self.add("Metal2.pin", shape)
-        self.layer("Metal2.text").insert(db.Text("VVSS", db.Trans(self.vvss_columns[0], ROW)))
+            for device in (self.lower, self.upper):
+                self.add("Metal2.pin", box(x - M2_WIDTH // 2, device.activ.bottom, x + M2_WIDTH // 2, device.activ.top))
+        self.layer("Metal2.text").insert(db.Text("VVSS", db.Trans(self.vvss_columns[0], self.lower.activ.center().y)))
 
     def draw(self):
         self.draw_switch()
         self.draw_drowsy()
         self.draw_sleep()
         self.draw_rows()
-        for name in ("Metal1", "Metal2", "GatPoly", "Activ", "pSD", "ThickGateOx"):
+        for name in ("Metal1", "Metal2", "GatPoly", "Activ", "pSD", "NWell", "ThickGateOx", "Cont", "Via1"):
             merged = db.Region(self.layer(name)).merged()
             self.layer(name).clear()
             self.layer(name).insert(merged)
+        self.check_rail_bands()
         return self
 
-
+    def check_rail_bands(self):
+        """Fail where Metal2 comes near a rail, on which the block's power grid stacks its vias."""
+        metal = db.Region(self.layer("Metal2"))
+        for y in (0, ROW, HEIGHT):
+            band = db.Region(box(-1000, y - RAIL_KEEPOUT, self.width + 1000, y + RAIL_KEEPOUT))
+            inside = metal & band
+            if not inside.is_empty():
+                where = inside.bbox()
+                raise LayoutError(f"{self.params.cell}: Metal2 at ({where.left / 1000:g}, {where.bottom / 1000:g}) "
+                                  f"lies within {RAIL_KEEPOUT / 1000:g} um of the rail at y = {y / 1000:g} um")
 
 
 def build(params, gds):
