@@ -158,3 +158,78 @@ under that part.
        X in deep sleep. Each bit cell's model sets its state to X whenever
        VVSS is not 0.
      - brief:proof:sleep_lost:verilog_vvss
+
+Review of the footer's rail order and floorplan
+-----------------------------------------------
+
+The footer was drawn with VSS on its outer rails and VDD in the middle, the
+reverse of the plan's order. A reviewer who saw only the requirements and this
+change built blocks with OpenROAD around the first layout (9.60 um wide) and
+ran signoff on them. The layout now in the repository (8.16 um wide) was
+drawn after these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A footer placed with its lower edge on an odd row line meets the other
+       net's rails, so VDD is shorted to VSS. ``detailed_placement`` moved
+       footers started at y = 13.0, 20.0 and 26.6 um to odd rows without a
+       word, ``check_placement`` passed, and only the final LVS of the block
+       found the short.
+     - serious
+     - doc/footer.rst states the even-row rule. The block places its footers
+       fixed on even rows and runs ``check_power_grid`` on VDD and VSS after
+       the power grid.
+     - Brought by the routed block (ugmora:routed:footer_rows).
+   * - R2
+     - Kit cells whose NWell reaches up to 0.30 um past their edge
+       (sg13g2_dlhq_1, sg13g2_slgcp_1, sg13g2_o21ai_1, sg13g2_nor2b_1 and
+       sg13g2_nor2b_2) broke NW.d1 beside the MS active area, which started
+       0.86 um from the edge. signoff's three default neighbours do not
+       include them.
+     - serious
+     - The MS active area starts 0.92 um from the edge, and
+       ``library.abuts`` lists these cells beside the default three.
+     - abutment check (with MS 0.06 um nearer the edge it fails with 16 of
+       NW.d1), tests/test_footer_layout.py reads the widest overhang of every
+       kit cell.
+   * - R3
+     - The power grid's stacked vias put a 1.84 by 0.29 um Metal2 pad on
+       every rail crossing, and the VVSS lines and the GS link crossed the
+       VDD rail on Metal2. A footer column under a VDD stripe had VDD
+       shorted to VVSS and GS in all six footers. Routing reported no
+       violation.
+     - serious
+     - No Metal2 crosses or comes within 0.355 um of a rail. The MS gates
+       cross the middle rail in poly, and the two halves' VVSS and the node
+       X each cross it in a contacted poly link.
+     - The generator's rail-band check and tests/test_footer_layout.py.
+       A block run with a footer column under a VDD stripe is brought by the
+       routed block (ugmora:routed:footer_under_stripe).
+   * - R4
+     - The generator's positions fitted only the first-cut sizes. MS at 12 or
+       20 um in 8 fingers, MS1 at 2 um and MD at 0.5 um failed DRC or LVS.
+     - minor
+     - Positions are derived from the PCells' geometry, and a size the
+       generator cannot draw raises a LayoutError that names the limit.
+     - tests/test_footer_layout.py (each limit and a case just past it), and
+       the signoff runs on six parameter sets listed in doc/footer.rst.
+   * - R5
+     - The reason first given for the rail order leaned on the way signoff's
+       abutment check lays kit cells. In a block, a footer with VDD outside
+       would simply sit on odd rows.
+     - minor
+     - doc/footer.rst gives the reasons that hold in a block and the
+       placement rules.
+     - doc/footer.rst.
+
+One case was not confirmed: each footer blocks vertical Metal2 routing over
+part of its width. A block at about 30% utilisation still routed with no
+violation.

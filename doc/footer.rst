@@ -18,20 +18,20 @@ Port       Direction  Meaning
 SLEEP      input      0 active, 1 sleep or drowsy
 DROWSY     input      with SLEEP = 1: 0 deep sleep, 1 drowsy
 VVSS       inout      switched ground of the bit cells (signal class)
-VDD        supply     row rail (power)
-VSS        supply     row rails (ground)
+VDD        supply     middle rail (power)
+VSS        supply     bottom and top rails (ground)
 =========  =========  ====================================================
 
 Modes
 -----
 
-====  ==========  ======  ======  ============================  ==========
-Mode              SLEEP   DROWSY  VVSS                          Storage
-====  ==========  ======  ======  ============================  ==========
-1     Active      0       X       IR drop of MS only            kept
-2     Deep sleep  1       0       floats toward VDD             lost
-3     Drowsy      1       1       clamped by MD1 feedback       kept
-====  ==========  ======  ======  ============================  ==========
+==========  ======  ======  ============================  ==========
+Mode        SLEEP   DROWSY  VVSS                          Storage
+==========  ======  ======  ============================  ==========
+Active      0       X       IR drop of MS only            kept
+Deep sleep  1       0       floats toward VDD             lost
+Drowsy      1       1       clamped by MD1 feedback       kept
+==========  ======  ======  ============================  ==========
 
 You enter drowsy mode by raising DROWSY before SLEEP, and leave it by lowering
 SLEEP. Deep sleep is entered from drowsy mode by lowering DROWSY. This order
@@ -63,55 +63,95 @@ width, because Theorem 1 of the paper (Section 2.2) assumes W(MD1) = W(MD2).
 The sizes are first-cut values from params/ugm_tmfooter_hv_1.toml, which the
 sizing loop will replace.
 
+Placing the footer
+------------------
+
+The cell is 8.16 um wide (17 CoreSite sites) and 7.56 um high, two kit rows.
+Its area is 61.69 um2 (figure ugm_tmfooter_hv_1.area_um2 of
+``signoff run signoff/ugmora.toml``).
+
+The rails are VSS at the bottom and top edges and VDD in the middle. In an
+OpenROAD floorplan the first row is R0, so VSS lies on the even row lines.
+You must place the footer with its lower edge on an even row line (rows 0, 2,
+4 and so on). Any orientation is legal there, because the rails are symmetric.
+On an odd row line the footer's rails meet the other net's rails and VDD is
+shorted to VSS. Note that ``detailed_placement`` and ``check_placement`` do not
+catch this, so the block flow must place the footers itself, fixed on even
+rows, and run ``check_power_grid`` on VDD and VSS after the power grid is
+made.
+
+The rail order was chosen over the plan's (VDD outside, VSS in the middle)
+because a footer with VSS outside can sit on the first row of a block, each
+half of MS lies next to its own VSS rail so that every source stripe drops
+straight onto a rail, and the NWell of both rows meets in the middle as in
+two abutted kit rows.
+
+No Metal2 comes within 0.355 um of any rail centre. The block's power grid
+(ORFS ihp-sg13g2 ``pdn.tcl``) joins the Metal1 rails to the TopMetal1
+stripes with stacked vias whose Metal2 pad is 0.29 um tall and centred on the
+rail, and it does not avoid a cell's own Metal2. The generator checks this
+band on every build.
+
 Layout
 ------
 
-The cell is 9.60 um wide (20 CoreSite sites) and 7.56 um high, two kit rows.
-Its area is 72.58 um2, as reported by ``signoff run signoff/ugmora.toml``
-(figure ugm_tmfooter_hv_1.area_um2).
+MS is split into two halves, one in the NMOS band of each row, with drains at
+both ends. Each drain is lifted to a Metal2 line, and the lines of each row are
+joined by a Metal2 strap. These lines are the VVSS pin. The two halves' VVSS
+are joined by a contacted poly link at the left edge, under the VDD rail. Every
+MS gate runs straight across the middle rail in poly, and a contacted poly bar
+over the lower half carries GS to a Metal1 line.
 
-The rails are VSS at the bottom and top edges and VDD in the middle, the
-reverse of the order first planned. This order was chosen for three reasons:
+MD1, MD2 and the inverter NMOS share one active area in the upper row
+(VVSS, X, VSS, DROWSY_N). Its VVSS end is the diffusion of the last MS drain,
+so MD1's source needs no wire. The inverter PMOS stands below the inverter
+NMOS on the same poly line. A Metal1 bar joins the MD1 and inverter gates and
+is the DROWSY pin. X reaches MS2 through a second poly link beside the switch.
 
-* A double-height cell whose lower edge sits on a VSS rail can be placed on
-  the first row of a block, and it is the order in which signoff's abutment
-  check lays kit cells above and below the footer (a kit row, then a flipped
-  kit row). With VDD outside, the footer's outer rails would meet the kit
-  cells' VSS rails.
-* Each half of MS lies next to its own VSS rail, so every source stripe drops
-  straight onto a rail and the switch current never crosses the cell.
-* The NWell of both rows meets in the middle, as in two abutted kit rows, so
-  the PMOS devices share one well with the well tie under VDD.
+MS1 and MS2 form a thin-oxide column drawn in the style of a kit inverter, with
+GS on the left and the SLEEP pin on the right of the gate.
 
-MS is split into two halves of four fingers, one in the NMOS band of each row.
-The drains of the two halves line up, and each drain pair is joined by a
-vertical Metal2 line that is the VVSS pin. A Metal2 strap in the lower row
-joins these lines and the source of MD1. The gates of each half are joined by
-a contacted poly bar, and the two bars are linked on Metal2 over a source.
-
-All thick-oxide devices sit under one ThickGateOx region. Its lower and upper
-edges are 0.43 um from the outer rails, so two stacked footers keep the
-0.86 um oxide spacing (TGO.e), and it stays 0.27 um clear of the substrate
-ties under the rails (TGO.b). MD1 and MD2 share one active area
-(VSS, X, VVSS) in the lower row. The drowsy inverter stands above MD1 in the
-upper row, on the same vertical poly line, so DROWSY runs in poly from the MD1
-gate through both inverter gates. MS1 and MS2 form a thin-oxide column at the
-right edge, drawn in the style of a kit inverter.
+All thick-oxide devices sit under one ThickGateOx region. Its outer edges are
+0.43 um from the outer rails and from the right side, so two footers keep the
+0.86 um oxide spacing (TGO.e) when stacked or placed mirrored side by side, and
+it stays 0.27 um clear of the substrate ties under the rails (TGO.b). The MS
+active area starts 0.92 um from the left side. This keeps the 0.62 um of NW.d1
+to the NWell of any kit cell beside it, whose overhang past its edge reaches
+0.30 um (sg13g2_dlhq_1 and sg13g2_slgcp_1).
 
 Wells and taps follow the kit's rows: substrate ties (ptap) run under both VSS
-rails across the whole cell, and the well tie (ntap) under VDD runs only in
-the thin-oxide column, because a tie inside the thick-oxide region would need
-its own oxide spacing. VVSS touches only the drains of MS and the source of
-MD1, and never the substrate.
-
-The two VSS rails are joined by the level above (the block's power grid), as
-the rails of every row cell are. The sign-off configuration lists VSS under
-``joined``.
+rails across the whole cell, and the well tie (ntap) under VDD runs only beside
+the thin-oxide column, clear of the thick oxide. VVSS touches only the drains
+of MS and the source of MD1, and never the substrate. The two VSS rails are
+joined by the level above, as the rails of every row cell are, and the
+sign-off configuration lists VSS under ``joined``.
 
 Transistors are the kit's PCells from the SG13_dev library, flattened into the
 cell. Their own ThickGateOx shapes are dropped in favour of the one region
 above, because a PCell's oxide reaches 0.52 um below its active area and would
 come closer than 0.27 um to the substrate tie.
+
+Sizes the generator draws
+-------------------------
+
+The generator derives its positions from the PCells' geometry, and it refuses
+a parameter set it cannot draw with a ``LayoutError`` that names the limit.
+
+===========================================  ==============================
+Limit                                        Value
+===========================================  ==============================
+MS finger width                              2.11 um at most
+MS finger count                              a multiple of 4
+MS1 width                                    1.225 um at most (one finger)
+MD1, MD2 and inverter NMOS                   one model, width and length
+MD1 and MD2 width                            0.3 um at most
+===========================================  ==============================
+
+These parameter sets were built and passed ``signoff run signoff/ugmora.toml
+--only drc,lvs,abutment`` (MS width and fingers, MS1 width, resulting cell
+width): 16 um in 8 with 1 um (8.16 um), 8 um in 4 with 0.5 um (6.24 um),
+24 um in 12 with 0.15 um (9.60 um), 16.88 um in 8 with 1.225 um (8.16 um),
+12 um in 8 with 0.3 um (8.16 um), and 16 um in 16 with 1 um (11.52 um).
 
 Sign-off results
 ----------------
@@ -124,8 +164,9 @@ Check       Result  Note
 ==========  ======  ==========================================================
 drc         pass    kit KLayout deck, antenna rules not run
 lvs         pass    VSS pieces taken as joined by the level above
-pex         pass    capacitance only (parasitics = "c")
+pex         pass    capacitance only (parasitics = "c"), 10.01 fF of wiring
 lef         pass
 original    pass
-abutment    pass    with sg13g2_nand2_1, sg13g2_dfrbpq_1 and sg13g2_fill_1
+abutment    pass    with the kit cells named in ``library.abuts``
+rebuilt     pass    committed LEF equals the rebuilt one
 ==========  ======  ==========================================================

@@ -34,7 +34,8 @@ POLY_END = 180
 POLY_TO_ACTIV = 70
 POLY_OVER_CONT = 70
 ACTIV_OVER_CONT = 70
-CONT_TO_ACTIV = 140
+CONT_SPACE = 180
+M1_OVER_CONT_END = 50
 M1_SPACE = 180
 M1_WIDE_SPACE = 220
 M1_LEAST_LENGTH = 430
@@ -98,8 +99,9 @@ class Footer:
         island_top = MS_BOTTOM + finger + POLY_END + BAR - 20
         if island_top > ROW - RAIL_HALF - M1_WIDE_SPACE:
             raise LayoutError(f"{self.params.cell}: an MS finger of {ms.finger_w_um:g} um does not fit one row under its gate bar")
-        if ms.fingers < 4:
-            raise LayoutError(f"{self.params.cell}: MS needs at least two fingers in each row")
+        if ms.fingers % 4:
+            raise LayoutError(f"{self.params.cell}: MS must have an even number of fingers in each row, "
+                              f"so that both ends are drains (got {ms.fingers} in all)")
         shared = (inverter.nmos_model, inverter.wn_um, inverter.ln_um) == (md.model, md.w_um, md.l_um)
         if not shared:
             raise LayoutError(f"{self.params.cell}: MD1, MD2 and the inverter NMOS share one active area, "
@@ -116,10 +118,10 @@ class Footer:
     def device(self, model, w_um, l_um, fingers, x, y):
         return place(self.layout, self.top, model, w_um, l_um, fingers, x, y)
 
-    def gate_offset(self, model, w_um, l_um, fingers=1, gate=0):
-        """Distance from a device's active edge to the centre of one of its gates."""
-        device = shape_of(self.layout, model, w_um, l_um, fingers)[2]
-        return device.gates[gate].center().x - device.activ.left
+    def gate_offset(self, model, w_um, l_um):
+        """Distance from a one-finger device's active edge to its gate centre."""
+        device = shape_of(self.layout, model, w_um, l_um, 1)[2]
+        return device.gates[0].center().x - device.activ.left
 
     def contacts(self, area):
         cuts = db.Region(self.layer("Cont")) & db.Region(area)
@@ -139,11 +141,6 @@ class Footer:
         else:
             low = min(low, high - M1_LEAST_LENGTH)
         self.add("Metal1", box(x - 105, low, x + 105, high))
-
-    def poly_contact(self, x, y):
-        """A contact on poly at (x, y), with the poly and Metal1 around it."""
-        self.add("Cont", square(x, y, CONT))
-        self.add("GatPoly", square(x, y, CONT + 2 * POLY_OVER_CONT))
 
     def pin(self, name, layer, shape):
         self.add(layer + ".pin", shape)
@@ -190,12 +187,10 @@ class Footer:
             self.add("Cont", square(gate.center().x, bar.center().y, CONT))
         self.gs_line = (bar.bottom + 20, bar.top - 20)
         first = lower.gates[0].center().x
-        self.add("Metal1", box(first - CONT // 2 - 50, self.gs_line[0], right, self.gs_line[1]))
+        self.add("Metal1", box(first - CONT // 2 - M1_OVER_CONT_END, self.gs_line[0], right, self.gs_line[1]))
 
         # join the two halves' VVSS through a poly link at the left edge
         drain = lower.stripes[0]
-        if (half - 0) % 2:
-            raise LayoutError(f"{self.params.cell}: MS must have an even number of fingers in each row")
         self.poly_link(LINK_LEFT, drain.right)
         self.add("Metal1", box(drain.left, lower.activ.top, drain.right, ROW - RAIL_HALF - M1_SPACE))
         self.add("Metal1", mirror(box(drain.left, lower.activ.top, drain.right, ROW - RAIL_HALF - M1_SPACE)))
@@ -203,13 +198,13 @@ class Footer:
     def poly_link(self, left, metal_right):
         """Poly strip across the middle rail, contacted just clear of the rail on both sides."""
         low_cut = ROW - RAIL_HALF - M1_SPACE - LANDING // 2
-        cuts = [left + POLY_OVER_CONT + CONT // 2 + step * (CONT + 180) for step in range(2)]
+        cuts = [left + POLY_OVER_CONT + CONT // 2 + step * (CONT + CONT_SPACE) for step in range(2)]
         right = cuts[-1] + CONT // 2 + POLY_OVER_CONT
         self.add("GatPoly", box(left, low_cut - CONT // 2 - POLY_OVER_CONT, right, HEIGHT - low_cut + CONT // 2 + POLY_OVER_CONT))
         for y in (low_cut, HEIGHT - low_cut):
             for x in cuts:
                 self.add("Cont", square(x, y, CONT))
-            self.add("Metal1", box(cuts[0] - CONT // 2 - 50, y - LANDING // 2, metal_right, y + LANDING // 2))
+            self.add("Metal1", box(cuts[0] - CONT // 2 - M1_OVER_CONT_END, y - LANDING // 2, metal_right, y + LANDING // 2))
 
     # MD1, MD2 and the inverter NMOS on one active area, sharing the last MS drain
     def draw_drowsy(self):
@@ -249,7 +244,7 @@ class Footer:
         for gate in (md1, invn):
             self.add("GatPoly", box(gate.left, cut_y - CONT // 2 - POLY_OVER_CONT, gate.right, gate.bottom))
             self.add("Cont", square(gate.center().x, cut_y, CONT))
-        drowsy = box(md1.center().x - CONT // 2 - 50, cut_y - DROWSY_BAR // 2, invn.center().x + CONT // 2 + 50, cut_y + DROWSY_BAR // 2)
+        drowsy = box(md1.center().x - CONT // 2 - M1_OVER_CONT_END, cut_y - DROWSY_BAR // 2, invn.center().x + CONT // 2 + M1_OVER_CONT_END, cut_y + DROWSY_BAR // 2)
         self.add("Metal1", drowsy)
         self.pin("DROWSY", "Metal1", drowsy)
         wide_bottom = invp.activ.top + POLY_END
@@ -262,7 +257,7 @@ class Footer:
         dn_y = cut_y - DN_CONTACT_DROP
         self.add("GatPoly", box(md2.left, dn_y - CONT // 2 - POLY_OVER_CONT, md2.right, md2.bottom))
         self.add("Cont", square(md2.center().x, dn_y, CONT))
-        self.add("Metal1", box(md2.center().x - CONT // 2 - 50, dn_y - 130, dn_right, dn_y + 130))
+        self.add("Metal1", box(md2.center().x - CONT // 2 - M1_OVER_CONT_END, dn_y - 130, dn_right, dn_y + 130))
 
         # inverter PMOS source down to VDD
         source = invp.stripes[0]
@@ -296,7 +291,7 @@ class Footer:
         # GS down the left side and across to the switch gates
         gs_left, gs_right = min(gs_n.left, gs_p.left), max(gs_n.right, gs_p.right)
         self.add("Metal1", box(gs_left, gs_n.bottom, gs_right, max(gs_p.top, self.gs_line[1])))
-        self.add("Metal1", box(self.lower.gates[0].center().x - CONT // 2 - 50, self.gs_line[0], gs_right, self.gs_line[1]))
+        self.add("Metal1", box(self.lower.gates[0].center().x - CONT // 2 - M1_OVER_CONT_END, self.gs_line[0], gs_right, self.gs_line[1]))
         self.add("Metal1", box(vdd_p.left, vdd_p.bottom, vdd_p.right, ROW))
 
         # X crosses the middle rail in poly, between the switch and the well tie
@@ -359,7 +354,10 @@ class Footer:
             if x - 70 >= tie_left:
                 self.add("Cont", box(x, ROW - CONT // 2, x + CONT, ROW + CONT // 2))
 
-        self.add("NWell", box(self.well_left, NWELL_LOW, width + NWELL_OVERHANG, HEIGHT - NWELL_LOW))
+        well = box(self.well_left, NWELL_LOW, width + NWELL_OVERHANG, HEIGHT - NWELL_LOW)
+        if (db.Region(self.invp.activ.enlarged(NWELL_OVER_HV_P, NWELL_OVER_HV_P)) - db.Region(well)).count():
+            raise LayoutError(f"{self.params.cell}: the well does not enclose the inverter PMOS by {NWELL_OVER_HV_P / 1000:g} um")
+        self.add("NWell", well)
         self.add("pSD", box(self.pmos.activ.left - 180, PSD_BAND[0], width + SIDE_OVERHANG, PSD_BAND[1]))
 
         self.add("prBoundary", box(0, 0, width, HEIGHT))
