@@ -98,7 +98,18 @@ Layout
 MS is split into two halves, one in the NMOS band of each row, with drains at
 both ends. Each drain is lifted to a Metal2 line, and the lines of each row are
 joined by a Metal2 strap. These lines are the VVSS pin. The two halves' VVSS
-are joined by a contacted poly link at the left edge, under the VDD rail. Every
+are joined by a contacted poly link at the left edge, under the VDD rail.
+
+The link adds about 26 ohm between the halves. This is a hand calculation
+from the "SG13G2 Process Specification": two contacts at each end at 15 ohm
+each (Section 2.14, RCM1NPLY), and 1.6 squares of salicided n+ GatPoly at
+7.0 ohm a square (Section 2.7). Where a block connects VVSS to one half only,
+the link raises the switch's effective resistance by about 2% at the
+first-cut size. That figure takes the switch at about 300 ohm, from the
+Ron x W of 4,872 ohm um that "ugmora architecture" (Device choice) gives for
+sg13_hv_nmos at L = 0.45 um and tt. Note that the
+capacitance-only extraction leaves the link out, so the delay-loss bench must
+add it. Every
 MS gate runs straight across the middle rail in poly, and a contacted poly bar
 over the lower half carries GS to a Metal1 line.
 

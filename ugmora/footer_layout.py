@@ -35,6 +35,7 @@ POLY_TO_ACTIV = 70
 POLY_OVER_CONT = 70
 ACTIV_OVER_CONT = 70
 CONT_SPACE = 180
+POLY_SPACE = 180
 M1_OVER_CONT_END = 50
 M1_SPACE = 180
 M1_WIDE_SPACE = 220
@@ -65,6 +66,7 @@ DROWSY_BAR = 280
 DN_CONTACT_DROP = 600
 LANDING = 210
 LINK_LEFT = 260
+LINK_HALF = CONT // 2 + POLY_OVER_CONT
 LINK_LANDING_GROWTH = 130
 
 
@@ -257,7 +259,7 @@ class Footer:
         dn_y = cut_y - DN_CONTACT_DROP
         self.add("GatPoly", box(md2.left, dn_y - CONT // 2 - POLY_OVER_CONT, md2.right, md2.bottom))
         self.add("Cont", square(md2.center().x, dn_y, CONT))
-        self.add("Metal1", box(md2.center().x - CONT // 2 - M1_OVER_CONT_END, dn_y - 130, dn_right, dn_y + 130))
+        self.add("Metal1", box(md2.center().x - CONT // 2 - M1_OVER_CONT_END, dn_y - DROWSY_BAR // 2, dn_right, dn_y + DROWSY_BAR // 2))
 
         # inverter PMOS source down to VDD
         source = invp.stripes[0]
@@ -296,12 +298,12 @@ class Footer:
 
         # X crosses the middle rail in poly, between the switch and the well tie
         tie_left = max(well_left + NWELL_OVER_TIE, self.thick[0] + TGO_TO_ACTIV)
-        link = min(tie_left - POLY_TO_ACTIV, gs_left - M1_SPACE - VIA // 2 - VIA_END + 150) - 150
-        if link - 150 < self.lower.gates[-1].right + 180:
+        link = min(tie_left - POLY_TO_ACTIV - LINK_HALF, gs_left - M1_SPACE - VIA // 2 - VIA_END)
+        if link - LINK_HALF < self.lower.gates[-1].right + POLY_SPACE:
             raise LayoutError(f"{self.params.cell}: no room for the X link beside the switch")
         low_cut = self.gs_line[0] - M1_SPACE - LANDING // 2
         high_cut = ROW + RAIL_HALF + M1_SPACE + LANDING // 2
-        self.add("GatPoly", box(link - 150, low_cut - 150, link + 150, high_cut + 150))
+        self.add("GatPoly", box(link - LINK_HALF, low_cut - LINK_HALF, link + LINK_HALF, high_cut + LINK_HALF))
         for y in (low_cut, high_cut):
             self.add("Cont", square(link, y, CONT))
             self.add("Via1", square(link, y, VIA))
@@ -312,11 +314,12 @@ class Footer:
 
         # X on Metal2 from MD1 down to the link, and from the link to the MS2 source
         riser, x = self.x_riser, x_n.center().x
-        self.add("Metal2", box(riser - M2_WIDTH // 2, high_cut - LANDING // 2 - 40, riser + M2_WIDTH // 2, self.riser_top))
-        self.add("Metal2", box(min(link, riser) - M2_WIDTH // 2, high_cut - LANDING // 2 - 40, max(link, riser) + M2_WIDTH // 2, high_cut + LANDING // 2 + 40))
-        self.add("Metal2", box(link - M2_WIDTH // 2, low_cut - LANDING // 2 - 40, x + M2_WIDTH // 2, low_cut + LANDING // 2 + 40))
+        reach = VIA // 2 + VIA_END
+        self.add("Metal2", box(riser - M2_WIDTH // 2, high_cut - reach, riser + M2_WIDTH // 2, self.riser_top))
+        self.add("Metal2", box(min(link, riser) - M2_WIDTH // 2, high_cut - reach, max(link, riser) + M2_WIDTH // 2, high_cut + reach))
+        self.add("Metal2", box(link - M2_WIDTH // 2, low_cut - reach, x + M2_WIDTH // 2, low_cut + reach))
         self.via_pad(x, nmos.activ.bottom, nmos.activ.top, upward=False)
-        self.add("Metal2", box(x - M2_WIDTH // 2, nmos.activ.bottom - 40, x + M2_WIDTH // 2, low_cut + LANDING // 2 + 40))
+        self.add("Metal2", box(x - M2_WIDTH // 2, nmos.activ.bottom - 40, x + M2_WIDTH // 2, low_cut + reach))
 
         # SLEEP contact to the right of the gate
         self.add("GatPoly", box(gate.left, gate.top, gate.right, pmos.gates[0].bottom))
