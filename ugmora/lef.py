@@ -14,7 +14,6 @@ from ugmora.kit import KitError, kit_dir
 
 REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "scripts" / "lef.tcl"
-MAGIC_TIMEOUT_S = 300
 
 # pin tables, name: (direction, use)
 FOOTER_PINS = {
@@ -420,11 +419,9 @@ def write_lef(cell, gds, out, pins):
         with open(log, "w") as stream:
             result = subprocess.run(command, cwd=run, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=MAGIC_TIMEOUT_S)
+                                    stderr=subprocess.STDOUT)
     except FileNotFoundError as error:
         raise LefError(f"cannot run {magic}: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise LefError(f"Magic ran past {MAGIC_TIMEOUT_S} s; see {log}") from error
 
     # check the result
     errors = [line for line in log.read_text(errors="replace").splitlines()
