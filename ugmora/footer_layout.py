@@ -1,6 +1,7 @@
 """Tri-modal footer layout"""
 
 import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -411,10 +412,15 @@ def main():
     parser.add_argument("params")
     parser.add_argument("gds")
     args = parser.parse_args()
-    params = parameters.load(args.params)
-    footer = build(params, args.gds)
-    print(f"wrote {args.gds}: {params.cell}, {footer.width / 1000:g} um by {HEIGHT / 1000:g} um")
+    try:
+        params = parameters.load(args.params)
+        footer = build(params, args.gds)
+    except (parameters.ParamError, LayoutError) as error:
+        print(f"footer_layout: {error}", file=sys.stderr)
+        return 1
+    print(f"footer_layout: wrote {args.gds}: {params.cell}, {footer.width / 1000:g} um by {HEIGHT / 1000:g} um")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
