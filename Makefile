@@ -31,7 +31,7 @@ $(VENV_STAMP): requirements.txt
 schematic: $(SPICE)
 
 $(SPICE): $(PARAMS) ugmora/kit.py ugmora/params.py ugmora/schematic.py | $(VENV_STAMP)
-	PYTHONPATH=. $(PYTHON) -m ugmora.schematic $(PARAMS) $@
+	$(RUN) -m ugmora.schematic $(PARAMS) $@
 
 # layout and LEF, with no extraction (a fault's build uses this alone)
 layout: $(GDS) $(LEF)
@@ -58,7 +58,7 @@ signoff: all
 
 # tests
 unit: $(VENV_STAMP)
-	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+	$(RUN) -m pytest -q tests
 
 test: all
 	$(MAKE) unit

@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from ugmora import params as parameters
+from ugmora.footer_layout import build
 from ugmora.lef import FOOTER_PINS, LefError, check_lef, read_lef, write_lef
 
 REPO = Path(__file__).resolve().parents[1]
@@ -118,14 +120,16 @@ def test_probe_lef_is_deterministic(probe, tmp_path):
 
 
 def test_footer_lef(tmp_path):
-    if not FOOTER_GDS.is_file():
-        pytest.skip(f"{FOOTER_GDS.relative_to(REPO)} is not built yet")
-    lef = FOOTER_LEF
-    if not lef.is_file():
-        lef = write_lef(FOOTER, FOOTER_GDS, tmp_path / f"{FOOTER}.lef", FOOTER_PINS)
-    print(f"checking {lef.name} against {FOOTER_GDS.name}")
+    gds, lef = FOOTER_GDS, FOOTER_LEF
+    if not (gds.is_file() and lef.is_file()):
+        # draw the footer here when the build has not, rather than skip
+        print("drawing the footer from its default parameter set")
+        gds = tmp_path / f"{FOOTER}.gds"
+        build(parameters.load(REPO / "params" / f"{FOOTER}.toml"), gds)
+        lef = write_lef(FOOTER, gds, tmp_path / "lef" / f"{FOOTER}.lef", FOOTER_PINS)
+    print(f"checking {lef.name} against {gds.name}")
 
-    macro = check_lef(lef, FOOTER_GDS, FOOTER, FOOTER_PINS)
+    macro = check_lef(lef, gds, FOOTER, FOOTER_PINS)
     assert rects_on(macro.pins["VVSS"], "Metal2"), "VVSS has no Metal2 for the router"
 
 
