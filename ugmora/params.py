@@ -1,4 +1,4 @@
-"""Footer parameter sets"""
+"""Parameter sets of the footer and the bit cells"""
 
 import math
 import re
@@ -54,7 +54,21 @@ class FooterParams:
     source: Path
 
 
+@dataclass(frozen=True)
+class LatchParams:
+    cell: str
+    kit: str
+    enable: Inverter
+    write: Inverter
+    forward: Inverter
+    keeper: Inverter
+    output: Inverter
+    source: Path
+
+
 TOP_KEYS = ("cell", "kit")
+# latch bit stages: enable inverter, write gate, storage inverter, weak keeper, output inverter
+LATCH_STAGES = ("enable", "write", "forward", "keeper", "output")
 SECTIONS = ("ms", "ms1", "ms2", "md", "inverter")
 DEVICE_KEYS = ("model", "w_um", "l_um")
 SECTION_KEYS = {
@@ -145,19 +159,19 @@ class _Reader:
                                  f"is under the least W of {least} um")
         return Switch(model, w_um, l_um, fingers)
 
-    def inverter(self, table):
-        n_facts = self.model("inverter.nmos_model", table["nmos_model"], "nmos")
-        p_facts = self.model("inverter.pmos_model", table["pmos_model"], "pmos")
+    def inverter(self, table, section="inverter"):
+        n_facts = self.model(f"{section}.nmos_model", table["nmos_model"], "nmos")
+        p_facts = self.model(f"{section}.pmos_model", table["pmos_model"], "pmos")
         return Inverter(
             nmos_model=table["nmos_model"],
             pmos_model=table["pmos_model"],
-            wn_um=self.size("inverter.wn_um", table["wn_um"], n_facts["min_w_um"], "W"),
-            wp_um=self.size("inverter.wp_um", table["wp_um"], p_facts["min_w_um"], "W"),
-            ln_um=self.size("inverter.ln_um", table["ln_um"], n_facts["min_l_um"], "L"),
-            lp_um=self.size("inverter.lp_um", table["lp_um"], p_facts["min_l_um"], "L"),
+            wn_um=self.size(f"{section}.wn_um", table["wn_um"], n_facts["min_w_um"], "W"),
+            wp_um=self.size(f"{section}.wp_um", table["wp_um"], p_facts["min_w_um"], "W"),
+            ln_um=self.size(f"{section}.ln_um", table["ln_um"], n_facts["min_l_um"], "L"),
+            lp_um=self.size(f"{section}.lp_um", table["lp_um"], p_facts["min_l_um"], "L"),
         )
 
-    def read(self):
+    def load_toml(self):
         try:
             with open(self.path, "rb") as stream:
                 data = tomllib.load(stream)
@@ -167,6 +181,18 @@ class _Reader:
             raise ParamError(f"{self.path}: cannot read: {error.strerror}") from None
         except tomllib.TOMLDecodeError as error:
             raise ParamError(f"{self.path}: not valid TOML: {error}") from None
+        return data
+
+    def cell_and_kit(self, data):
+        cell = data["cell"]
+        if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
+            self.fail("cell", f"{cell!r} is not a cell name (lower case, digits, underscores)")
+        if data["kit"] != kit.KIT:
+            self.fail("kit", f"{data['kit']!r} is not the kit of this project ({kit.KIT})")
+        return cell
+
+    def read(self):
+        data = self.load_toml()
 
         # check names before values
         self.check_names(data, TOP_KEYS + SECTIONS, "")
@@ -176,11 +202,7 @@ class _Reader:
             self.check_names(data[section], SECTION_KEYS[section], f"{section}.")
 
         # check the cell and the kit
-        cell = data["cell"]
-        if not isinstance(cell, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", cell):
-            self.fail("cell", f"{cell!r} is not a cell name (lower case, digits, underscores)")
-        if data["kit"] != kit.KIT:
-            self.fail("kit", f"{data['kit']!r} is not the kit of this project ({kit.KIT})")
+        cell = self.cell_and_kit(data)
 
         return FooterParams(
             cell=cell,
@@ -194,5 +216,32 @@ class _Reader:
         )
 
 
+    def read_latch(self):
+        data = self.load_toml()
+
+        # check names before values
+        self.check_names(data, TOP_KEYS + LATCH_STAGES, "")
+        for section in LATCH_STAGES:
+            if not isinstance(data[section], dict):
+                self.fail(section, "must be a [section]")
+            self.check_names(data[section], SECTION_KEYS["inverter"], f"{section}.")
+        cell = self.cell_and_kit(data)
+        stages = {section: self.inverter(data[section], section) for section in LATCH_STAGES}
+        return LatchParams(cell=cell, kit=data["kit"], source=self.path, **stages)
+
+
 def load(path):
     return _Reader(Path(path)).read()
+
+
+def load_latch(path):
+    return _Reader(Path(path)).read_latch()
+
+
+def load_any(path):
+    """Read a parameter set of either kind, told apart by its sections."""
+    reader = _Reader(Path(path))
+    data = reader.load_toml()
+    if "ms" in data:
+        return reader.read()
+    return reader.read_latch()
