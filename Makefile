@@ -4,15 +4,17 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 VENV_STAMP := $(VENV)/.requirements
 
-CELL := ugm_tmfooter_hv_1
-PARAMS := params/$(CELL).toml
-SPICE := cells/$(CELL)/$(CELL).spice
+FOOTER := ugm_tmfooter_hv_1
+LATCH := ugm_latbit_1
+CELLS := $(FOOTER) $(LATCH)
 
-GDS := build/gds/$(CELL).gds
-LEF := build/lef/$(CELL).lef
-EXTRACTED := build/extracted/$(CELL).spice
+SPICE := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
 CONFIG := signoff/ugmora.toml
 RUN := PYTHONPATH=. $(PYTHON)
+COMMON := ugmora/kit.py ugmora/params.py
 
 .DEFAULT_GOAL := all
 .PHONY: all venv schematic layout extract views signoff unit test
@@ -27,30 +29,39 @@ $(VENV_STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# schematic
+# schematics, written from the parameter sets
 schematic: $(SPICE)
 
-$(SPICE): $(PARAMS) ugmora/kit.py ugmora/params.py ugmora/schematic.py | $(VENV_STAMP)
-	$(RUN) -m ugmora.schematic $(PARAMS) $@
+define schematic_rule
+cells/$(1)/$(1).spice: params/$(1).toml $(COMMON) ugmora/schematic.py | $(VENV_STAMP)
+	$(RUN) -m ugmora.schematic $$< $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call schematic_rule,$(cell))))
 
 # layout and LEF, with no extraction (a fault's build uses this alone)
 layout: $(GDS) $(LEF)
 
-$(GDS): $(PARAMS) ugmora/kit.py ugmora/params.py ugmora/devices.py ugmora/footer_layout.py | $(VENV_STAMP)
-	$(RUN) -m ugmora.footer_layout $(PARAMS) $@
+build/gds/$(FOOTER).gds: params/$(FOOTER).toml $(COMMON) ugmora/devices.py ugmora/footer_layout.py | $(VENV_STAMP)
+	$(RUN) -m ugmora.footer_layout $< $@
 
-$(LEF): $(GDS) ugmora/lef.py scripts/lef.tcl | $(VENV_STAMP)
-	$(RUN) -m ugmora.lef $(CELL) --gds $(GDS) --out $@
+build/gds/$(LATCH).gds: params/$(LATCH).toml $(COMMON) ugmora/devices.py ugmora/latch_layout.py | $(VENV_STAMP)
+	$(RUN) -m ugmora.latch_layout $< $@
 
-# extracted netlist for characterisation
+build/lef/%.lef: build/gds/%.gds ugmora/lef.py scripts/lef.tcl | $(VENV_STAMP)
+	$(RUN) -m ugmora.lef $* --gds $< --out $@
+
+# extracted netlists for characterisation
 extract: $(EXTRACTED)
 
-$(EXTRACTED): $(GDS) $(SPICE) $(CONFIG)
-	signoff extract $(CONFIG) $(CELL)
+define extract_rule
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice $(CONFIG)
+	signoff extract $(CONFIG) $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call extract_rule,$(cell))))
 
-# copy the rebuilt LEF over the committed one
+# copy the rebuilt LEF over the committed ones
 views: $(LEF)
-	cp $(LEF) cells/$(CELL)/$(CELL).lef
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 
 # sign-off, whole
 signoff: all

@@ -23,7 +23,15 @@ FOOTER_PINS = {
     "VDD": ("inout", "power"),
     "VSS": ("inout", "ground"),
 }
-PINS = {"ugm_tmfooter_hv_1": FOOTER_PINS}
+LATCH_PINS = {
+    "D": ("input", "signal"),
+    "GATE_N": ("input", "signal"),
+    "Q": ("output", "signal"),
+    "VVSS": ("inout", "signal"),
+    "VDD": ("inout", "power"),
+    "VSS": ("inout", "ground"),
+}
+PINS = {"ugm_tmfooter_hv_1": FOOTER_PINS, "ugm_latbit_1": LATCH_PINS}
 
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground", "clock", "analog")

@@ -1,0 +1,377 @@
+"""Latch-bit layout"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ugmora import params as parameters
+from ugmora.devices import LAYERS
+
+# row template, nm, measured from the kit's sg13g2_stdcell rows
+ROW = 3780
+SITE = 480
+RAIL_HALF = 220
+TAP_HALF = 150
+TAP_PSD_HALF = 180
+TAP_PITCH = 480
+TAP_OFFSET = 160
+SIDE_OVERHANG = 70
+NWELL = (1750, 4170)
+NWELL_OVERHANG = 240
+PSD_BAND = (1760, 3600)
+
+# kit layout rules used in placing, nm
+CONT = 160
+ACTIV_OVER_CONT = 70          # Cnt.c
+POLY_OVER_CONT = 70           # Cnt.d
+POLY_CONT_TO_ACTIV = 140      # Cnt.e
+ACTIV_CONT_TO_POLY = 110      # Cnt.f
+CONT_SPACE = 180              # Cnt.b
+ACTIV_SPACE = 210             # Act.b
+POLY_END = 180                # Gat.c
+POLY_TO_ACTIV = 70            # Gat.d
+POLY_SPACE = 180              # Gat.b
+M1_SPACE = 180                # M1.b
+M1_END = 50                   # M1.c1
+NWELL_TO_N = 310              # NW.d
+PSD_TO_N = 180                # pSD.d
+
+# the cell's own choices
+EDGE = 120                    # first Activ edge from the cell side
+NMOS_BOTTOM = 810
+PMOS_TOP = 3195
+TRACK = (440, 650)            # VVSS track on Metal1, clear of the wide VSS rail by M1.e
+TRACK_FROM_SIDE = 240
+PAD = CONT + 2 * POLY_OVER_CONT
+LINE = CONT + 2 * M1_END      # a Metal1 line that ends flush with its contact
+CONTACT_SHIFT = 100           # gate contacts step off the gate, away from the strap beside it
+LINE_STEP = 500               # the S line above the SN line, so that their pads clear by Gat.b
+NARROW = CONT + 2 * ACTIV_OVER_CONT
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def box(left, bottom, right, top):
+    return db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+
+def nm(value_um):
+    return round(value_um * 1000)
+
+
+@dataclass
+class Gate:
+    name: str
+    width_n: int
+    width_p: int
+    length: int
+    left: int = 0
+
+    @property
+    def right(self):
+        return self.left + self.length
+
+    @property
+    def center(self):
+        return self.left + self.length // 2
+
+
+class Latch:
+    """Ten devices in five gate columns: output, forward, keeper, write, enable.
+
+    The diffusion runs Q | O | supply || SN | F | supply | K | S | W | D || EN | enable | supply
+    in both rows, so that every horizontal wire crosses only poly, and the two horizontal
+    wires that must cross a strap (EN and GATE_N to the write gate) run in poly.
+    """
+
+    def __init__(self, params):
+        self.params = params
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(params.cell)
+        stage = {name: getattr(params, name) for name in parameters.LATCH_STAGES}
+        for name, inverter in stage.items():
+            if inverter.ln_um != inverter.lp_um:
+                raise LayoutError(f"{params.cell}: the {name} stage shares one gate column, "
+                                  f"so its NMOS and PMOS need the same L")
+        gate = {name: Gate(name, nm(inverter.wn_um), nm(inverter.wp_um), nm(inverter.ln_um))
+                for name, inverter in stage.items()}
+        self.output, self.forward, self.keeper = gate["output"], gate["forward"], gate["keeper"]
+        self.write, self.enable = gate["write"], gate["enable"]
+        self.gates = [self.output, self.forward, self.keeper, self.write, self.enable]
+
+    def layer(self, name):
+        return self.top.shapes(self.layout.layer(*LAYERS[name]))
+
+    def add(self, name, shape):
+        self.layer(name).insert(shape)
+
+    def pin(self, name, shape):
+        self.add("Metal1", shape)
+        self.add("Metal1.pin", shape)
+        center = shape.center()
+        self.layer("Metal1.text").insert(db.Text(name, db.Trans(center.x, center.y)))
+
+    # columns left to right
+    def place_columns(self):
+        def gap(gate):
+            # a gate narrower than a contacted region keeps the region's step clear of its poly
+            narrow = min(gate.width_n, gate.width_p) < NARROW
+            return POLY_TO_ACTIV + ACTIV_OVER_CONT if narrow else ACTIV_CONT_TO_POLY
+
+        x = EDGE + ACTIV_OVER_CONT
+        self.columns = {}
+
+        def column(name):
+            nonlocal x
+            self.columns[name] = x + CONT // 2
+            x += CONT
+
+        def gate(item):
+            nonlocal x
+            x += gap(item)
+            item.left = x
+            x += item.length + gap(item)
+
+        def split():
+            nonlocal x
+            x += 2 * ACTIV_OVER_CONT + ACTIV_SPACE
+
+        column("Q")
+        gate(self.output)
+        column("OS")
+        split()
+        column("SN")
+        gate(self.forward)
+        column("FS")
+        gate(self.keeper)
+        column("S")
+        gate(self.write)
+        column("D")
+        split()
+        self.break_left = x
+        column("EN")
+        gate(self.enable)
+        column("ES")
+        right = x + ACTIV_OVER_CONT + EDGE
+        self.width = -(-right // SITE) * SITE
+
+        # spend the slack on the second break, where the EN contact is tightest
+        slack = self.width - right
+        for name in ("EN", "ES"):
+            self.columns[name] += slack
+        self.enable.left += slack
+        self.break_left += slack
+
+    # diffusion, one piece per run of columns
+    def region_height(self, left, right, polarity):
+        widths = [NARROW]
+        for gate in (left, right):
+            if gate is not None:
+                widths.append(gate.width_n if polarity == "n" else gate.width_p)
+        return max(widths)
+
+    def span(self, polarity, height):
+        if polarity == "n":
+            return NMOS_BOTTOM, NMOS_BOTTOM + height
+        return PMOS_TOP - height, PMOS_TOP
+
+    def draw_diffusion(self):
+        runs = [
+            [("Q", None, self.output), ("OS", self.output, None)],
+            [("SN", None, self.forward), ("FS", self.forward, self.keeper),
+             ("S", self.keeper, self.write), ("D", self.write, None)],
+            [("EN", None, self.enable), ("ES", self.enable, None)],
+        ]
+        self.contact_rows = {}
+        for polarity in ("n", "p"):
+            for run in runs:
+                for name, left, right in run:
+                    x = self.columns[name]
+                    height = self.region_height(left, right, polarity)
+                    low, high = self.span(polarity, height)
+
+                    # region between the gates, stepped back from a narrower gate
+                    start = x - CONT // 2 - ACTIV_OVER_CONT if left is None else left.right
+                    stop = x + CONT // 2 + ACTIV_OVER_CONT if right is None else right.left
+                    if left is not None and (left.width_n if polarity == "n" else left.width_p) < height:
+                        start = left.right + POLY_TO_ACTIV
+                    if right is not None and (right.width_n if polarity == "n" else right.width_p) < height:
+                        stop = right.left - POLY_TO_ACTIV
+                    self.add("Activ", box(start, low, stop, high))
+
+                    # contacts from the rail side inwards
+                    count = max(1, (height - 2 * ACTIV_OVER_CONT + CONT_SPACE) // (CONT + CONT_SPACE))
+                    cuts = []
+                    for index in range(count):
+                        if polarity == "n":
+                            bottom = low + ACTIV_OVER_CONT + index * (CONT + CONT_SPACE)
+                        else:
+                            bottom = high - ACTIV_OVER_CONT - CONT - index * (CONT + CONT_SPACE)
+                        cut = box(x - CONT // 2, bottom, x + CONT // 2, bottom + CONT)
+                        self.add("Cont", cut)
+                        cuts.append(cut)
+                    self.contact_rows[name, polarity] = (min(cut.bottom for cut in cuts), max(cut.top for cut in cuts))
+
+            # channels
+            for gate in self.gates:
+                width = gate.width_n if polarity == "n" else gate.width_p
+                low, high = self.span(polarity, width)
+                self.add("Activ", box(gate.left - POLY_TO_ACTIV, low, gate.right + POLY_TO_ACTIV, high))
+
+        self.n_top = max(NMOS_BOTTOM + self.region_height(gate, None, "n") for gate in self.gates)
+        self.p_bottom = min(PMOS_TOP - self.region_height(gate, None, "p") for gate in self.gates)
+        if self.n_top > NWELL[0] - NWELL_TO_N or self.n_top > PSD_BAND[0] - PSD_TO_N:
+            raise LayoutError(f"{self.params.cell}: an NMOS of {(self.n_top - NMOS_BOTTOM) / 1000:g} um "
+                              f"reaches the well (at most {(NWELL[0] - NWELL_TO_N - NMOS_BOTTOM) / 1000:g} um)")
+
+    def metal_span(self, name, polarity):
+        low, high = self.contact_rows[name, polarity]
+        return low - M1_END, high + M1_END
+
+    def strap(self, name):
+        """Vertical Metal1 from the NMOS contacts to the PMOS contacts."""
+        x = self.columns[name]
+        shape = box(x - CONT // 2, self.metal_span(name, "n")[0], x + CONT // 2, self.metal_span(name, "p")[1])
+        self.add("Metal1", shape)
+        return shape
+
+    def gate_contact(self, gate, y, shift):
+        """A contact on a pad beside the gate, and the pad; returns the contact's centre."""
+        x = gate.center + shift
+        self.add("GatPoly", box(min(gate.left, x - PAD // 2), y - PAD // 2, max(gate.right, x + PAD // 2), y + PAD // 2))
+        self.add("Cont", box(x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2))
+        return x
+
+    # poly, straps and horizontal wires
+    def draw_gates(self):
+        low = NMOS_BOTTOM - POLY_END
+        high = PMOS_TOP + POLY_END
+        for gate in (self.output, self.forward, self.keeper, self.enable):
+            self.add("GatPoly", box(gate.left, low, gate.right, high))
+
+        # gate-contact rows in the band between the two rows of devices
+        sn_y = self.n_top + POLY_CONT_TO_ACTIV + CONT // 2
+        s_y = sn_y + LINE_STEP
+        if s_y + CONT // 2 + POLY_CONT_TO_ACTIV > self.p_bottom:
+            raise LayoutError(f"{self.params.cell}: the NMOS and PMOS leave no room for two rows of gate contacts")
+
+        # SN: the output and keeper gates, from the strap left of the forward gate
+        sn = self.strap("SN")
+        left = self.gate_contact(self.output, sn_y, CONTACT_SHIFT)
+        right = self.gate_contact(self.keeper, sn_y, -CONTACT_SHIFT)
+        self.add("Metal1", box(left - CONT // 2, sn_y - LINE // 2, right + CONT // 2, sn_y + LINE // 2))
+
+        # S: the forward gate, from the strap between keeper and write gate
+        strap = self.strap("S")
+        x = self.gate_contact(self.forward, s_y, CONTACT_SHIFT)
+        self.add("Metal1", box(x - CONT // 2, s_y - LINE // 2, strap.right, s_y + LINE // 2))
+
+        # write gate in two pieces: NMOS on EN, PMOS on GATE_N
+        write, enable = self.write, self.enable
+        n_arm = max(NMOS_BOTTOM + self.region_height(write, None, "n"),
+                    NMOS_BOTTOM + self.region_height(None, enable, "n")) + POLY_TO_ACTIV
+        p_arm = min(PMOS_TOP - self.region_height(write, None, "p"),
+                    PMOS_TOP - self.region_height(None, enable, "p")) - POLY_TO_ACTIV
+        d_activ = self.columns["D"] + CONT // 2 + ACTIV_OVER_CONT
+        en_x = d_activ + POLY_TO_ACTIV + PAD // 2
+        if en_x + PAD // 2 + POLY_SPACE > enable.left:
+            raise LayoutError(f"{self.params.cell}: no room for the EN contact between D and the enable gate")
+        en_y = max(n_arm + POLY_TO_ACTIV, NMOS_BOTTOM + self.region_height(None, enable, "n") + POLY_CONT_TO_ACTIV) + CONT // 2
+        self.add("GatPoly", box(write.left, low, write.right, n_arm + 130))
+        self.add("GatPoly", box(write.left, n_arm, en_x, n_arm + 130))
+        self.add("GatPoly", box(en_x - PAD // 2, en_y - PAD // 2, en_x + PAD // 2, en_y + PAD // 2))
+        self.add("Cont", box(en_x - CONT // 2, en_y - CONT // 2, en_x + CONT // 2, en_y + CONT // 2))
+        self.add("GatPoly", box(write.left, p_arm - 130, write.right, high))
+        self.add("GatPoly", box(write.left, p_arm - 130, enable.right, p_arm))
+        if n_arm + 130 + POLY_SPACE > p_arm - 130:
+            raise LayoutError(f"{self.params.cell}: no room between the write gate's two poly arms")
+        self.en_contact = (en_x, en_y)
+
+        # EN: both drains and the write NMOS gate
+        strap = self.strap("EN")
+        self.add("Metal1", box(en_x - CONT // 2, en_y - LINE // 2, strap.right, en_y + LINE // 2))
+        d_strap = self.strap("D")
+        if en_x - CONT // 2 - d_strap.right < M1_SPACE:
+            raise LayoutError(f"{self.params.cell}: the EN contact is too close to D")
+
+        # GATE_N pin beside the enable gate
+        x = self.gate_contact(enable, s_y, CONTACT_SHIFT)
+        self.pin("GATE_N", box(x - CONT // 2, s_y - LINE // 2, x - CONT // 2 + 380, s_y + LINE // 2))
+        self.pin("D", d_strap)
+        self.pin("Q", self.strap("Q"))
+
+    # supplies: VDD and VSS to the rails, VVSS down to its track
+    def draw_supplies(self):
+        for name in ("OS", "FS", "ES"):
+            low, high = self.metal_span(name, "p")
+            x = self.columns[name]
+            self.add("Metal1", box(x - CONT // 2, low, x + CONT // 2, ROW))
+
+        x = self.columns["ES"]
+        self.add("Metal1", box(x - CONT // 2, 0, x + CONT // 2, self.metal_span("ES", "n")[1]))
+        for name in ("OS", "FS"):
+            x = self.columns[name]
+            self.add("Metal1", box(x - CONT // 2, TRACK[0], x + CONT // 2, self.metal_span(name, "n")[1]))
+        end = self.columns["ES"] - CONT // 2 - M1_SPACE
+        self.pin("VVSS", box(TRACK_FROM_SIDE, TRACK[0], end, TRACK[1]))
+
+    # rails, taps, well and implant
+    def draw_rows(self):
+        width = self.width
+        self.pin("VSS", box(0, -RAIL_HALF, width, RAIL_HALF))
+        self.pin("VDD", box(0, ROW - RAIL_HALF, width, ROW + RAIL_HALF))
+        for y in (0, ROW):
+            self.add("Activ", box(0, y - TAP_HALF, width, y + TAP_HALF))
+            for x in range(TAP_OFFSET, width - CONT, TAP_PITCH):
+                self.add("Cont", box(x, y - CONT // 2, x + CONT, y + CONT // 2))
+        self.add("pSD", box(-SIDE_OVERHANG, -TAP_PSD_HALF, width + SIDE_OVERHANG, TAP_PSD_HALF))
+        self.add("pSD", box(-SIDE_OVERHANG, PSD_BAND[0], width + SIDE_OVERHANG, PSD_BAND[1]))
+        self.add("NWell", box(-NWELL_OVERHANG, NWELL[0], width + NWELL_OVERHANG, NWELL[1]))
+        self.add("prBoundary", box(0, 0, width, ROW))
+
+    def draw(self):
+        self.place_columns()
+        self.draw_diffusion()
+        self.draw_gates()
+        self.draw_supplies()
+        self.draw_rows()
+        for name in ("Metal1", "GatPoly", "Activ", "pSD", "NWell", "Cont"):
+            merged = db.Region(self.layer(name)).merged()
+            self.layer(name).clear()
+            self.layer(name).insert(merged)
+        return self
+
+
+def build(params, gds):
+    latch = Latch(params).draw()
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    latch.layout.write(str(gds), options)
+    return latch
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the latch-array bit")
+    parser.add_argument("params")
+    parser.add_argument("gds")
+    args = parser.parse_args()
+    try:
+        params = parameters.load_latch(args.params)
+        latch = build(params, args.gds)
+    except (parameters.ParamError, LayoutError) as error:
+        print(f"latch_layout: {error}", file=sys.stderr)
+        return 1
+    print(f"latch_layout: wrote {args.gds}: {params.cell}, {latch.width / 1000:g} um by {ROW / 1000:g} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
