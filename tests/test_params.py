@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ugmora.params import ParamError, load
+from ugmora.params import FooterParams, LatchParams, ParamError, load, load_any, load_latch
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "params"
@@ -118,3 +118,44 @@ def test_lv_long_footer_passes():
     assert params.cell == "ugm_tmfooter_lv_1"
     assert (params.ms.model, params.ms.l_um) == ("sg13_lv_nmos", 0.5)
     assert (params.md.model, params.md.l_um) == ("sg13_lv_nmos", 0.5)
+
+
+# latch-bit parameter sets
+LATCH = REPO / "params" / "ugm_latbit_1.toml"
+LATCH_FAILING = [
+    ("latch_missing_stage", "keeper", "missing"),
+    ("latch_wrong_polarity", "output.nmos_model", "sg13_lv_pmos is pmos, nmos is needed here"),
+    ("latch_width_under_min", "keeper.wn_um", "under the least W of 0.15 um"),
+    ("latch_unknown_key", "write.vt", "unknown key"),
+    ("latch_kit_nokit", "kit", "'nokit' is not the kit"),
+]
+
+
+@pytest.mark.parametrize("name, key, fragment", LATCH_FAILING, ids=[row[0] for row in LATCH_FAILING])
+def test_latch_fault(name, key, fragment):
+    path = case_path(name)
+    print(f"params: {name} must fail on '{key}'")
+    with pytest.raises(ParamError) as caught:
+        load_latch(path)
+    message = str(caught.value)
+    print(f"params:   {message}")
+    assert f"{path}: {key}: " in message
+    assert fragment in message
+
+
+def test_latch_loads():
+    print(f"params: loading {LATCH.relative_to(REPO)}")
+    params = load_latch(LATCH)
+    assert params.cell == "ugm_latbit_1"
+    assert (params.keeper.wn_um, params.keeper.ln_um) == (0.15, 0.25)
+    assert (params.output.wn_um, params.output.wp_um) == (0.55, 0.80)
+
+
+def test_kind_follows_sections():
+    print("params: load_any tells the footer from the latch bit")
+    assert isinstance(load_any(FOOTER), FooterParams)
+    assert isinstance(load_any(LATCH), LatchParams)
+    with pytest.raises(ParamError, match="missing"):
+        load_any(case_path("latch_missing_stage"))
+    with pytest.raises(ParamError, match="not valid TOML"):
+        load_any(case_path("garbled"))

@@ -1,0 +1,129 @@
+"""Latch-bit layout generator"""
+
+import dataclasses
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ugmora import params as parameters
+from ugmora.latch_layout import SITE, TRACK_FROM_SIDE, Latch, LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+LATCH = ROOT / "params" / "ugm_latbit_1.toml"
+
+# a Via1 (V1.a) with Metal1 around it (V1.c) must land anywhere along the VVSS track
+VIA_LANDING = 190 + 2 * 10
+TRACK_SITES = 5
+
+
+@pytest.fixture(scope="module")
+def default():
+    return parameters.load_latch(LATCH)
+
+
+@pytest.fixture(scope="module")
+def drawn(default):
+    return Latch(default).draw()
+
+
+def changed(base, section, **values):
+    return dataclasses.replace(base, **{section: dataclasses.replace(getattr(base, section), **values)})
+
+
+def vvss_track(latch):
+    pins = db.Region(latch.layer("Metal1.pin"))
+    labels = [text for text in latch.layer("Metal1.text").each() if text.text_string == "VVSS"]
+    assert len(labels) == 1, "the VVSS pin needs exactly one label"
+    spot = db.Point(labels[0].text_pos.x, labels[0].text_pos.y)
+    shapes = [piece.bbox() for piece in pins.each() if piece.inside(spot) or piece.bbox().contains(spot)]
+    assert len(shapes) == 1, "the VVSS label is not on one pin shape"
+    return shapes[0]
+
+
+def check_track(latch):
+    track = vvss_track(latch)
+    assert track.height() >= VIA_LANDING, f"the track is {track.height()} nm high"
+    assert track.width() >= TRACK_SITES * SITE, f"the track is {track.width()} nm long"
+    assert track.left >= TRACK_FROM_SIDE and latch.width - track.right >= TRACK_FROM_SIDE, "the track reaches a side"
+
+
+def test_vvss_track_is_its_own_and_away_from_the_sides(drawn):
+    track = vvss_track(drawn)
+    print(f"latch layout: VVSS track {track.width()} by {track.height()} nm, "
+          f"{track.left} nm and {drawn.width - track.right} nm from the sides")
+    check_track(drawn)
+
+
+@pytest.mark.parametrize("grow", ["left", "right", "thin"])
+def test_track_check_catches_a_bad_track(default, grow):
+    print(f"latch layout: a track moved or thinned ({grow}) fails")
+    latch = Latch(default).draw()
+    track = vvss_track(latch)
+    if grow == "left":
+        wrong = db.Box(TRACK_FROM_SIDE - 5, track.bottom, track.right, track.top)
+    elif grow == "right":
+        wrong = db.Box(track.left, track.bottom, latch.width - TRACK_FROM_SIDE + 5, track.top)
+    else:
+        wrong = db.Box(track.left, track.bottom, track.right, track.bottom + VIA_LANDING - 5)
+    pins = latch.layer("Metal1.pin")
+    for shape in list(pins.each()):
+        if shape.bbox() == track:
+            pins.erase(shape)
+    pins.insert(wrong)
+    with pytest.raises(AssertionError):
+        check_track(latch)
+
+
+def test_cell_is_nine_sites(drawn):
+    print(f"latch layout: {drawn.width} nm wide")
+    assert drawn.width == 9 * SITE
+
+
+# limits of the generator, each with a case just past it
+LIMITS = [
+    ("output", {"wn_um": 0.63}, None),
+    ("output", {"wn_um": 0.635}, "reaches the well"),
+    ("output", {"wp_um": 0.895}, None),
+    ("output", {"wp_um": 0.9}, "no room for two rows of gate contacts"),
+    ("keeper", {"lp_um": 0.3}, "need the same L"),
+    ("keeper", {"ln_um": 1.0, "lp_um": 1.0}, None),
+]
+
+
+@pytest.mark.parametrize("section, values, message", LIMITS,
+                         ids=[f"{row[0]}-{'-'.join(f'{k}{v}' for k, v in row[1].items())}" for row in LIMITS])
+def test_limits(default, section, values, message):
+    print(f"latch layout: {section} {values} {'is refused' if message else 'draws'}")
+    params = changed(default, section, **values)
+    if message is None:
+        latch = Latch(params).draw()
+        check_track(latch)
+        return
+    with pytest.raises(LayoutError, match=message):
+        Latch(params).draw()
+
+
+def test_command_line(tmp_path):
+    gds = tmp_path / "latch.gds"
+    print(f"latch layout: python -m ugmora.latch_layout into {gds.name}")
+    result = subprocess.run([sys.executable, "-m", "ugmora.latch_layout", str(LATCH), str(gds)],
+                            cwd=ROOT, capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    assert gds.is_file()
+    layout = db.Layout()
+    layout.read(str(gds))
+    assert layout.cell("ugm_latbit_1") is not None
+
+
+def test_command_line_refuses_a_footer_set(tmp_path):
+    gds = tmp_path / "latch.gds"
+    footer = ROOT / "params" / "ugm_tmfooter_hv_1.toml"
+    print("latch layout: a footer parameter set is refused")
+    result = subprocess.run([sys.executable, "-m", "ugmora.latch_layout", str(footer), str(gds)],
+                            cwd=ROOT, capture_output=True, text=True, check=False)
+    assert result.returncode == 1
+    assert "latch_layout:" in result.stderr
+    assert not gds.exists()

@@ -3,10 +3,15 @@
 ugmora is a library of retention-capable storage cells for IHP SG13G2. Its
 centre is the tri-modal footer `ugm_tmfooter_hv_1`, a double-height power
 switch with active, deep-sleep and drowsy modes that gives a row section of bit
-cells a switched ground (VVSS). The latch-array, register-file and CAM bit
-cells that run on that ground follow. A Python package turns each parameter
-set into a schematic, a layout and a LEF view, and the kit's own tools extract
-and check them.
+cells a switched ground (VVSS). The latch-array bit `ugm_latbit_1` runs on that
+ground, and the register-file and CAM bit cells follow. A Python package turns
+each parameter set into a schematic, a layout and a LEF view, and the kit's own
+tools extract and check them.
+
+| Cell | Size | Description |
+|---|---|---|
+| `ugm_tmfooter_hv_1` | 8.16 x 7.56 um, two rows | tri-modal footer, doc/footer.rst |
+| `ugm_latbit_1` | 4.32 x 3.78 um, 16.33 um2 | latch-array bit on VVSS, doc/latch.rst |
 
 ## Building
 
@@ -35,7 +40,7 @@ folder that holds `ihp-sg13g2`:
 | Tool | Used for |
 |---|---|
 | `python3` (3.11 or newer) | the package and its tests, in `.venv` |
-| KLayout's Python module (`klayout` from PyPI, pinned) | drawing with the kit's SG13_dev PCells |
+| KLayout's Python module (`klayout` from PyPI, pinned) | drawing the footer with the kit's SG13_dev PCells, and the bit cells |
 | Magic | the LEF view (`lef write`), and extraction inside signoff |
 | `signoff` | sign-off of the whole library |
 
@@ -51,6 +56,7 @@ you may add only rows whose reason starts with `tool:`.
 | Path | Contents |
 |---|---|
 | `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer |
+| `tech/` | the lclayout technology file for SG13G2 |
 | `scripts/` | Magic Tcl scripts |
 | `params/` | parameter sets |
 | `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout) and `CELL.lef` |
@@ -59,6 +65,31 @@ you may add only rows whose reason starts with `tool:`.
 | `doc/` | cell descriptions and the design review |
 
 GDS, extraction output and logs are built under `build/` and never committed.
+
+## Bit-cell layout
+
+The bit cells were planned to come from LibreCell's lclayout, and
+`tech/sg13g2_lclayout.py` is its technology file for SG13G2. The latch bit
+`ugm_latbit_1` is drawn with klayout.db instead (`ugmora/latch_layout.py`),
+for these reasons:
+
+- lclayout 0.0.18 runs only with KLayout 0.29, while the footer generator
+  needs the pinned KLayout 0.30.12 for the kit's PCells, so it needs an
+  environment of its own.
+- Its result is not repeatable. With `PYTHONHASHSEED` fixed, placement and
+  routing still change from run to run, and one of two runs ended with its
+  Metal1 area fixer UNSAT. The committed LEF must equal the rebuilt one.
+- Its technology has no pSD band, no tap strips and no well template. Its
+  layout of the latch bit had 68 errors in the kit's DRC deck (pSD, latch-up
+  and off-grid Metal1), which a klayout.db pass would have to redraw.
+- It cannot reserve a VVSS track, so VVSS became an ordinary small pin.
+- At its 0.96 um gate pitch the latch bit came out 8.64 by 3.78 um
+  (32.66 um2), twice the drawn cell's 16.33 um2 and over the 20 um2 goal.
+
+The page "lclayout trial of ugm_latbit_1" (doc/lclayout.rst) records what
+lclayout did with the latch bit, and
+`python -m ugmora.lclayout_trial` repeats that run in an environment of its
+own (`.venv-lclayout`).
 
 ## LEF
 
