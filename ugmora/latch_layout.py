@@ -255,10 +255,13 @@ class Latch:
         for gate in (self.output, self.forward, self.keeper, self.enable):
             self.add("GatPoly", box(gate.left, low, gate.right, high))
 
-        # gate-contact rows in the band between the two rows of devices
-        sn_y = self.n_top + POLY_CONT_TO_ACTIV + CONT // 2
+        # gate-contact rows in the band between the two rows of devices, clear of the supply stubs they cross
+        stubs = ("OS", "FS", "ES")
+        n_stub_top = max(self.metal_span(name, "n")[1] for name in stubs)
+        p_stub_bottom = min(self.metal_span(name, "p")[0] for name in stubs)
+        sn_y = max(self.n_top + POLY_CONT_TO_ACTIV + CONT // 2, n_stub_top + M1_SPACE + LINE // 2)
         s_y = sn_y + LINE_STEP
-        if s_y + CONT // 2 + POLY_CONT_TO_ACTIV > self.p_bottom:
+        if s_y + CONT // 2 + POLY_CONT_TO_ACTIV > self.p_bottom or s_y + LINE // 2 + M1_SPACE > p_stub_bottom:
             raise LayoutError(f"{self.params.cell}: the NMOS and PMOS leave no room for two rows of gate contacts")
 
         # SN: the output and keeper gates, from the strap left of the forward gate
