@@ -5,9 +5,9 @@ The latch bit stores one bit of a latch array and keeps it while the footer
 holds its switched ground VVSS a few hundred millivolts above VSS in drowsy
 mode. It is a transparent latch with a static output. Its storage loop and its
 output stage have their NMOS sources on VVSS, so that a footer can cut or clamp
-them. The enable inverter has its NMOS source on VSS, and no stage on VVSS
-sees D on a gate. The cell is single-height and sits in the kit's 3.78 um rows
-beside kit cells.
+them. No stage on VVSS sees D or the enable on a gate, and the cell holds no
+device that stays powered when the footer is off. The cell is single-height
+and sits in the kit's 3.78 um rows beside kit cells.
 
 Ports
 -----
@@ -16,33 +16,36 @@ Ports
 Port    Direction  Meaning
 ======  =========  ========================================================
 D       input      write data
-GATE_N  input      0 transparent (Q follows D), 1 opaque (Q holds)
+GATE    input      1 transparent (Q follows D), 0 opaque (Q holds)
+GATE_N  input      the complement of GATE
 Q       output     stored value, static
 VVSS    inout      switched ground from a footer (signal class)
 VDD     supply     top rail (power)
-VSS     supply     bottom rail (ground)
+VSS     supply     bottom rail (ground), substrate tap only
 ======  =========  ========================================================
+
+GATE and GATE_N are a complementary pair and must switch together. The
+periphery makes the pair once for each word, on VSS, so GATE is a true 0 V in
+standby. With GATE low and GATE_N high the write gate is off whatever VVSS
+does. The pair is declared to signoff with ``legal = "GATE ^ GATE_N"``.
 
 Circuit
 -------
 
 D enters through the write transmission gate into the storage node S. The
 forward inverter drives SN from S, and a weak keeper inverter feeds SN back
-to S. The output inverter drives Q from SN, so Q equals S. While GATE_N is low
-the write gate overrides the keeper. While GATE_N is high the keeper alone
-holds S.
+to S. The output inverter drives Q from SN, so Q equals S. While the write gate
+is open it overrides the keeper. While it is closed the keeper alone holds S.
 
 ======  ============  =======  =======  ======  =================
 Device  Model         Drain    Gate     Source  Size (W / L, um)
 ======  ============  =======  =======  ======  =================
-ENN     sg13_lv_nmos  EN       GATE_N   VSS     0.30 / 0.13
-ENP     sg13_lv_pmos  EN       GATE_N   VDD     0.45 / 0.13
-WN      sg13_lv_nmos  S        EN       D       0.40 / 0.13
-WP      sg13_lv_pmos  S        GATE_N   D       0.40 / 0.13
+WN      sg13_lv_nmos  S        GATE     D       0.40 / 0.13
+WP      sg13_lv_pmos  S        GATE_N   D       0.80 / 0.13
 FN      sg13_lv_nmos  SN       S        VVSS    0.40 / 0.13
 FP      sg13_lv_pmos  SN       S        VDD     0.55 / 0.13
-KN      sg13_lv_nmos  S        SN       VVSS    0.15 / 0.25
-KP      sg13_lv_pmos  S        SN       VDD     0.15 / 0.25
+KN      sg13_lv_nmos  S        SN       VVSS    0.15 / 0.60
+KP      sg13_lv_pmos  S        SN       VDD     0.15 / 0.60
 ON      sg13_lv_nmos  Q        SN       VVSS    0.55 / 0.13
 OP      sg13_lv_pmos  Q        SN       VDD     0.80 / 0.13
 ======  ============  =======  =======  ======  =================
@@ -51,23 +54,21 @@ All NMOS bodies are on VSS and all PMOS bodies on VDD. The sizes come from
 params/ugm_latbit_1.toml, and cells/ugm_latbit_1/ugm_latbit_1.spice is written
 from that file by ``python -m ugmora.schematic``.
 
-The keeper is not clocked. A clocked keeper needs a PMOS whose gate is the
-internal enable EN, and EN is low through every standby mode, so that thin-oxide
-PMOS would tunnel through its gate oxide all the time. With the unclocked
-keeper, the only gate that the always-on enable holds low in standby is the
-write gate's NMOS. The keeper is made weak by its length of 0.25 um and the least
-width. A longer keeper would write faster, but in the kit's models an sg13_lv
-device longer than the least length also leaks more.
+The keeper is not clocked, so no PMOS in the cell takes an enable on its gate.
+A clocked keeper would need a PMOS on GATE, which is low through every standby
+mode, and that thin-oxide device would tunnel through its gate all the time.
+A write is therefore ratioed. Writing a 1 over a stored 0 is the hard case,
+because the keeper NMOS pulls S towards VVSS while the write gate pulls it up.
+The keeper's length of 0.60 um and the write PMOS's width of 0.80 um set that
+ratio (design review L1).
 
 Using the cell in a block
 -------------------------
 
 These rules belong to the block around the cell:
 
-* Hold GATE_N high and D at VDD in every standby mode. With D low and the
-  write gate's NMOS at 0 V, S at the drowsy VVSS level would see a gate-source
-  voltage near zero on a device whose drain is pulled low, and the section
-  would leak through it.
+* Drive GATE and GATE_N from always-on cells on VSS, and hold GATE low,
+  GATE_N high and D at VDD in every standby mode.
 * Load Q in standby only with a gate that stays off when Q is at the drowsy
   VVSS level, such as a NAND2 whose other input is held low.
 * Write at most K cells on one footer at once, where K is the number that the
@@ -81,31 +82,32 @@ The cell is 4.32 um wide (9 CoreSite sites) and 3.78 um high, so its area is
 16.33 um2 (figure ugm_latbit_1.area_um2 of ``signoff run
 signoff/ugmora.toml``), against 30.84 um2 for the kit's sg13g2_dlhq_1. It is
 drawn with klayout.db by ugmora/latch_layout.py from shapes of the kit's
-layers, not from PCells, because the five gate columns share their diffusion
+layers, not from PCells, because the four gate columns share their diffusion
 and the keeper is narrower than the regions beside it.
 
 The diffusion runs, left to right and alike in both rows, as Q, output gate,
-supply, break, SN, forward gate, supply, keeper gate, S, write gate, D, break,
-EN, enable gate, supply. Every horizontal wire then crosses poly only. The two
-wires that must pass the D strap, EN to the write NMOS and GATE_N to the write
-PMOS, run in poly under it, so the write gate is drawn as two poly pieces.
+supply, break, SN, forward gate, supply, keeper gate, S, write gate, D. Every
+horizontal wire then crosses poly only. The write gate is drawn as two poly
+pieces, each with an arm that passes under the D strap to its pin pad, so
+GATE and GATE_N need no metal across D.
 
 =========  ================================================================
 Pin        Shape
 =========  ================================================================
-D          vertical Metal1 strap, 0.16 um wide, x = 2.92 to 3.08 um
-Q          vertical Metal1 strap, 0.16 um wide, x = 0.19 to 0.35 um
-GATE_N     Metal1 pad, 0.38 by 0.26 um, right of the enable gate
-VVSS       horizontal Metal1 track, y = 0.44 to 0.65 um, x = 0.24 to 3.79 um
+D          vertical Metal1 strap, 0.21 um wide, x = 3.27 to 3.48 um
+Q          vertical Metal1 strap, 0.21 um wide, x = 0.19 to 0.40 um
+GATE       Metal1 pad, 0.30 by 0.30 um, x = 3.69 um, y = 1.195 um
+GATE_N     Metal1 pad, 0.30 by 0.30 um, x = 3.69 um, y = 2.11 um
+VVSS       horizontal Metal1 track, y = 0.44 to 0.65 um, x = 0.24 to 4.08 um
 VDD, VSS   0.44 um Metal1 rails on the top and bottom edges
 =========  ================================================================
 
-The VVSS track runs just above the VSS rail, 0.22 um from it (rule M1.e for a
-line beside a wide rail), and stops 0.24 um short of the left side and well
-short of the right side, so two cells in a row never join their VVSS through
-abutment. It is 0.21 um high, which takes a Via1 with its Metal1 enclosure
-anywhere along it. The block connects each cell's track to its footer's VVSS
-net on Metal2.
+Every signal pin takes a Via1 with its Metal1 enclosure. The VVSS track runs
+just above the VSS rail, 0.22 um from it (rule M1.e for a line beside a wide
+rail), and stops 0.24 um short of both sides, so two cells in a row never join
+their VVSS through abutment. The block connects each cell's track to its
+footer's VVSS net on Metal2. A Via1 on the track puts its Metal2 0.255 um from
+the Metal2 pad that the block's power grid places on the VSS rail.
 
 The substrate tap under VSS and the well tap under VDD span the cell as in the
 kit's cells. VVSS reaches only the sources of the forward, keeper and output
@@ -131,10 +133,10 @@ lvs, pex, lef, original, abutment and rebuilt checks of ``signoff run
 signoff/ugmora.toml`` pass for it. Its logic, Liberty and arcs come with the
 characterisation and stay on signoff/pending until then.
 
-The same checks (drc, lvs and abutment) were run on six more parameter sets,
+The drc, lvs and abutment checks were also run on six more parameter sets,
 each drawn, given its LEF and checked in a folder of its own: a keeper at
-L = 0.13 um and at L = 1 um (5.28 um wide), a write gate of 0.15 um (4.8 um
-wide), an output NMOS of 0.63 um, an output PMOS of 0.895 um, and every
+L = 0.13 um (3.84 um wide) and at L = 1 um (4.8 um wide), a write gate of
+0.15 um, an output NMOS of 0.63 um, an output PMOS of 0.895 um, and every
 device at W = 0.15 um.
 
 lclayout

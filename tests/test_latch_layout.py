@@ -14,9 +14,11 @@ from ugmora.latch_layout import SITE, TRACK_FROM_SIDE, Latch, LayoutError
 ROOT = Path(__file__).resolve().parents[1]
 LATCH = ROOT / "params" / "ugm_latbit_1.toml"
 
-# a Via1 (V1.a) with Metal1 around it (V1.c) must land anywhere along the VVSS track
+# a Via1 (V1.a) with Metal1 around it (V1.c, and V1.c1 on two opposite sides) must land on every signal pin
 VIA_LANDING = 190 + 2 * 10
+VIA_LANDING_LONG = 190 + 2 * 50
 TRACK_SITES = 5
+SIGNALS = ("D", "GATE", "GATE_N", "Q", "VVSS")
 
 
 @pytest.fixture(scope="module")
@@ -77,6 +79,37 @@ def test_track_check_catches_a_bad_track(default, grow):
         check_track(latch)
 
 
+def pin_shape(latch, name):
+    pins = db.Region(latch.layer("Metal1.pin"))
+    for text in latch.layer("Metal1.text").each():
+        if text.text_string == name:
+            spot = db.Region(db.Box(text.text_pos.x - 1, text.text_pos.y - 1, text.text_pos.x + 1, text.text_pos.y + 1))
+            touched = pins.interacting(spot)
+            assert touched.count() == 1, f"{name} label is not on exactly one pin shape"
+            return touched.bbox()
+    raise AssertionError(f"no label {name}")
+
+
+def takes_a_via(shape):
+    short, long = sorted((shape.width(), shape.height()))
+    return short >= VIA_LANDING and long >= VIA_LANDING_LONG
+
+
+@pytest.mark.parametrize("name", SIGNALS)
+def test_signal_pins_take_a_via(drawn, name):
+    shape = pin_shape(drawn, name)
+    print(f"latch layout: {name} pin {shape.width()} by {shape.height()} nm")
+    assert takes_a_via(shape)
+
+
+def test_via_check_catches_a_thin_pin():
+    print("latch layout: pins just under a Via1 landing fail")
+    assert not takes_a_via(db.Box(0, 0, VIA_LANDING - 5, 2000))
+    assert not takes_a_via(db.Box(0, 0, 2000, VIA_LANDING - 5))
+    assert not takes_a_via(db.Box(0, 0, VIA_LANDING, VIA_LANDING_LONG - 5))
+    assert takes_a_via(db.Box(0, 0, VIA_LANDING_LONG, VIA_LANDING))
+
+
 def test_cell_is_nine_sites(drawn):
     print(f"latch layout: {drawn.width} nm wide")
     assert drawn.width == 9 * SITE
@@ -88,8 +121,11 @@ LIMITS = [
     ("output", {"wn_um": 0.635}, "reaches the well"),
     ("output", {"wp_um": 0.895}, None),
     ("output", {"wp_um": 0.9}, "no room for two rows of gate contacts"),
+    ("write", {"wp_um": 0.895}, None),
+    ("write", {"wp_um": 0.9}, "no room for two rows of gate contacts"),
     ("keeper", {"lp_um": 0.3}, "need the same L"),
     ("keeper", {"ln_um": 1.0, "lp_um": 1.0}, None),
+    ("keeper", {"stack": 4}, None),
 ]
 
 

@@ -14,8 +14,8 @@ REPO = Path(__file__).resolve().parents[1]
 LATCH = REPO / "params" / "ugm_latbit_1.toml"
 NETLIST = REPO / "cells" / "ugm_latbit_1" / "ugm_latbit_1.spice"
 
-# stages whose NMOS sources the footer switches
-STORAGE = ("XFN", "XKN", "XON")
+# devices whose sources the footer switches
+STORAGE = ("XFN", "XKN2", "XON")
 
 
 @pytest.fixture(scope="module")
@@ -33,17 +33,29 @@ def test_ports_and_sizes(netlist):
     print(f"latch schematic: {len(netlist['devices'])} devices, ports {' '.join(netlist['ports'])}")
     assert netlist["name"] == "ugm_latbit_1"
     assert netlist["ports"] == list(LATCH_PORTS)
-    assert len(netlist["devices"]) == 2 * len(LATCH_STAGES)
-    names = {"enable": "EN", "write": "W", "forward": "F", "keeper": "K", "output": "O"}
-    for section, prefix in names.items():
+    assert len(netlist["devices"]) == 6 + 2 * params.keeper.stack
+    stack = range(1, params.keeper.stack + 1)
+    for section in ("write", "forward", "output", "keeper"):
         stage = getattr(params, section)
+        letter = section[0].upper()
         for polarity, model, w_um, l_um in (("N", stage.nmos_model, stage.wn_um, stage.ln_um),
                                             ("P", stage.pmos_model, stage.wp_um, stage.lp_um)):
-            device = netlist["devices"][f"X{prefix}{polarity}"]
-            print(f"latch schematic:   X{prefix}{polarity} {device['model']} w={device['values']['w']}")
-            assert device["model"] == model
-            assert um(device["values"]["w"]) == pytest.approx(w_um)
-            assert um(device["values"]["l"]) == pytest.approx(l_um)
+            names = [f"XK{polarity}{index}" for index in stack] if section == "keeper" else [f"X{letter}{polarity}"]
+            for name in names:
+                device = netlist["devices"][name]
+                print(f"latch schematic:   {name} {device['model']} w={device['values']['w']}")
+                assert device["model"] == model
+                assert um(device["values"]["w"]) == pytest.approx(w_um)
+                assert um(device["values"]["l"]) == pytest.approx(l_um)
+
+
+def test_keeper_stacks_in_series(netlist):
+    print("latch schematic: the keeper runs S, KN1, VVSS and S, KP1, VDD, gates on SN")
+    devices = netlist["devices"]
+    assert terminals(devices["XKN1"]) == ("S", "SN", "KN1", "VSS")
+    assert terminals(devices["XKN2"]) == ("KN1", "SN", "VVSS", "VSS")
+    assert terminals(devices["XKP1"]) == ("S", "SN", "KP1", "VDD")
+    assert terminals(devices["XKP2"]) == ("KP1", "SN", "VDD", "VDD")
 
 
 def test_no_inverter_on_d(netlist):
@@ -56,11 +68,11 @@ def test_no_inverter_on_d(netlist):
 
 
 def test_storage_sources_on_vvss(netlist):
-    print("latch schematic: forward, keeper and output NMOS sources on VVSS, enable NMOS on VSS")
+    print("latch schematic: forward, keeper and output NMOS sources on VVSS, none on VSS")
     devices = netlist["devices"]
     for name in STORAGE:
         assert terminals(devices[name])[2] == "VVSS", name
-    assert terminals(devices["XENN"])[2] == "VSS"
+    assert not [name for name, device in devices.items() if "VSS" in terminals(device)[:3]]
     on_vvss = sorted(name for name, device in devices.items() if "VVSS" in device["nets"])
     assert on_vvss == sorted(STORAGE)
     for name in on_vvss:
@@ -77,10 +89,11 @@ def test_only_vss_on_the_substrate(netlist):
 
 
 def test_gates_held_low_in_standby_are_nmos(netlist):
-    print("latch schematic: with GATE_N high only NMOS gates sit on EN")
-    for name, device in netlist["devices"].items():
-        if terminals(device)[1] == "EN":
-            assert device["model"].endswith("nmos"), f"{name} is a PMOS on EN, which is low in standby"
+    print("latch schematic: GATE, low in standby, reaches NMOS gates only")
+    on_gate = [name for name, device in netlist["devices"].items() if terminals(device)[1] == "GATE"]
+    assert on_gate == ["XWN"]
+    for name in on_gate:
+        assert netlist["devices"][name]["model"].endswith("nmos"), f"{name} is a PMOS held on by GATE in standby"
 
 
 def test_checks_catch_an_inverter_on_d():

@@ -17,7 +17,7 @@ def test_convert_names_device_types():
     cards = [line for line in text.splitlines() if line.startswith("M")]
     assert len(cards) == 10
     assert all(card.split()[5] in ("nmos", "pmos") for card in cards)
-    assert "MENN EN GATE_N VSS VSS nmos W=0.3u L=0.13u" in cards
+    assert "MKN2 KN1 SN VVSS VSS nmos W=0.15u L=0.13u" in cards
 
 
 @pytest.mark.parametrize("body, message", [

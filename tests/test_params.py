@@ -128,6 +128,10 @@ LATCH_FAILING = [
     ("latch_width_under_min", "keeper.wn_um", "under the least W of 0.15 um"),
     ("latch_unknown_key", "write.vt", "unknown key"),
     ("latch_kit_nokit", "kit", "'nokit' is not the kit"),
+    ("latch_stack_zero", "keeper.stack", "0 is not a whole number from 1 to 4"),
+    ("latch_stack_over", "keeper.stack", "5 is not a whole number from 1 to 4"),
+    ("latch_stack_text", "keeper.stack", "'2' is not a whole number"),
+    ("latch_stack_missing", "keeper.stack", "missing"),
 ]
 
 
@@ -147,7 +151,9 @@ def test_latch_loads():
     print(f"params: loading {LATCH.relative_to(REPO)}")
     params = load_latch(LATCH)
     assert params.cell == "ugm_latbit_1"
-    assert (params.keeper.wn_um, params.keeper.ln_um) == (0.15, 0.25)
+    assert (params.keeper.wn_um, params.keeper.ln_um, params.keeper.stack) == (0.15, 0.13, 2)
+    assert (params.write.wn_um, params.write.wp_um) == (0.40, 0.80)
+    assert load_latch(case_path("latch_stack_at_max")).keeper.stack == 4
     assert (params.output.wn_um, params.output.wp_um) == (0.55, 0.80)
 
 

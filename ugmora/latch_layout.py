@@ -40,12 +40,15 @@ NWELL_TO_N = 310              # NW.d
 PSD_TO_N = 180                # pSD.d
 
 # the cell's own choices
-EDGE = 120                    # first Activ edge from the cell side
+EDGE = 170                    # first Activ edge from the cell side
 NMOS_BOTTOM = 810
 PMOS_TOP = 3195
 TRACK = (440, 650)            # VVSS track on Metal1, clear of the wide VSS rail by M1.e
 TRACK_FROM_SIDE = 240
 PAD = CONT + 2 * POLY_OVER_CONT
+STRAP = 210                   # D and Q straps take a Via1 with its Metal1 enclosure
+PIN = 300                     # GATE and GATE_N pads, square, at least M1.d in area
+SIDE_SPACE = 90               # half of M1.b and Gat.b to the next cell
 LINE = CONT + 2 * M1_END      # a Metal1 line that ends flush with its contact
 CONTACT_SHIFT = 100           # gate contacts step off the gate, away from the strap beside it
 LINE_STEP = 500               # the S line above the SN line, so that their pads clear by Gat.b
@@ -66,28 +69,32 @@ def nm(value_um):
 
 @dataclass
 class Gate:
+    """A gate column, or a stack of gate lines on one net with uncontacted diffusion between them"""
     name: str
     width_n: int
     width_p: int
     length: int
+    count: int = 1
     left: int = 0
 
     @property
+    def span(self):
+        return self.count * self.length + (self.count - 1) * POLY_SPACE
+
+    @property
     def right(self):
-        return self.left + self.length
+        return self.left + self.span
 
     @property
     def center(self):
-        return self.left + self.length // 2
+        return self.left + self.span // 2
+
+    def lines(self):
+        return [self.left + index * (self.length + POLY_SPACE) for index in range(self.count)]
 
 
 class Latch:
-    """Ten devices in five gate columns: output, forward, keeper, write, enable.
-
-    The diffusion runs Q | O | supply || SN | F | supply | K | S | W | D || EN | enable | supply
-    in both rows, so that every horizontal wire crosses only poly, and the two horizontal
-    wires that must cross a strap (EN and GATE_N to the write gate) run in poly.
-    """
+    """Gate columns for the output, forward, keeper and write stages"""
 
     def __init__(self, params):
         self.params = params
@@ -101,9 +108,10 @@ class Latch:
                                   f"so its NMOS and PMOS need the same L")
         gate = {name: Gate(name, nm(inverter.wn_um), nm(inverter.wp_um), nm(inverter.ln_um))
                 for name, inverter in stage.items()}
+        gate["keeper"].count = params.keeper.stack
         self.output, self.forward, self.keeper = gate["output"], gate["forward"], gate["keeper"]
-        self.write, self.enable = gate["write"], gate["enable"]
-        self.gates = [self.output, self.forward, self.keeper, self.write, self.enable]
+        self.write = gate["write"]
+        self.gates = [self.output, self.forward, self.keeper, self.write]
 
     def layer(self, name):
         return self.top.shapes(self.layout.layer(*LAYERS[name]))
@@ -136,7 +144,7 @@ class Latch:
             nonlocal x
             x += gap(item)
             item.left = x
-            x += item.length + gap(item)
+            x += item.span + gap(item)
 
         def split():
             nonlocal x
@@ -153,20 +161,12 @@ class Latch:
         column("S")
         gate(self.write)
         column("D")
-        split()
-        self.break_left = x
-        column("EN")
-        gate(self.enable)
-        column("ES")
-        right = x + ACTIV_OVER_CONT + EDGE
-        self.width = -(-right // SITE) * SITE
 
-        # spend the slack on the second break, where the EN contact is tightest
-        slack = self.width - right
-        for name in ("EN", "ES"):
-            self.columns[name] += slack
-        self.enable.left += slack
-        self.break_left += slack
+        # GATE and GATE_N pads right of D, Cnt.e clear of its diffusion
+        x += ACTIV_OVER_CONT + POLY_CONT_TO_ACTIV
+        self.pin_left = x
+        right = max(x + CONT // 2 + PAD // 2, x + PIN) + SIDE_SPACE
+        self.width = -(-right // SITE) * SITE
 
     # diffusion, one piece per run of columns
     def region_height(self, left, right, polarity):
@@ -186,7 +186,6 @@ class Latch:
             [("Q", None, self.output), ("OS", self.output, None)],
             [("SN", None, self.forward), ("FS", self.forward, self.keeper),
              ("S", self.keeper, self.write), ("D", self.write, None)],
-            [("EN", None, self.enable), ("ES", self.enable, None)],
         ]
         self.contact_rows = {}
         for polarity in ("n", "p"):
@@ -234,10 +233,10 @@ class Latch:
         low, high = self.contact_rows[name, polarity]
         return low - M1_END, high + M1_END
 
-    def strap(self, name):
+    def strap(self, name, left=CONT // 2, right=CONT // 2):
         """Vertical Metal1 from the NMOS contacts to the PMOS contacts."""
         x = self.columns[name]
-        shape = box(x - CONT // 2, self.metal_span(name, "n")[0], x + CONT // 2, self.metal_span(name, "p")[1])
+        shape = box(x - left, self.metal_span(name, "n")[0], x + right, self.metal_span(name, "p")[1])
         self.add("Metal1", shape)
         return shape
 
@@ -252,11 +251,12 @@ class Latch:
     def draw_gates(self):
         low = NMOS_BOTTOM - POLY_END
         high = PMOS_TOP + POLY_END
-        for gate in (self.output, self.forward, self.keeper, self.enable):
-            self.add("GatPoly", box(gate.left, low, gate.right, high))
+        for gate in (self.output, self.forward, self.keeper):
+            for left in gate.lines():
+                self.add("GatPoly", box(left, low, left + gate.length, high))
 
         # gate-contact rows in the band between the two rows of devices, clear of the supply stubs they cross
-        stubs = ("OS", "FS", "ES")
+        stubs = ("OS", "FS")
         n_stub_top = max(self.metal_span(name, "n")[1] for name in stubs)
         p_stub_bottom = min(self.metal_span(name, "p")[0] for name in stubs)
         sn_y = max(self.n_top + POLY_CONT_TO_ACTIV + CONT // 2, n_stub_top + M1_SPACE + LINE // 2)
@@ -275,54 +275,31 @@ class Latch:
         x = self.gate_contact(self.forward, s_y, CONTACT_SHIFT)
         self.add("Metal1", box(x - CONT // 2, s_y - LINE // 2, strap.right, s_y + LINE // 2))
 
-        # write gate in two pieces: NMOS on EN, PMOS on GATE_N
-        write, enable = self.write, self.enable
-        n_arm = max(NMOS_BOTTOM + self.region_height(write, None, "n"),
-                    NMOS_BOTTOM + self.region_height(None, enable, "n")) + POLY_TO_ACTIV
-        p_arm = min(PMOS_TOP - self.region_height(write, None, "p"),
-                    PMOS_TOP - self.region_height(None, enable, "p")) - POLY_TO_ACTIV
-        d_activ = self.columns["D"] + CONT // 2 + ACTIV_OVER_CONT
-        en_x = d_activ + POLY_TO_ACTIV + PAD // 2
-        if en_x + PAD // 2 + POLY_SPACE > enable.left:
-            raise LayoutError(f"{self.params.cell}: no room for the EN contact between D and the enable gate")
-        en_y = max(n_arm + POLY_TO_ACTIV, NMOS_BOTTOM + self.region_height(None, enable, "n") + POLY_CONT_TO_ACTIV) + CONT // 2
-        self.add("GatPoly", box(write.left, low, write.right, n_arm + 130))
-        self.add("GatPoly", box(write.left, n_arm, en_x, n_arm + 130))
-        self.add("GatPoly", box(en_x - PAD // 2, en_y - PAD // 2, en_x + PAD // 2, en_y + PAD // 2))
-        self.add("Cont", box(en_x - CONT // 2, en_y - CONT // 2, en_x + CONT // 2, en_y + CONT // 2))
-        self.add("GatPoly", box(write.left, p_arm - 130, write.right, high))
-        self.add("GatPoly", box(write.left, p_arm - 130, enable.right, p_arm))
-        if n_arm + 130 + POLY_SPACE > p_arm - 130:
-            raise LayoutError(f"{self.params.cell}: no room between the write gate's two poly arms")
-        self.en_contact = (en_x, en_y)
+        # write gate in two pieces, NMOS on GATE and PMOS on GATE_N, each with an arm under D to its pad
+        write = self.write
+        n_arm = NMOS_BOTTOM + self.region_height(write, None, "n") + POLY_TO_ACTIV
+        p_arm = PMOS_TOP - self.region_height(write, None, "p") - POLY_TO_ACTIV
+        x = self.pin_left + CONT // 2
+        for name, piece, arm, y in (("GATE", box(write.left, low, write.right, n_arm + 130), box(write.left, n_arm, x, n_arm + 130), n_arm + 65),
+                                    ("GATE_N", box(write.left, p_arm - 130, write.right, high), box(write.left, p_arm - 130, x, p_arm), p_arm - 65)):
+            self.add("GatPoly", piece)
+            self.add("GatPoly", arm)
+            self.add("GatPoly", box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
+            self.add("Cont", box(x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2))
+            self.pin(name, box(self.pin_left, y - PIN // 2, self.pin_left + PIN, y + PIN // 2))
 
-        # EN: both drains and the write NMOS gate
-        strap = self.strap("EN")
-        self.add("Metal1", box(en_x - CONT // 2, en_y - LINE // 2, strap.right, en_y + LINE // 2))
-        d_strap = self.strap("D")
-        if en_x - CONT // 2 - d_strap.right < M1_SPACE:
-            raise LayoutError(f"{self.params.cell}: the EN contact is too close to D")
+        # D and Q straps widened away from their neighbours
+        wide = STRAP - CONT // 2
+        self.pin("D", self.strap("D", left=wide))
+        self.pin("Q", self.strap("Q", left=wide))
 
-        # GATE_N pin beside the enable gate
-        x = self.gate_contact(enable, s_y, CONTACT_SHIFT)
-        self.pin("GATE_N", box(x - CONT // 2, s_y - LINE // 2, x - CONT // 2 + 380, s_y + LINE // 2))
-        self.pin("D", d_strap)
-        self.pin("Q", self.strap("Q"))
-
-    # supplies: VDD and VSS to the rails, VVSS down to its track
+    # supplies: VDD up to the rail, VVSS down to its track
     def draw_supplies(self):
-        for name in ("OS", "FS", "ES"):
-            low, high = self.metal_span(name, "p")
-            x = self.columns[name]
-            self.add("Metal1", box(x - CONT // 2, low, x + CONT // 2, ROW))
-
-        x = self.columns["ES"]
-        self.add("Metal1", box(x - CONT // 2, 0, x + CONT // 2, self.metal_span("ES", "n")[1]))
         for name in ("OS", "FS"):
             x = self.columns[name]
+            self.add("Metal1", box(x - CONT // 2, self.metal_span(name, "p")[0], x + CONT // 2, ROW))
             self.add("Metal1", box(x - CONT // 2, TRACK[0], x + CONT // 2, self.metal_span(name, "n")[1]))
-        end = self.columns["ES"] - CONT // 2 - M1_SPACE
-        self.pin("VVSS", box(TRACK_FROM_SIDE, TRACK[0], end, TRACK[1]))
+        self.pin("VVSS", box(TRACK_FROM_SIDE, TRACK[0], self.width - TRACK_FROM_SIDE, TRACK[1]))
 
     # rails, taps, well and implant
     def draw_rows(self):

@@ -25,6 +25,7 @@ FOOTER_PINS = {
 }
 LATCH_PINS = {
     "D": ("input", "signal"),
+    "GATE": ("input", "signal"),
     "GATE_N": ("input", "signal"),
     "Q": ("output", "signal"),
     "VVSS": ("inout", "signal"),

@@ -55,20 +55,25 @@ class FooterParams:
 
 
 @dataclass(frozen=True)
+class Keeper(Inverter):
+    stack: int
+
+
+@dataclass(frozen=True)
 class LatchParams:
     cell: str
     kit: str
-    enable: Inverter
     write: Inverter
     forward: Inverter
-    keeper: Inverter
+    keeper: Keeper
     output: Inverter
     source: Path
 
 
 TOP_KEYS = ("cell", "kit")
-# latch bit stages: enable inverter, write gate, storage inverter, weak keeper, output inverter
-LATCH_STAGES = ("enable", "write", "forward", "keeper", "output")
+# latch bit stages: write gate, storage inverter, weak keeper, output inverter
+LATCH_STAGES = ("write", "forward", "keeper", "output")
+MAX_STACK = 4
 SECTIONS = ("ms", "ms1", "ms2", "md", "inverter")
 DEVICE_KEYS = ("model", "w_um", "l_um")
 SECTION_KEYS = {
@@ -224,9 +229,16 @@ class _Reader:
         for section in LATCH_STAGES:
             if not isinstance(data[section], dict):
                 self.fail(section, "must be a [section]")
-            self.check_names(data[section], SECTION_KEYS["inverter"], f"{section}.")
+            keys = SECTION_KEYS["inverter"] + (("stack",) if section == "keeper" else ())
+            self.check_names(data[section], keys, f"{section}.")
         cell = self.cell_and_kit(data)
         stages = {section: self.inverter(data[section], section) for section in LATCH_STAGES}
+
+        # the keeper's devices in series, to weaken it without the leakage of a long channel
+        stack = data["keeper"]["stack"]
+        if isinstance(stack, bool) or not isinstance(stack, int) or not 1 <= stack <= MAX_STACK:
+            self.fail("keeper.stack", f"{stack!r} is not a whole number from 1 to {MAX_STACK}")
+        stages["keeper"] = Keeper(**vars(stages["keeper"]), stack=stack)
         return LatchParams(cell=cell, kit=data["kit"], source=self.path, **stages)
 
 

@@ -8,7 +8,7 @@ from ugmora.params import FooterParams, ParamError, load_any
 
 REPO = Path(__file__).resolve().parents[1]
 PORTS = ("SLEEP", "DROWSY", "VVSS", "VDD", "VSS")
-LATCH_PORTS = ("D", "GATE_N", "Q", "VVSS", "VDD", "VSS")
+LATCH_PORTS = ("D", "GATE", "GATE_N", "Q", "VVSS", "VDD", "VSS")
 
 
 def _um(value):
@@ -37,12 +37,10 @@ def _devices(params):
 
 
 def _latch_devices(params):
-    """Stage, drain, gate, source of each NMOS and PMOS. Only the enable inverter's NMOS is on VSS."""
+    """Name, drain, gate, source and body of each device, with its model and size"""
     stages = [
-        ("EN", "enable", "EN", "GATE_N", "VSS", "EN", "GATE_N", "VDD"),
-        ("W", "write", "S", "EN", "D", "S", "GATE_N", "D"),
+        ("W", "write", "S", "GATE", "D", "S", "GATE_N", "D"),
         ("F", "forward", "SN", "S", "VVSS", "SN", "S", "VDD"),
-        ("K", "keeper", "S", "SN", "VVSS", "S", "SN", "VDD"),
         ("O", "output", "Q", "SN", "VVSS", "Q", "SN", "VDD"),
     ]
     devices = []
@@ -50,6 +48,16 @@ def _latch_devices(params):
         stage = getattr(params, section)
         devices.append((f"X{name}N", (n_drain, n_gate, n_source, "VSS"), stage.nmos_model, stage.wn_um, stage.ln_um, 1))
         devices.append((f"X{name}P", (p_drain, p_gate, p_source, "VDD"), stage.pmos_model, stage.wp_um, stage.lp_um, 1))
+
+    # keeper stacks from S to VVSS and to VDD, all gates on SN
+    keeper = params.keeper
+    for polarity, source, body, model, w_um, l_um in (
+            ("N", "VVSS", "VSS", keeper.nmos_model, keeper.wn_um, keeper.ln_um),
+            ("P", "VDD", "VDD", keeper.pmos_model, keeper.wp_um, keeper.lp_um)):
+        nodes = ["S"] + [f"K{polarity}{index}" for index in range(1, keeper.stack)] + [source]
+        for index in range(keeper.stack):
+            devices.append((f"XK{polarity}{index + 1}", (nodes[index], "SN", nodes[index + 1], body),
+                            model, w_um, l_um, 1))
     return devices
 
 

@@ -3,19 +3,11 @@
 cell = "ugm_latbit_1"
 kit = "ihp-sg13g2"
 
-[enable]        # GATE_N to EN, NMOS source on VSS so that EN is a true 0 in standby
-nmos_model = "sg13_lv_nmos"
-pmos_model = "sg13_lv_pmos"
-wn_um = 0.30
-wp_um = 0.45
-ln_um = 0.13
-lp_um = 0.13
-
-[write]         # transmission gate from D to S, NMOS on EN and PMOS on GATE_N
+[write]         # transmission gate from D to S, NMOS on GATE and PMOS on GATE_N
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
 wn_um = 0.40
-wp_um = 0.40
+wp_um = 0.80
 ln_um = 0.13
 lp_um = 0.13
 
