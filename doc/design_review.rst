@@ -233,3 +233,90 @@ drawn after these findings.
 One case was not confirmed: each footer blocks vertical Metal2 routing over
 part of its width. A block at about 30% utilisation still routed with no
 violation.
+
+Review of the latch bit
+-----------------------
+
+The first latch bit took GATE_N alone and made its own enable with an
+inverter in every cell, and its keeper was a single inverter of 0.15 by
+0.25 um. A reviewer who saw only the requirements and this change simulated
+the extracted cell with ngspice, alone and as 32 cells on the extracted
+footer, and measured its pins. The layout now in the repository was drawn
+after these findings, and every run named under "Covered by" was repeated on
+its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Writing a 1 over a stored 0 fights the keeper NMOS, which was about as
+       strong as the write gate. With D from an ideal source the cell flipped
+       only with D above 1.030 V at fs, -40 C, 1.08 V (a margin of 50 mV).
+       With D from a sg13g2_buf_1 the write never completed there: S stayed
+       at 0.383 V for 19 ns. Over 100 mismatch samples at that corner the
+       margin was 48 mV on average with a standard deviation of 17 mV, and
+       one sample did not flip with D at VDD.
+     - serious
+     - The write PMOS is 0.80 um wide and the keeper is two devices of
+       0.15 by 0.13 um in series on each side. A single keeper of 0.60 um
+       length gave the same margin, but raised the section's ungated
+       leakage from 2.62 to 4.40 nA at tt, 25 C, because a longer sg13_lv
+       channel leaks more.
+     - The review's DC sweep of D on the extracted cell, 270 cases (tt, ss,
+       ff, sf and fs at -40, 25 and 125 C, 1.08, 1.2 and 1.32 V, VVSS at 0,
+       0.05 and 0.1 V): least margin 0.228 V for a 1 (fs, -40 C, 1.08 V)
+       and 0.308 V for a 0. The review's transient with sg13g2_buf_1
+       drivers, 180 cases: every write completes, the slowest D to Q in
+       258 ps. The review's mismatch run, 30 samples at fs, -40 C, 1.08 V:
+       every sample flips, margin 0.224 V on average with a standard
+       deviation of 14.5 mV and 0.196 V at least. signoff's arcs check of
+       setup, hold and pulse width comes with the Liberty (ugmora:arcs).
+   * - L2
+     - The cell's own enable inverter stayed powered in deep sleep, where the
+       footer cuts everything else. Its off PMOS and the gate of its on NMOS
+       leaked 26.7 pA a cell, so 32 cells in deep sleep drew 0.906 nA
+       against 3.69 nA ungated at tt, 25 C, 24.5% against the limit of 1%.
+     - serious
+     - The cell takes GATE and GATE_N, made once for each word by the
+       always-on periphery, so no device in the cell stays powered when the
+       footer is off. The plan allows the pair, declared with ``legal``.
+     - The review's leakage run repeated: 0.044 nA in deep sleep against
+       2.62 nA ungated at tt, 25 C (1.66%), which is the footer's own 42.6 pA.
+       That ratio, 0.58 to 3.12% over the corners, belongs to the footer's
+       sizing and stays open under the sleep_leakage row of the modes bench
+       (brief:proof:theorem1, brief:loop:sizing).
+   * - L3
+     - D and Q were 0.16 um Metal1 straps over their whole length, where a
+       Via1 needs 0.21 by 0.29 um of Metal1, so a router would have to add
+       metal to reach them.
+     - minor
+     - D and Q are 0.21 um wide, and GATE and GATE_N are 0.30 um square
+       pads.
+     - tests/test_latch_layout.py (every signal pin takes a Via1 with its
+       enclosure, and a pin 5 nm short of it fails). The routed block
+       (ugmora:routed).
+
+These runs of the review were repeated on the final cell and held. No
+thin-oxide PMOS has its gate on a net that is low in standby. The footer's
+delay loss on the D to Q write, with 32 cells on the extracted footer, a
+26 ohm link and K = 1 or 2 cells written at once, is at most 3.98% (a 1
+written into two cells at ss, 125 C), against the limit of 5%. The run does
+not include the section's VVSS wire, which the delay_loss bench adds.
+
+Drowsy retention held in 627 of 630 operating points (every corner at -40, 25
+and 125 C, VDD of 1.08, 1.2 and 1.32 V, VVSS forced from 0.30 to 0.80 V, both
+stored values). The three points that lost a stored 0 are at sf, VDD of
+1.08 V and VVSS of 0.80 V, at each temperature, where the cell keeps only
+0.28 V of swing. The first cell held there. The drowsy VVSS that the footer
+set in the review's leakage run was at most 0.392 V, and the retention bench
+will judge the cell at the levels the footer sets.
+
+With the enable pair the drowsy leakage of the section is 53% of its ungated
+leakage at tt, 25 C and 70% at ss, 125 C, against the drowsy_leakage limit of
+0.7, so the modes bench has little room at ss.

@@ -33,8 +33,8 @@ Circuit
 -------
 
 D enters through the write transmission gate into the storage node S. The
-forward inverter drives SN from S, and a weak keeper inverter feeds SN back
-to S. The output inverter drives Q from SN, so Q equals S. While the write gate
+forward inverter drives SN from S, and a weak keeper feeds SN back to S. The
+keeper is an inverter whose NMOS and PMOS are each two devices in series. The output inverter drives Q from SN, so Q equals S. While the write gate
 is open it overrides the keeper. While it is closed the keeper alone holds S.
 
 ======  ============  =======  =======  ======  =================
@@ -44,8 +44,10 @@ WN      sg13_lv_nmos  S        GATE     D       0.40 / 0.13
 WP      sg13_lv_pmos  S        GATE_N   D       0.80 / 0.13
 FN      sg13_lv_nmos  SN       S        VVSS    0.40 / 0.13
 FP      sg13_lv_pmos  SN       S        VDD     0.55 / 0.13
-KN      sg13_lv_nmos  S        SN       VVSS    0.15 / 0.60
-KP      sg13_lv_pmos  S        SN       VDD     0.15 / 0.60
+KN1     sg13_lv_nmos  S        SN       KN1     0.15 / 0.13
+KN2     sg13_lv_nmos  KN1      SN       VVSS    0.15 / 0.13
+KP1     sg13_lv_pmos  S        SN       KP1     0.15 / 0.13
+KP2     sg13_lv_pmos  KP1      SN       VDD     0.15 / 0.13
 ON      sg13_lv_nmos  Q        SN       VVSS    0.55 / 0.13
 OP      sg13_lv_pmos  Q        SN       VDD     0.80 / 0.13
 ======  ============  =======  =======  ======  =================
@@ -59,8 +61,11 @@ A clocked keeper would need a PMOS on GATE, which is low through every standby
 mode, and that thin-oxide device would tunnel through its gate all the time.
 A write is therefore ratioed. Writing a 1 over a stored 0 is the hard case,
 because the keeper NMOS pulls S towards VVSS while the write gate pulls it up.
-The keeper's length of 0.60 um and the write PMOS's width of 0.80 um set that
-ratio (design review L1).
+The two-device keeper stacks and the write PMOS's width of 0.80 um set that
+ratio (design review L1). A stack is used rather than a long channel, because
+an sg13_lv device longer than the least length leaks more. In the review's
+leakage run a keeper of 0.60 um length raised the section's ungated leakage
+by about two thirds.
 
 Using the cell in a block
 -------------------------
@@ -133,11 +138,21 @@ lvs, pex, lef, original, abutment and rebuilt checks of ``signoff run
 signoff/ugmora.toml`` pass for it. Its logic, Liberty and arcs come with the
 characterisation and stay on signoff/pending until then.
 
-The drc, lvs and abutment checks were also run on six more parameter sets,
-each drawn, given its LEF and checked in a folder of its own: a keeper at
-L = 0.13 um (3.84 um wide) and at L = 1 um (4.8 um wide), a write gate of
-0.15 um, an output NMOS of 0.63 um, an output PMOS of 0.895 um, and every
-device at W = 0.15 um.
+The drc, lvs and abutment checks of signoff were also run on seven more
+parameter sets, each drawn, given its LEF and checked in a folder of its own,
+and all passed:
+
+===============================================  ============
+Change from params/ugm_latbit_1.toml             Cell width
+===============================================  ============
+keeper of one device on each side                3.84 um
+keeper of four devices in series                 4.80 um
+keeper of two devices at L = 0.25 um             4.32 um
+write gate NMOS and PMOS at 0.15 um              4.32 um
+output NMOS at 0.63 um                           4.32 um
+output PMOS at 0.895 um                          4.32 um
+every device at W = 0.15 um                      4.32 um
+===============================================  ============
 
 lclayout
 --------

@@ -35,14 +35,21 @@ def changed(base, section, **values):
     return dataclasses.replace(base, **{section: dataclasses.replace(getattr(base, section), **values)})
 
 
-def vvss_track(latch):
+def pin_shape(latch, name):
     pins = db.Region(latch.layer("Metal1.pin"))
+    for text in latch.layer("Metal1.text").each():
+        if text.text_string == name:
+            spot = db.Region(db.Box(text.text_pos.x - 1, text.text_pos.y - 1, text.text_pos.x + 1, text.text_pos.y + 1))
+            touched = pins.interacting(spot)
+            assert touched.count() == 1, f"{name} label is not on exactly one pin shape"
+            return touched.bbox()
+    raise AssertionError(f"no label {name}")
+
+
+def vvss_track(latch):
     labels = [text for text in latch.layer("Metal1.text").each() if text.text_string == "VVSS"]
     assert len(labels) == 1, "the VVSS pin needs exactly one label"
-    spot = db.Point(labels[0].text_pos.x, labels[0].text_pos.y)
-    shapes = [piece.bbox() for piece in pins.each() if piece.inside(spot) or piece.bbox().contains(spot)]
-    assert len(shapes) == 1, "the VVSS label is not on one pin shape"
-    return shapes[0]
+    return pin_shape(latch, "VVSS")
 
 
 def check_track(latch):
@@ -77,17 +84,6 @@ def test_track_check_catches_a_bad_track(default, grow):
     pins.insert(wrong)
     with pytest.raises(AssertionError):
         check_track(latch)
-
-
-def pin_shape(latch, name):
-    pins = db.Region(latch.layer("Metal1.pin"))
-    for text in latch.layer("Metal1.text").each():
-        if text.text_string == name:
-            spot = db.Region(db.Box(text.text_pos.x - 1, text.text_pos.y - 1, text.text_pos.x + 1, text.text_pos.y + 1))
-            touched = pins.interacting(spot)
-            assert touched.count() == 1, f"{name} label is not on exactly one pin shape"
-            return touched.bbox()
-    raise AssertionError(f"no label {name}")
 
 
 def takes_a_via(shape):
