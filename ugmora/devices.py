@@ -3,6 +3,7 @@
 import os
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -99,3 +100,13 @@ def place(layout, top, model, w_um, l_um, fingers, x, y, drop=("ThickGateOx",)):
             if polygon is not None:
                 target.insert(polygon.transformed(db.ICplxTrans(move) * shape.trans()))
     return moved(device, x, y)
+
+
+def write_gds(layout, gds):
+    """Write a layout without KLayout's context, so that a PCell is plain shapes."""
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(gds), options)
+    return gds

@@ -2,12 +2,11 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS, place, shape_of
+from ugmora.devices import LAYERS, place, shape_of, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -399,11 +398,7 @@ class Footer:
 
 def build(params, gds):
     footer = Footer(params).draw()
-    gds = Path(gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    footer.layout.write(str(gds), options)
+    write_gds(footer.layout, gds)
     return footer
 
 

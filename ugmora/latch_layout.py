@@ -3,12 +3,11 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS
+from ugmora.devices import LAYERS, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -330,11 +329,7 @@ class Latch:
 
 def build(params, gds):
     latch = Latch(params).draw()
-    gds = Path(gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    latch.layout.write(str(gds), options)
+    write_gds(latch.layout, gds)
     return latch
 
 
