@@ -33,6 +33,7 @@ ACTIV_SPACE = 210             # Act.b
 POLY_END = 180                # Gat.c
 POLY_TO_ACTIV = 70            # Gat.d
 POLY_SPACE = 180              # Gat.b
+ARM = 130                     # Gat.a
 M1_SPACE = 180                # M1.b
 M1_END = 50                   # M1.c1
 NWELL_TO_N = 310              # NW.d
@@ -279,8 +280,9 @@ class Latch:
         n_arm = NMOS_BOTTOM + self.region_height(write, None, "n") + POLY_TO_ACTIV
         p_arm = PMOS_TOP - self.region_height(write, None, "p") - POLY_TO_ACTIV
         x = self.pin_left + CONT // 2
-        for name, piece, arm, y in (("GATE", box(write.left, low, write.right, n_arm + 130), box(write.left, n_arm, x, n_arm + 130), n_arm + 65),
-                                    ("GATE_N", box(write.left, p_arm - 130, write.right, high), box(write.left, p_arm - 130, x, p_arm), p_arm - 65)):
+        pieces = (("GATE", box(write.left, low, write.right, n_arm + ARM), box(write.left, n_arm, x, n_arm + ARM), n_arm + ARM // 2),
+                  ("GATE_N", box(write.left, p_arm - ARM, write.right, high), box(write.left, p_arm - ARM, x, p_arm), p_arm - ARM // 2))
+        for name, piece, arm, y in pieces:
             self.add("GatPoly", piece)
             self.add("GatPoly", arm)
             self.add("GatPoly", box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
