@@ -3,7 +3,10 @@ lclayout trial of ugm_latbit_1
 
 LibreCell's lclayout places and routes a transistor netlist into a one-row
 standard cell. The latch bit ugm_latbit_1 (ten transistors) was laid out with
-it, to see how far a generated cell gets towards the kit's rules. lclayout
+it, to see how far a generated cell gets towards the kit's rules. The figures
+below are for the present schematic, with the enable pair and the stacked
+keeper. The first schematic, with an enable inverter in the cell and a single
+keeper, came out 8.64 by 3.78 um (32.66 um2) with 68 errors in the kit's DRC. lclayout
 reads the SG13G2 technology from ``tech/sg13g2_lclayout.py``, whose rule values
 are taken from the kit's DRC deck and checked by ``tests/test_lclayout_tech.py``.
 
@@ -89,23 +92,22 @@ Item                           Result
 =============================  ==============================================
 lclayout                       0.0.18, KLayout 0.29.12
 gate pitch                     0.96 um
-run time (one core)            23.3 s wall, 21.8 s lclayout CPU
-cell                           8.64 x 3.78 um (18 sites), 32.66 um2
+run time (one core)            13.3 s wall, 11.7 s lclayout CPU
+cell                           6.72 x 3.78 um (14 sites), 25.40 um2
 lclayout's own LVS             SUCCESS
 =============================  ==============================================
 
 The run time and size are from ``python -m ugmora.lclayout_trial`` as above.
-A later complete run of the same command took 12.9 s wall and 11.4 s of
-lclayout CPU time and gave the same size.
+Three runs of it on the present schematic gave the same size and completed.
 lclayout is a single Python process. Its LVS labels each shape with the
 router's own net names, so a pass is not an independent check.
 
 The result is not repeatable, although ``PYTHONHASHSEED`` is fixed. The
 placement and the number of routing iterations change from run to run. Of two
-runs of the trial with the present tech module, one ended with the area fixer
-UNSAT (command exit 1) and one completed. With an earlier track grid, four
-runs of the same netlist took 23, 62 and 67 routing iterations (19 to 42 s CPU)
-and one stopped at the 100-iteration limit.
+runs of the trial on the first schematic with the present tech module, one
+ended with the area fixer UNSAT (command exit 1) and one completed. With an
+earlier track grid, four runs of the same netlist took 23, 62 and 67 routing
+iterations (19 to 42 s CPU) and one stopped at the 100-iteration limit.
 
 Kit DRC
 -------
@@ -118,20 +120,21 @@ directly on the completed GDS::
         --run_dir=build/lclayout/drc --no_density
 
 The density rules were switched off because they apply to a whole chip. The
-run took 25 s and reported 68 errors, counted by rule from
+run took 35 s and reported 55 errors, counted by rule from
 ``build/lclayout/drc/ugm_latbit_1_ugm_latbit_1_full.lyrdb``.
 
 =====================  ======  ===============================================
 Rule                   Errors  Cause
 =====================  ======  ===============================================
-pSD.c                  20      pSD is drawn equal to p Activ, not 0.18 um past it
-Cnt.g2                 20      the same, pSD overlaps a contact by 0.07 um, not 0.09 um
+pSD.c                  16      pSD is drawn equal to p Activ, not 0.18 um past it
+Cnt.g2                 13      the same, pSD overlaps a contact by 0.07 um, not 0.09 um
 pSD.i                  10      the same, PFET gates not enclosed by 0.30 um
 pSD.a                  3       narrow pSD over the 0.15 um keeper and contact squares
-LU.a                   4       no NWell tie
-LU.b                   3       no substrate tie
-metal1_drw_Offgrid     4       one Metal1 pad squared by the area fixer at x = 2.711 um
+LU.a                   2       no NWell tie
+LU.b                   2       no substrate tie
+metal1_drw_Offgrid     4       a Metal1 pad squared by the area fixer, off the grid
 metal1_pin_Offgrid     4       the same pad on the pin layer
+Gat.b                  1       GatPoly space
 =====================  ======  ===============================================
 
 All Metal1 spacing, width and area rules pass.

@@ -77,14 +77,16 @@ for these reasons:
   needs the pinned KLayout 0.30.12 for the kit's PCells, so it needs an
   environment of its own.
 - Its result is not repeatable. With `PYTHONHASHSEED` fixed, placement and
-  routing still change from run to run, and one of two runs ended with its
-  Metal1 area fixer UNSAT. The committed LEF must equal the rebuilt one.
+  routing still change from run to run, and one of two runs on the first
+  schematic ended with its Metal1 area fixer UNSAT. The committed LEF must
+  equal the rebuilt one.
 - Its technology has no pSD band, no tap strips and no well template. Its
-  layout of the latch bit had 68 errors in the kit's DRC deck (pSD, latch-up
-  and off-grid Metal1), which a klayout.db pass would have to redraw.
+  layout of the latch bit had 55 errors in the kit's DRC deck (pSD, latch-up,
+  GatPoly space and off-grid Metal1), which a klayout.db pass would have to
+  redraw.
 - It cannot reserve a VVSS track, so VVSS became an ordinary small pin.
-- At its 0.96 um gate pitch the latch bit came out 8.64 by 3.78 um
-  (32.66 um2), twice the drawn cell's 16.33 um2 and over the 20 um2 goal.
+- At its 0.96 um gate pitch the latch bit came out 6.72 by 3.78 um
+  (25.40 um2), against the drawn cell's 16.33 um2 and over the 20 um2 goal.
 
 The page "lclayout trial of ugm_latbit_1" (doc/lclayout.rst) records what
 lclayout did with the latch bit, and
