@@ -149,7 +149,7 @@ this cell.
 The only implant is pSD over p diffusion as drawn. NWell is drawn from
 y = 1.89 to 3.78 um, the cell wide, and not as the kit's template.
 
-VVSS is an ordinary Metal1 signal pin in the lower half (x = 4.19 to 6.37 um,
+VVSS is an ordinary Metal1 signal pin in the lower half (x = 3.23 to 5.41 um,
 y = 0.66 to 1.52 um). There is no VVSS track across the cell, and lclayout
 cannot reserve one, because its track grid is shared by all nets.
 
