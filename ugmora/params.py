@@ -196,8 +196,8 @@ class _Reader:
             self.fail("kit", f"{data['kit']!r} is not the kit of this project ({kit.KIT})")
         return cell
 
-    def read(self):
-        data = self.load_toml()
+    def read(self, data=None):
+        data = self.load_toml() if data is None else data
 
         # check names before values
         self.check_names(data, TOP_KEYS + SECTIONS, "")
@@ -220,9 +220,8 @@ class _Reader:
             source=self.path,
         )
 
-
-    def read_latch(self):
-        data = self.load_toml()
+    def read_latch(self, data=None):
+        data = self.load_toml() if data is None else data
 
         # check names before values
         self.check_names(data, TOP_KEYS + LATCH_STAGES, "")
@@ -255,5 +254,5 @@ def load_any(path):
     reader = _Reader(Path(path))
     data = reader.load_toml()
     if "ms" in data:
-        return reader.read()
-    return reader.read_latch()
+        return reader.read(data)
+    return reader.read_latch(data)
