@@ -243,7 +243,9 @@ inverter in every cell, and its keeper was a single inverter of 0.15 by
 the extracted cell with ngspice, alone and as 32 cells on the extracted
 footer, and measured its pins. The layout now in the repository was drawn
 after these findings, and every run named under "Covered by" was repeated on
-its extracted netlist.
+its extracted netlist. The review's decks are not kept in the repository. The
+modes, retention and delay_loss benches take these measurements over when
+they land.
 
 .. list-table::
    :header-rows: 1
