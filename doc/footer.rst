@@ -156,7 +156,17 @@ MS finger count                              a multiple of 4
 MS1 width                                    1.225 um at most (one finger)
 MD1, MD2 and inverter NMOS                   one model, width and length
 MD1 and MD2 width                            0.3 um at most
+Inverter PMOS width                          0.65 um at most
+Inverter PMOS length                         0.77 um at most
 ===========================================  ==============================
+
+The two inverter PMOS limits keep its active area 0.62 um inside the NWell
+(NW.c1, thick-oxide PMOS), at the top of the well and at its left edge. A wider
+or longer PMOS is refused with "the well does not enclose the inverter PMOS by
+0.62 um". Both limits were found by drawing the PMOS in 5 nm steps of width
+and 10 nm steps of length, and they are the same for each of the six MS sizes
+listed below. With the default MS, a 0.65 by 0.40 um PMOS and a 0.30 by
+0.77 um PMOS each passed the drc, lvs and abutment run named below.
 
 These parameter sets were built and passed ``signoff run signoff/ugmora.toml
 --only drc,lvs,abutment`` (MS width and fingers, MS1 width, resulting cell
@@ -176,7 +186,7 @@ Check       Result  Note
 drc         pass    kit KLayout deck, antenna rules not run
 lvs         pass    VSS pieces taken as joined by the level above
 pex         pass    capacitance only (parasitics = "c"), 10.01 fF of wiring
-lef         pass
+lef         pass    signoff's own judgement of the LEF view
 original    pass
 abutment    pass    with the kit cells named in ``library.abuts``
 rebuilt     pass    committed LEF equals the rebuilt one

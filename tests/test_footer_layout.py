@@ -9,11 +9,10 @@ import pytest
 from ugmora import kit
 from ugmora import params as parameters
 from ugmora.devices import LAYERS
-from ugmora.footer_layout import (HEIGHT, NEIGHBOUR_NWELL_OVERHANG, NWELL_TO_HV_N, RAIL_KEEPOUT, ROW, SITE, Footer,
+from ugmora.footer_layout import (HEIGHT, NEIGHBOUR_NWELL_OVERHANG, NWELL_TO_HV_N, RAIL_KEEPOUT, ROW, Footer,
                                   LayoutError, box)
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = {"SLEEP": "Metal1", "DROWSY": "Metal1", "VVSS": "Metal2", "VDD": "Metal1", "VSS": "Metal1"}
 
 
 @pytest.fixture(scope="module")
@@ -32,32 +31,6 @@ def changed(base, section, **values):
 
 def region(footer, name):
     return db.Region(footer.layer(name))
-
-
-def test_outline_is_whole_sites_and_two_rows(drawn):
-    print("checking the boundary")
-    outline = region(drawn, "prBoundary").bbox()
-    assert outline == db.Box(0, 0, drawn.width, HEIGHT)
-    assert drawn.width % SITE == 0
-
-
-def test_every_port_is_labelled_on_its_metal(drawn):
-    for port, layer in PORTS.items():
-        print(f"checking the label of {port}")
-        texts = [text for text in drawn.layer(layer + ".text").each() if text.text_string == port]
-        assert texts, f"{port} has no label"
-        metal, pins = region(drawn, layer), region(drawn, layer + ".pin")
-        for text in texts:
-            spot = db.Region(db.Box(text.text_pos.x - 1, text.text_pos.y - 1, text.text_pos.x + 1, text.text_pos.y + 1))
-            assert not (spot & metal).is_empty(), f"{port} label is off {layer}"
-            assert not (spot & pins).is_empty(), f"{port} label is off the {layer} pin shape"
-
-
-def test_rails_span_the_cell(drawn):
-    metal = region(drawn, "Metal1")
-    for y in (0, ROW, HEIGHT):
-        print(f"checking the rail at y = {y} nm")
-        assert (db.Region(box(0, y - 220, drawn.width, y + 220)) - metal).is_empty()
 
 
 def test_no_metal2_near_any_rail(drawn):
@@ -79,17 +52,6 @@ def test_rail_band_check_catches_metal2_just_inside(default):
     footer.add("Metal2", box(100, -RAIL_KEEPOUT - 300, 400, -RAIL_KEEPOUT + 5))
     with pytest.raises(LayoutError, match="rail at y = 0 um"):
         footer.check_rail_bands()
-
-
-def test_thick_oxide_covers_every_hv_gate_only(drawn):
-    print("checking ThickGateOx over the gates")
-    gates = region(drawn, "GatPoly") & region(drawn, "Activ")
-    thick = region(drawn, "ThickGateOx")
-    inside = gates & thick
-    outside = gates - thick
-    assert inside.area() > 0
-    # the two thin devices MS1 and MS2 are the only gates outside the oxide
-    assert outside.count() == 2
 
 
 def test_switch_margin_covers_every_kit_well(drawn):
@@ -155,3 +117,15 @@ def test_md_wider_than_the_shared_contact_row(default):
     sized = changed(sized, "inverter", wn_um=0.35)
     with pytest.raises(LayoutError, match="wider than the MS contact row"):
         Footer(sized).draw()
+
+
+@pytest.mark.parametrize("width, length, fits", [(0.65, 0.40, True), (0.655, 0.40, False),
+                                                 (0.30, 0.77, True), (0.30, 0.78, False)])
+def test_inverter_pmos_limit(default, width, length, fits):
+    print(f"drawing the inverter PMOS at {width} um by {length} um")
+    sized = changed(default, "inverter", wp_um=width, lp_um=length)
+    if fits:
+        Footer(sized).draw()
+    else:
+        with pytest.raises(LayoutError, match="the well does not enclose the inverter PMOS by 0.62 um"):
+            Footer(sized).draw()

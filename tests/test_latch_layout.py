@@ -144,7 +144,7 @@ def test_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "ugmora.latch_layout", str(LATCH), str(gds)],
                             cwd=ROOT, capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
-    assert gds.is_file()
+    assert [path.name for path in tmp_path.iterdir()] == [gds.name]
     layout = db.Layout()
     layout.read(str(gds))
     assert layout.cell("ugm_latbit_1") is not None

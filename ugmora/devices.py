@@ -1,7 +1,10 @@
 """Kit device PCells"""
 
 import os
+import shutil
 import sys
+import tempfile
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,6 +103,29 @@ def place(layout, top, model, w_um, l_um, fingers, x, y, drop=("ThickGateOx",)):
             if polygon is not None:
                 target.insert(polygon.transformed(db.ICplxTrans(move) * shape.trans()))
     return moved(device, x, y)
+
+
+@contextmanager
+def run_folder(gds):
+    """Give one generator run a temporary folder of its own, beside its GDS."""
+    # The kit's PCell library writes each preprocessed module to a fixed name in
+    # the temporary folder and deletes it after the import, so two runs sharing
+    # one temporary folder can delete each other's module.
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    folder = tempfile.mkdtemp(prefix=f"{gds.stem}.tmp.", dir=gds.parent)
+    saved = tempfile.tempdir, os.environ.get("TMPDIR")
+    tempfile.tempdir = folder
+    os.environ["TMPDIR"] = folder
+    try:
+        yield Path(folder)
+    finally:
+        tempfile.tempdir = saved[0]
+        if saved[1] is None:
+            os.environ.pop("TMPDIR", None)
+        else:
+            os.environ["TMPDIR"] = saved[1]
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 def write_gds(layout, gds):

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS, place, shape_of, write_gds
+from ugmora.devices import LAYERS, place, run_folder, shape_of, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -397,8 +397,9 @@ class Footer:
 
 
 def build(params, gds):
-    footer = Footer(params).draw()
-    write_gds(footer.layout, gds)
+    with run_folder(gds):
+        footer = Footer(params).draw()
+        write_gds(footer.layout, gds)
     return footer
 
 

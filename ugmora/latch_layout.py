@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS, write_gds
+from ugmora.devices import LAYERS, run_folder, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -330,8 +330,9 @@ class Latch:
 
 
 def build(params, gds):
-    latch = Latch(params).draw()
-    write_gds(latch.layout, gds)
+    with run_folder(gds):
+        latch = Latch(params).draw()
+        write_gds(latch.layout, gds)
     return latch
 
 

@@ -97,6 +97,16 @@ own (`.venv-lclayout`).
 
 The LEF view is written by Magic's `lef write` from the built GDS
 (`scripts/lef.tcl`, driven by `ugmora/lef.py`). It carries SITE CoreSite and
-the cell's true size, so the footer's LEF is 7.56 um high. The committed LEF
-must equal the rebuilt one, which signoff's `rebuilt` check compares. After a
-layout change, run `make views` and commit the new LEF.
+the cell's true size, so the footer's LEF is 7.56 um high. The writer refuses
+a pin table it cannot use (a pin without a label in the layout, a labelled port
+the table leaves out, a cell without prBoundary) and stops when Magic fails or
+writes no file. It does not judge the LEF it writes. That is signoff's `lef`
+check (size, site, rails, each pin on its own net's metal, all other metal
+under OBS), and signoff's `rebuilt` check compares the committed LEF with the
+rebuilt one. After a layout change, run `make views` and commit the new LEF.
+
+Every generator run draws in a temporary folder of its own, made beside its
+GDS and removed when it ends. The kit's PCell library writes preprocessed
+modules to fixed names in the temporary folder, so two runs that shared one
+folder could delete each other's files. You can therefore run `make -j` and
+several generator runs at once.
