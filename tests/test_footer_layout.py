@@ -71,61 +71,36 @@ def test_switch_margin_covers_every_kit_well(drawn):
     assert drawn.lower.activ.left - widest >= NWELL_TO_HV_N
 
 
-@pytest.mark.parametrize("width, fits", [(16.88, True), (16.92, False)])
-def test_switch_finger_limit(default, width, fits):
-    print(f"drawing MS at {width} um in 8 fingers")
-    sized = changed(default, "ms", w_um=width)
-    if fits:
+# limits of the generator, each with a case just past it
+LIMITS = [
+    ({"ms": {"w_um": 16.88}}, None),
+    ({"ms": {"w_um": 16.92}}, "does not fit one row"),
+    ({"ms1": {"w_um": 1.225}}, None),
+    ({"ms1": {"w_um": 1.23}}, "MS1 wider"),
+    ({"ms": {"w_um": 8.0, "fingers": 4}}, None),
+    ({"ms": {"w_um": 12.0, "fingers": 6}}, "even number of fingers in each row"),
+    ({"ms": {"w_um": 24.0, "fingers": 12}}, None),
+    ({"inverter": {"wn_um": 0.35}}, "same model, width and length"),
+    ({"md": {"w_um": 0.35}, "inverter": {"wn_um": 0.35}}, "wider than the MS contact row"),
+    ({"inverter": {"wp_um": 0.65, "lp_um": 0.40}}, None),
+    ({"inverter": {"wp_um": 0.655, "lp_um": 0.40}}, "the well does not enclose the inverter PMOS by 0.62 um"),
+    ({"inverter": {"wp_um": 0.30, "lp_um": 0.77}}, None),
+    ({"inverter": {"wp_um": 0.30, "lp_um": 0.78}}, "the well does not enclose the inverter PMOS by 0.62 um"),
+]
+
+
+def limit_id(changes):
+    return "-".join(f"{section}-{key}{value}" for section, values in changes.items() for key, value in values.items())
+
+
+@pytest.mark.parametrize("changes, message", LIMITS, ids=[limit_id(row[0]) for row in LIMITS])
+def test_limits(default, changes, message):
+    print(f"footer layout: {changes} {'is refused' if message else 'draws'}")
+    sized = default
+    for section, values in changes.items():
+        sized = changed(sized, section, **values)
+    if message is None:
         Footer(sized).draw()
-    else:
-        with pytest.raises(LayoutError, match="does not fit one row"):
-            Footer(sized)
-
-
-@pytest.mark.parametrize("width, fits", [(1.225, True), (1.23, False)])
-def test_ms1_width_limit(default, width, fits):
-    print(f"drawing MS1 at {width} um")
-    sized = changed(default, "ms1", w_um=width)
-    if fits:
+        return
+    with pytest.raises(LayoutError, match=message):
         Footer(sized).draw()
-    else:
-        with pytest.raises(LayoutError, match="MS1 wider"):
-            Footer(sized)
-
-
-@pytest.mark.parametrize("fingers, fits", [(4, True), (6, False), (12, True)])
-def test_switch_needs_even_fingers_in_each_row(default, fingers, fits):
-    print(f"drawing MS with {fingers} fingers")
-    sized = changed(default, "ms", w_um=2.0 * fingers, fingers=fingers)
-    if fits:
-        Footer(sized).draw()
-    else:
-        with pytest.raises(LayoutError, match="even number of fingers in each row"):
-            Footer(sized).draw()
-
-
-def test_inverter_nmos_must_match_md(default):
-    print("drawing an inverter NMOS wider than MD1 and MD2")
-    sized = changed(default, "inverter", wn_um=0.35)
-    with pytest.raises(LayoutError, match="same model, width and length"):
-        Footer(sized)
-
-
-def test_md_wider_than_the_shared_contact_row(default):
-    print("drawing MD1 and MD2 at 0.35 um")
-    sized = changed(default, "md", w_um=0.35)
-    sized = changed(sized, "inverter", wn_um=0.35)
-    with pytest.raises(LayoutError, match="wider than the MS contact row"):
-        Footer(sized).draw()
-
-
-@pytest.mark.parametrize("width, length, fits", [(0.65, 0.40, True), (0.655, 0.40, False),
-                                                 (0.30, 0.77, True), (0.30, 0.78, False)])
-def test_inverter_pmos_limit(default, width, length, fits):
-    print(f"drawing the inverter PMOS at {width} um by {length} um")
-    sized = changed(default, "inverter", wp_um=width, lp_um=length)
-    if fits:
-        Footer(sized).draw()
-    else:
-        with pytest.raises(LayoutError, match="the well does not enclose the inverter PMOS by 0.62 um"):
-            Footer(sized).draw()

@@ -98,9 +98,9 @@ own (`.venv-lclayout`).
 The LEF view is written by Magic's `lef write` from the built GDS
 (`scripts/lef.tcl`, driven by `ugmora/lef.py`). It carries SITE CoreSite and
 the cell's true size, so the footer's LEF is 7.56 um high. The writer refuses
-a pin table it cannot use (a pin without a label in the layout, a labelled port
-the table leaves out, a cell without prBoundary) and stops when Magic fails or
-writes no file. It does not judge the LEF it writes. That is signoff's `lef`
+a layout and pin table that do not match (a pin without a label in the layout,
+a labelled port the table leaves out) or a cell without prBoundary, and it
+stops when Magic fails or writes no file. It does not judge the LEF it writes. That is signoff's `lef`
 check (size, site, rails, each pin on its own net's metal, all other metal
 under OBS), and signoff's `rebuilt` check compares the committed LEF with the
 rebuilt one. After a layout change, run `make views` and commit the new LEF.
