@@ -12,14 +12,18 @@ SPICE := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
 EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+CORNERS := ugmora_tt_1p20V_25C ugmora_ss_1p08V_125C
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner).lib)
+VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell)/$(cell).v)
 CONFIG := signoff/ugmora.toml
 RUN := PYTHONPATH=. $(PYTHON)
 COMMON := ugmora/kit.py ugmora/params.py
+JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv schematic layout extract views signoff unit test
+.PHONY: all venv schematic layout extract lib verilog views signoff unit test
 
-all: schematic layout extract
+all: schematic layout extract lib verilog
 
 # Python environment
 venv: $(VENV_STAMP)
@@ -59,9 +63,23 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice $(CONFIG)
 endef
 $(foreach cell,$(CELLS),$(eval $(call extract_rule,$(cell))))
 
-# copy the rebuilt LEF over the committed ones
-views: $(LEF)
+# Liberty of every corner, characterised on the extracted netlists
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(GDS) $(wildcard ugmora/characterise/*.py) signoff/ugmora.limits.toml | $(VENV_STAMP)
+	$(RUN) -m ugmora.characterise --jobs $(JOBS) --out build/lib
+
+# Verilog models, generated from the committed typical library
+verilog: $(VERILOG)
+
+$(VERILOG) &: lib/ugmora_tt_1p20V_25C.lib ugmora/verilog.py | $(VENV_STAMP)
+	$(RUN) -m ugmora.verilog lib/ugmora_tt_1p20V_25C.lib --out build/verilog
+
+# copy the rebuilt LEF and Liberty over the committed ones, then write the models from them
+views: $(LEF) $(LIBS)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	cp $(LIBS) lib/
+	$(RUN) -m ugmora.verilog lib/ugmora_tt_1p20V_25C.lib --out cells
 
 # sign-off, whole
 signoff: all

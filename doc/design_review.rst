@@ -322,3 +322,37 @@ will judge the cell at the levels the footer sets.
 With the enable pair the drowsy leakage of the section is 53% of its ungated
 leakage at tt, 25 C and 70% at ss, 125 C, against the drowsy_leakage limit of
 0.7, so the modes bench has little room at ss.
+
+Review of the work that follows the first cells
+-----------------------------------------------
+
+After the footer landed, the work that follows it (the LEF repair, Liberty
+and Verilog, the routed array, and the footer's modes and wakeup benches) was
+reviewed against the requirements, the plan and the footer's stand-in
+figures. The rows below are added as the part that each one touches lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B4
+     - signoff's arcs check re-simulates the latch bit's delays and
+       constraints, but it holds a biased port fixed, so the latch bit's VVSS
+       capacitance is never simulated, and it does not compare a cell that
+       has a stated bench, so none of the footer's Liberty is. The footer's
+       leakage alone has no stated VVSS load: 41 pA with VVSS at 0 V against
+       4.94 nA through it in a real drowsy section.
+     - moderate
+     - The VVSS capacitance of both cells and the footer's SLEEP and DROWSY
+       capacitance are compared with hand calculations from the extracted
+       netlist and the kit's model parameters. The footer's leakage is left
+       out of its Liberty and is measured by the modes bench with a section
+       on VVSS.
+     - tests/test_hand_figures.py. The hand bound of DROWSY cannot catch a
+       halving of its figure, and that case stands in the test as a listed
+       miss (xfail).

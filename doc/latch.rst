@@ -135,8 +135,9 @@ Sign-off
 
 The cell is listed in signoff/ugmora.toml with VVSS biased to 0 V. The drc,
 lvs, pex, lef, original, abutment and rebuilt checks of ``signoff run
-signoff/ugmora.toml`` pass for it. Its logic, Liberty and arcs come with the
-characterisation and stay on signoff/pending until then.
+signoff/ugmora.toml`` pass for it, and so do its logic, liberty and arcs
+checks at tt and ss on the libraries in lib/. The timing and power figures,
+and how they are measured, are in doc/latbit.rst.
 
 The drc, lvs and abutment checks of signoff were also run on seven more
 parameter sets, each drawn, given its LEF and checked in a folder of its own,

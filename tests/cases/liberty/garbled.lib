@@ -1,0 +1,7 @@
+library (garbled) {
+  cell (broken_1) {
+    pin (A) {
+      direction input;
+    }
+  }
+}

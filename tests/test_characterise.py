@@ -1,0 +1,184 @@
+"""Characteriser tests"""
+
+from pathlib import Path
+
+import pytest
+
+from ugmora.characterise import CharacteriseError, latch
+from ugmora.characterise.cells import area_um2, worst
+from ugmora.characterise.netlist import check_netlist
+from ugmora.characterise.spice import Corner, load_corners, model_lines, run_deck
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "characterise"
+EXTRACTED = REPO / "build" / "extracted" / "ugm_latbit_1.spice"
+TT = Corner("tt", "tt", 1.2, 25)
+
+
+def one_point(monkeypatch):
+    """Shrink the latch's grids to one point so that a bench runs in a second."""
+    monkeypatch.setattr(latch, "SLEWS", (0.0966,))
+    monkeypatch.setattr(latch, "LOADS", (0.0234,))
+    monkeypatch.setattr(latch, "CONSTRAINT_SLEWS", (0.0186,))
+
+
+# netlists
+@pytest.mark.parametrize("case, message", [
+    ("absent.spice", "no extracted netlist"),
+    ("garbled.spice", "has no .ends"),
+    ("wrong_ports.spice", "ports D GATE_N GATE Q VVSS VDD VSS, expected D GATE GATE_N Q VVSS VDD VSS"),
+    ("unknown_device.spice", "unknown device line"),
+    ("no_devices.spice", "has no devices"),
+])
+def test_bad_netlist_fails(case, message):
+    print(f"characterise: netlist case {case}")
+    with pytest.raises(CharacteriseError, match=message):
+        check_netlist(CASES / case, latch.CELL, latch.PORTS)
+
+
+def test_extracted_netlist_is_read():
+    print("characterise: the extracted latch netlist")
+    assert check_netlist(EXTRACTED, latch.CELL, latch.PORTS) == EXTRACTED
+
+
+# corners
+@pytest.mark.parametrize("case, message", [
+    ("absent.toml", "no corner file"),
+    ("corners_garbled.toml", "not valid TOML"),
+    ("corners_missing_key.toml", "needs name, process, vdd and temp"),
+    ("corners_none.toml", "names no"),
+])
+def test_bad_corner_file_fails(case, message):
+    print(f"characterise: corner case {case}")
+    with pytest.raises(CharacteriseError, match=message):
+        load_corners(CASES / case)
+
+
+def test_specification_corners():
+    corners = load_corners()
+    assert corners["tt"] == TT
+    assert corners["ss"] == Corner("ss", "ss", 1.08, 125)
+    assert [corner.library for corner in corners.values()] == ["ugmora_tt_1p20V_25C", "ugmora_ss_1p08V_125C"]
+
+
+def test_missing_model_corner_fails():
+    print("characterise: a process with no model section")
+    with pytest.raises(CharacteriseError, match="has no corner section mos_zz"):
+        model_lines(Corner("zz", "zz", 1.2, 25))
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="no ihp-sg13g2 folder"):
+        model_lines(TT)
+
+
+# ngspice runs
+def test_failing_simulation_fails(tmp_path):
+    print("characterise: a deck that instantiates a cell with no definition")
+    deck = "\n".join(["failing deck", *model_lines(TT), "X1 a b nokit_cell", "V1 a 0 1",
+                      ".control", "op", 'echo "ugm: x = 1"', ".endc", ".end", ""])
+    with pytest.raises(CharacteriseError, match="ngspice"):
+        run_deck(deck, tmp_path, ["x"])
+
+
+def test_no_crossing_fails(monkeypatch, tmp_path):
+    print("characterise: D to Q with the latch held closed")
+    one_point(monkeypatch)
+    deck, keys = latch.d_to_q(TT, EXTRACTED)
+    text = deck.text().replace("VG GATE 0 {vdd}", "VG GATE 0 0").replace("VGN GATE_N 0 0", "VGN GATE_N 0 {vdd}")
+    assert text != deck.text()
+    with pytest.raises(CharacteriseError, match="out of interval|no figure"):
+        run_deck(text, tmp_path, keys)
+
+
+def test_one_delay_point(monkeypatch, tmp_path):
+    print("characterise: D to Q at one point")
+    one_point(monkeypatch)
+    deck, keys = latch.d_to_q(TT, EXTRACTED)
+    figures = run_deck(deck.text(), tmp_path, keys)
+    assert 10e-12 < figures["dq_0_0_delay_rise"] < 1e-9
+    assert 10e-12 < figures["dq_0_0_slew_fall"] < 1e-9
+
+
+def test_unbracketed_search_fails(monkeypatch, tmp_path):
+    print("characterise: a setup search whose window is too narrow to hold the answer")
+    one_point(monkeypatch)
+    monkeypatch.setattr(latch, "WINDOW", 1e-12)
+    deck, keys = latch.constraint(TT, EXTRACTED, "setup_rise")
+    with pytest.raises(CharacteriseError, match="no figure for setup_rise_0_0"):
+        run_deck(deck.text(), tmp_path, keys)
+
+
+def test_search_finds_a_setup_just_past_the_failing_one(monkeypatch, tmp_path):
+    print("characterise: setup at one point, then single runs at it and one search step short of it")
+    one_point(monkeypatch)
+    deck, keys = latch.constraint(TT, EXTRACTED, "setup_rise")
+    least = run_deck(deck.text(), tmp_path / "search", keys)["setup_rise_0_0"]
+    step = 2 * latch.WINDOW / 2 ** latch.STEPS
+    assert 0 < least < 1e-9
+    assert latch.constraint_value(least) > least
+
+    # the deck's own set-up lines, then one run at a fixed setup
+    head, control = deck.text().split(".control\n")
+    setup = control.split("set low")[0]
+    tran = next(line for line in control.splitlines() if line.startswith("tran "))
+    find = next(line for line in control.splitlines() if line.startswith("meas tran qend"))
+    for offset, works in ((least, True), (least - 2 * step, False)):
+        text = (head + ".control\n" + setup + f"alterparam offset = {-offset}\nreset\n{tran}\n{find}\n"
+                + 'echo "ugm: qend = $&qend"\n.endc\n.end\n')
+        qend = run_deck(text, tmp_path / f"at_{offset:.4g}", ["qend"])["qend"]
+        print(f"characterise: setup {offset * 1e12:.1f} ps leaves Q at {qend:.3f} V")
+        assert (qend > TT.vdd / 2) == works
+
+
+def test_unparsed_line_fails(tmp_path):
+    deck = "\n".join(["unparsed line", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+                      'echo "ugm: x = 1 2"', ".endc", ".end", ""])
+    with pytest.raises(CharacteriseError, match="unparsed line"):
+        run_deck(deck, tmp_path, ["x"])
+
+
+def test_text_figure_fails(tmp_path):
+    deck = "\n".join(["text figure", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+                      'echo "ugm: x = high"', ".endc", ".end", ""])
+    with pytest.raises(CharacteriseError, match="not a number"):
+        run_deck(deck, tmp_path, ["x"])
+
+
+def test_missing_figure_fails(tmp_path):
+    deck = "\n".join(["missing figure", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+                      'echo "ugm: x = 1"', ".endc", ".end", ""])
+    with pytest.raises(CharacteriseError, match="no figure for y"):
+        run_deck(deck, tmp_path, ["x", "y"])
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="ngspice is not on the path"):
+        run_deck("title\n.end\n", tmp_path, [])
+
+
+# picks and layout
+@pytest.mark.parametrize("values", [(1.0, 2.0), (2.0, 1.0)])
+def test_worst_is_the_greatest_in_either_order(values):
+    assert worst(values) == 2.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(CharacteriseError, match="no values"):
+        worst([])
+
+
+def test_constraint_margin_is_toward_the_safe_side():
+    assert latch.constraint_value(-100e-12) == pytest.approx(-100e-12 + 2e-12 + 2e-12)
+    assert latch.constraint_value(100e-12) == pytest.approx(100e-12 + 2e-12 + 2e-12)
+
+
+def test_area_needs_a_layout(tmp_path):
+    with pytest.raises(CharacteriseError, match="no layout"):
+        area_um2(tmp_path / "absent.gds", latch.CELL)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        area_um2(garbled, latch.CELL)

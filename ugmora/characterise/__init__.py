@@ -1,0 +1,5 @@
+"""Characterisation of the extracted cells in ngspice"""
+
+
+class CharacteriseError(RuntimeError):
+    pass

@@ -1,0 +1,141 @@
+"""ngspice runs"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugmora.characterise import CharacteriseError
+from ugmora.kit import KitError, kit_dir
+
+REPO = Path(__file__).resolve().parents[2]
+LIMITS = REPO / "signoff" / "ugmora.limits.toml"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib")
+FIGURE = re.compile(r"^ugm: (\S+) = (\S+)\s*$")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"{self.temp:g}".replace("-", "m")
+        return f"ugmora_{self.name}_{volts}V_{temp}C"
+
+
+def load_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacteriseError(f"no corner file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: not valid TOML ({error})") from None
+
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: corner {entry} needs name, process, vdd and temp") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise CharacteriseError(f"{path} names no [[corner]]")
+    return corners
+
+
+def model_lines(corner):
+    try:
+        models = kit_dir() / "libs.tech" / "ngspice" / "models"
+    except KitError as error:
+        raise CharacteriseError(str(error)) from None
+
+    lines = []
+    for name in MODEL_FILES:
+        path = models / name
+        if not path.is_file():
+            raise CharacteriseError(f"the kit has no model file {path}")
+        section = f"mos_{corner.process}"
+        if not re.search(rf"^\.lib\s+{section}\s*$", path.read_text(), re.I | re.M):
+            raise CharacteriseError(f"{path} has no corner section {section}")
+        lines.append(f'.lib "{path}" {section}')
+    return lines
+
+
+def spiceinit():
+    try:
+        folder = kit_dir() / "libs.tech" / "ngspice" / "osdi"
+    except KitError as error:
+        raise CharacteriseError(str(error)) from None
+
+    lines = []
+    for name in OSDI:
+        path = folder / name
+        if not path.is_file():
+            raise CharacteriseError(f"the kit has no compiled model {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, folder, keys):
+    """Run one deck in batch mode and return its figures, every one of keys."""
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError("ngspice is not on the path")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "deck.sp").write_text(deck)
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise CharacteriseError(f"ngspice failed in {folder} (exit {result.returncode}): "
+                                f"{_first_error(log)}")
+
+    errors = [line for line in log.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    if errors:
+        raise CharacteriseError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
+
+    figures = {}
+    for line in log.splitlines():
+        if not line.startswith("ugm:"):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise CharacteriseError(f"{folder}: unparsed line '{line.strip()}'")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise CharacteriseError(f"{folder}: {name} is '{text}', not a number") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{folder}: {name} is {text}")
+        figures[name] = value
+
+    missing = [key for key in keys if key not in figures]
+    if missing:
+        raise CharacteriseError(f"{folder}: no figure for {', '.join(missing[:4])}"
+                                f"{' and more' if len(missing) > 4 else ''}; "
+                                f"a measurement found no crossing ({_first_error(log)})")
+    return figures
+
+
+def _first_error(log):
+    for line in log.splitlines():
+        if re.search(r"error|failed|not found|cannot", line, re.I):
+            return line.strip()
+    return "ngspice printed no reason"

@@ -29,7 +29,9 @@ Other targets:
 |---|---|
 | `make layout` | draws GDS and LEF only, with no extraction |
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract` |
-| `make views` | copies the rebuilt LEF over the committed one in `cells/` |
+| `make lib` | characterises the extracted cells at tt and ss into `build/lib/` |
+| `make verilog` | writes the Verilog models from `lib/ugmora_tt_1p20V_25C.lib` into `build/verilog/` |
+| `make views` | copies the rebuilt LEF and Liberty over the committed ones and writes `cells/CELL/CELL.v` from them |
 | `make unit` | runs the unit tests alone |
 
 ## Tools
@@ -42,6 +44,8 @@ folder that holds `ihp-sg13g2`:
 | `python3` (3.11 or newer) | the package and its tests, in `.venv` |
 | KLayout's Python module (`klayout` from PyPI, pinned) | drawing the footer with the kit's SG13_dev PCells, and the bit cells |
 | Magic | the LEF view (`lef write`), and extraction inside signoff |
+| ngspice | characterisation, with the kit's models and OSDI files |
+| Icarus Verilog (`iverilog`, `vvp`) | the test of the Verilog models through drowsy and deep sleep |
 | `signoff` | sign-off of the whole library |
 
 `signoff` is the project's sign-off. Only a run whose last line is
@@ -55,11 +59,12 @@ you may add only rows whose reason starts with `tool:`.
 
 | Path | Contents |
 |---|---|
-| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer |
+| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, Verilog writer, datasheet table |
 | `tech/` | the lclayout technology file for SG13G2 |
 | `scripts/` | Magic Tcl scripts |
 | `params/` | parameter sets |
-| `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout) and `CELL.lef` |
+| `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout), `CELL.lef` and `CELL.v` |
+| `lib/` | committed Liberty, one library a corner |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `doc/` | cell descriptions and the design review |
@@ -110,3 +115,21 @@ GDS and removed when it ends. The kit's PCell library writes preprocessed
 modules to fixed names in the temporary folder, so two runs that shared one
 folder could delete each other's files. You can therefore run `make -j` and
 several generator runs at once.
+
+## Liberty and Verilog
+
+`make lib` runs `python -m ugmora.characterise`, which measures both cells in
+ngspice on the netlists of `signoff extract` at every corner of the
+specification and writes `build/lib/ugmora_tt_1p20V_25C.lib` and
+`build/lib/ugmora_ss_1p08V_125C.lib`. It takes about 4 minutes on 2 cores
+(`JOBS=N` sets the number of ngspice runs at once) and prints each bench as
+it finishes. The libraries follow the kit's units, thresholds and index
+grids. signoff's logic, liberty and arcs checks judge them against fresh
+ngspice runs, and its rebuilt check compares the committed libraries with
+the rebuilt ones. After a change to a cell, run `make views` and commit
+`lib/` and `cells/`.
+
+The characteriser is the project's own. LibreCell's lctime was tried first,
+but PyPI refused the package here, and lctime's source stops on a latch
+("Characterization of latches is not yet supported"). doc/latbit.rst gives
+the method and the figures against the kit's sg13g2_dlhq_1.
