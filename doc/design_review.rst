@@ -326,10 +326,11 @@ leakage at tt, 25 C and 70% at ss, 125 C, against the drowsy_leakage limit of
 Review of the work that follows the first cells
 -----------------------------------------------
 
-After the footer landed, the work that follows it (the LEF repair, Liberty
-and Verilog, the routed array, and the footer's modes and wakeup benches) was
-reviewed against the requirements, the plan and the footer's stand-in
-figures. The rows below are added as the part that each one touches lands.
+These cases concern the work that follows the footer: the LEF repair,
+Liberty and Verilog, the routed array, and the footer's modes and wakeup
+benches. They were worked through with the requirements, the plan and the
+footer's stand-in figures. A row is added here when the part that it touches
+lands.
 
 .. list-table::
    :header-rows: 1
