@@ -189,5 +189,14 @@ pex         pass    capacitance only (parasitics = "c"), 10.01 fF of wiring
 lef         pass    signoff's own judgement of the LEF view
 original    pass
 abutment    pass    with the kit cells named in ``library.abuts``
-rebuilt     pass    committed LEF equals the rebuilt one
+rebuilt     pass    committed LEF, Liberty and Verilog equal the rebuilt ones
+liberty     pass    OpenSTA and Yosys read the footer's cell with no warning
 ==========  ======  ==========================================================
+
+The footer's logic is judged by its modes bench, which stands on the open
+list until it is built, and signoff's arcs check does not compare a cell with
+a stated bench. Its Liberty cell has the area, the capacitance of SLEEP and
+DROWSY and of VVSS with the footer off, and no timing arc. Those figures are
+checked against hand calculations (doc/latbit.rst and
+tests/test_hand_figures.py). Its leakage is left out of the Liberty, because
+it depends on the section on VVSS.

@@ -109,6 +109,27 @@ through an open NMOS (Q and S with a stored 0), because the footer charges
 them too. On the footer the footer is off (deep sleep), so the figure is the
 drains of MS and MD1 and the VVSS wiring.
 
+signoff's arcs check holds VVSS fixed and does not compare the footer, so
+these figures are checked against hand calculations from the extracted
+netlist and the kit's model parameters (oxide thickness, gate overlap,
+junction capacitance). The table gives the tt figures that
+tests/test_hand_figures.py printed on lib/ugmora_tt_1p20V_25C.lib.
+
+=============  =========  ========  ==============================================
+Pin            Liberty    Hand      Hand calculation
+=============  =========  ========  ==============================================
+latch VVSS     6.34 fF    7.00 fF   diffusions and wiring of VVSS, Q and S, gates
+                                    on Q and S
+footer VVSS    11.39 fF   12.25 fF  diffusions and wiring of VVSS
+footer SLEEP   1.50 fF    2.97 fF   upper bound: whole gate channels and wiring
+footer DROWSY  2.73 fF    2.93 fF   upper bound: whole gate channels and wiring
+=============  =========  ========  ==============================================
+
+The VVSS figures must lie within 0.7 to 1.4 of the hand figure, and the
+footer's inputs within 0.45 to 1.0 of their bound. The thin-oxide MS1 on
+SLEEP gives about half of its oxide capacitance over a swing, so SLEEP sits
+near the lower end. A DROWSY figure half as large would still pass.
+
 The footer's cell has its area, the capacitance of SLEEP and DROWSY (with
 VVSS held at 0 V), and no timing arc. Its leakage is left out of the Liberty,
 because it depends on the section on VVSS. The footer's modes bench measures
