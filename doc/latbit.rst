@@ -70,6 +70,11 @@ closing edge should leave. The least pulse width of the enable is found the
 same way, over both written levels. A pulse narrower than its ramp is a
 triangle of the same slope. Input capacitance is charge over swing at an
 input slew of 0.0966 ns, the larger of the two stored levels for each edge.
+D's capacitance is taken with the latch closed. While the latch is
+transparent, D also charges S and overrides the keeper, so D's
+``rise_capacitance_range`` and ``fall_capacitance_range`` run from the closed
+figure up to the transparent one (about 9.9 and 7.3 fF at tt), and a timer
+that reads ranges uses the larger one for a write.
 Leakage comes from an operating point of each of the six states, with the
 stored level seeded by ``.nodeset``, and counts the power from VDD.
 

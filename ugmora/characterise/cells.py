@@ -132,9 +132,12 @@ def latch_cell(figures, corner, area):
                       _output_power(figures, "dq", "D"), _output_power(figures, "gq", "GATE"),
                       _output_power(figures, "gq", "GATE_N")]
 
-    # data input
+    # data input; while transparent D also charges S and overrides the keeper
     mean, rise, fall = _capacitances(figures, "d_closed", vdd, index)
+    _, open_rise, open_fall = _capacitances(figures, "d_open", vdd)
     data = pin("D", "input", mean, rise, fall, max_transition=SLEWS[-1])
+    data.attributes.append(Attribute("rise_capacitance_range", [figure(rise), figure(max(rise, open_rise))]))
+    data.attributes.append(Attribute("fall_capacitance_range", [figure(fall), figure(max(fall, open_fall))]))
     data.groups += [_constraints(figures, "GATE", "setup_falling", "setup"),
                     _constraints(figures, "GATE", "hold_falling", "hold"),
                     _constraints(figures, "GATE_N", "setup_rising", "setup"),
