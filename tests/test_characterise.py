@@ -182,3 +182,23 @@ def test_area_needs_a_layout(tmp_path):
     garbled.write_bytes(b"not a layout")
     with pytest.raises(CharacteriseError, match="cannot read"):
         area_um2(garbled, latch.CELL)
+
+
+# command line
+def test_unknown_corner_fails(capsys):
+    from ugmora.characterise.__main__ import main
+    assert main(["--corner", "nokit"]) == 1
+    assert "unknown corner nokit" in capsys.readouterr().err
+
+
+def test_no_workers_fails(capsys):
+    from ugmora.characterise.__main__ import main
+    assert main(["--jobs", "0"]) == 1
+    assert "--jobs must be at least 1" in capsys.readouterr().err
+
+
+def test_missing_extraction_fails(tmp_path, capsys):
+    from ugmora.characterise.__main__ import main
+    assert main(["--extracted", str(tmp_path), "--out", str(tmp_path / "lib")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
