@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ugmora import datasheet
+from ugmora import datasheet, verilog
 from ugmora.datasheet import DatasheetError, figures, read_cell, table
 
 REPO = Path(__file__).resolve().parents[1]
@@ -37,18 +37,18 @@ def test_missing_cell_fails():
 
 
 def test_missing_point_fails(monkeypatch):
-    monkeypatch.setattr(datasheet, "SLEW_NS", 0.3)
-    with pytest.raises(DatasheetError, match="no index point 0.3"):
-        figures(read_cell(TYPICAL, datasheet.CELL))
+    monkeypatch.setitem(verilog.POINT, "input_net_transition", 0.3)
+    with pytest.raises(DatasheetError, match="has no point at 0.3"):
+        figures(*read_cell(TYPICAL, datasheet.CELL))
 
 
 @pytest.mark.parametrize("rise, fall", [(0.1, 0.2), (0.2, 0.1)])
 def test_setup_is_the_larger_constraint_in_either_order(rise, fall):
     print(f"datasheet: setup tables of {rise} and {fall} ns")
-    cell = read_cell(TYPICAL, datasheet.CELL)
+    cell, templates = read_cell(TYPICAL, datasheet.CELL)
     data = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "D")
     setup = next(timing for timing in data.get_groups("timing") if timing["timing_type"] == "setup_falling")
     for kind, value in (("rise_constraint", rise), ("fall_constraint", fall)):
         group = setup.get_group(kind)
         group.set_array("values", group.get_array("values") * 0 + value)
-    assert figures(cell)["setup_ps"] == pytest.approx(200)
+    assert figures(cell, templates)["setup_ps"] == pytest.approx(200)

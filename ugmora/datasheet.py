@@ -4,9 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from ugmora.kit import KitError, kit_dir
+from ugmora.verilog import VerilogError, point_value, read_library, templates_of
 
 REPO = Path(__file__).resolve().parents[1]
 CELL = "ugm_latbit_1"
@@ -18,27 +17,23 @@ CORNERS = {
     "ss": ("ugmora_ss_1p08V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"),
 }
 
-# the kit's middle grid point, and the second point of its constraint grid
-SLEW_NS = 0.3294
-LOAD_PF = 0.0648
-CONSTRAINT_NS = 0.51636
-
 
 class DatasheetError(RuntimeError):
     pass
 
 
 def read_cell(path, name):
+    """The cell and the library's table templates."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"no library {path}")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
+        library = read_library(path)
+    except VerilogError as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
     for cell in library.get_groups("cell"):
         if cell.args and str(cell.args[0]).strip('"') == name:
-            return cell
+            return cell, templates_of(library)
     raise DatasheetError(f"{path} has no cell {name}")
 
 
@@ -49,23 +44,15 @@ def _pin(cell, name):
     raise DatasheetError(f"cell has no pin {name}")
 
 
-def _value(group, kind, first, second=None):
-    """The table entry at the given index values; a missing point is an error."""
+def _value(group, kind, templates):
+    """The table entry at the point of the Verilog models' specify delays."""
     table = group.get_group(kind)
     if table is None:
         raise DatasheetError(f"no {kind} table")
-    rows = table.get_array("values")
-    indices = [table.get_array(f"index_{number}")[0] for number in (1, 2) if f"index_{number}" in table]
-    points = [first] if second is None else [first, second]
-    if len(indices) != len(points):
-        raise DatasheetError(f"{kind} has {len(indices)} indices, {len(points)} expected")
-    place = []
-    for index, point in zip(indices, points):
-        matches = [number for number, value in enumerate(index) if abs(value - point) < 1e-9]
-        if not matches:
-            raise DatasheetError(f"{kind} has no index point {point}")
-        place.append(matches[0])
-    return float(rows[place[0]][place[1]] if second is not None else rows[0][place[0]])
+    try:
+        return point_value(table, templates, kind)
+    except VerilogError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def _timing(pin, related, timing_type):
@@ -82,8 +69,9 @@ def _power(pin, related):
     raise DatasheetError(f"no internal power from {related}")
 
 
-def figures(cell):
-    """Area, D to Q delays, worst setup and hold, D capacitance, mean leakage and D to Q energy."""
+def figures(cell, templates):
+    """Area, D to Q delays, worst setup and hold, D capacitance, mean leakage and D to Q energy,
+    at the kit's middle grid point and the second point of its constraint grid."""
     output = _pin(cell, "Q")
     data = _pin(cell, "D")
     arc = _timing(output, "D", "combinational")
@@ -92,13 +80,13 @@ def figures(cell):
     hold = _timing(data, "GATE", "hold_falling")
     return {
         "area_um2": float(cell["area"]),
-        "delay_rise_ps": _value(arc, "cell_rise", SLEW_NS, LOAD_PF) * 1e3,
-        "delay_fall_ps": _value(arc, "cell_fall", SLEW_NS, LOAD_PF) * 1e3,
-        "setup_ps": max(_value(setup, kind, CONSTRAINT_NS, CONSTRAINT_NS) for kind in ("rise_constraint", "fall_constraint")) * 1e3,
-        "hold_ps": max(_value(hold, kind, CONSTRAINT_NS, CONSTRAINT_NS) for kind in ("rise_constraint", "fall_constraint")) * 1e3,
+        "delay_rise_ps": _value(arc, "cell_rise", templates) * 1e3,
+        "delay_fall_ps": _value(arc, "cell_fall", templates) * 1e3,
+        "setup_ps": max(_value(setup, kind, templates) for kind in ("rise_constraint", "fall_constraint")) * 1e3,
+        "hold_ps": max(_value(hold, kind, templates) for kind in ("rise_constraint", "fall_constraint")) * 1e3,
         "d_cap_ff": float(data["capacitance"]) * 1e3,
         "leakage_pw": float(cell["cell_leakage_power"]),
-        "energy_fj": (_value(power, "rise_power", SLEW_NS, LOAD_PF) + _value(power, "fall_power", SLEW_NS, LOAD_PF)) * 1e3,
+        "energy_fj": (_value(power, "rise_power", templates) + _value(power, "fall_power", templates)) * 1e3,
     }
 
 
@@ -117,8 +105,8 @@ ROWS = [
 def table(project_dir, kit_lib_dir):
     columns = {}
     for corner, (ours, theirs) in CORNERS.items():
-        columns[f"{CELL} {corner}"] = figures(read_cell(Path(project_dir) / ours, CELL))
-        columns[f"{KIT_CELL} {corner}"] = figures(read_cell(Path(kit_lib_dir) / theirs, KIT_CELL))
+        columns[f"{CELL} {corner}"] = figures(*read_cell(Path(project_dir) / ours, CELL))
+        columns[f"{KIT_CELL} {corner}"] = figures(*read_cell(Path(kit_lib_dir) / theirs, KIT_CELL))
 
     heads = ["Figure", *columns]
     body = [[label, *(form.format(column[key]) for column in columns.values())] for key, label, form in ROWS]

@@ -16,6 +16,7 @@ REPO = Path(__file__).resolve().parents[1]
 # specify point, the kit's middle grid point: delays at index 3 of 7, checks at index 1 of 4
 POINT = {
     "input_net_transition": 0.3294,
+    "input_transition_time": 0.3294,
     "total_output_net_capacitance": 0.0648,
     "constrained_pin_transition": 0.51636,
     "related_pin_transition": 0.51636,
@@ -187,7 +188,8 @@ def translate(expression, known, where):
 # table lookup
 
 def templates_of(library):
-    return {text(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    return {text(group.args[0]): group for kind in ("lu_table_template", "power_lut_template")
+            for group in library.get_groups(kind)}
 
 
 def point_value(table, templates, where):

@@ -54,12 +54,15 @@ def load_corners(path=LIMITS):
     return corners
 
 
-def model_lines(corner):
+def _ngspice_folder(name):
     try:
-        models = kit_dir() / "libs.tech" / "ngspice" / "models"
+        return kit_dir() / "libs.tech" / "ngspice" / name
     except KitError as error:
         raise CharacteriseError(str(error)) from None
 
+
+def model_lines(corner):
+    models = _ngspice_folder("models")
     lines = []
     for name in MODEL_FILES:
         path = models / name
@@ -73,11 +76,7 @@ def model_lines(corner):
 
 
 def spiceinit():
-    try:
-        folder = kit_dir() / "libs.tech" / "ngspice" / "osdi"
-    except KitError as error:
-        raise CharacteriseError(str(error)) from None
-
+    folder = _ngspice_folder("osdi")
     lines = []
     for name in OSDI:
         path = folder / name
