@@ -21,7 +21,7 @@ COMMON := ugmora/kit.py ugmora/params.py
 JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv schematic layout extract lib verilog views signoff unit test
+.PHONY: all venv schematic layout extract lib verilog views block signoff unit test
 
 all: schematic layout extract lib verilog
 
@@ -81,14 +81,47 @@ views: $(LEF) $(LIBS)
 	cp $(LIBS) lib/
 	$(RUN) -m ugmora.verilog lib/ugmora_tt_1p20V_25C.lib --out cells
 
+# routed latch array: netlist and footer places, the flow, then its standby, slow-corner and VVSS reports
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/ugm_latch_array/base
+BLOCK_GENERATED := block/ugm_latch_array.v block/places.tcl block/floorplan.mk
+BLOCK_FLOW := block/config.mk block/constraint.sdc block/flow.sh $(wildcard block/*.tcl)
+BLOCK_FINAL := $(foreach view,odb gds v def spef sdc,$(BLOCK_RESULTS)/6_final.$(view))
+KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+SS_LIBS := $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(CURDIR)/lib/ugmora_ss_1p08V_125C.lib
+
+block: $(BLOCK)/src/ugm_latch_array.v $(BLOCK)/standby.txt $(BLOCK)/timing_ss.rpt $(BLOCK)/vvss.txt
+
+$(BLOCK)/src/ugm_latch_array.v: params/ugm_latch_array.toml ugmora/block.py | $(VENV_STAMP)
+	$(RUN) -m ugmora.block $< --out $(BLOCK)/src
+
+$(BLOCK_FINAL) &: $(BLOCK_GENERATED) $(BLOCK_FLOW) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(GDS) lib/ugmora_tt_1p20V_25C.lib lib/ugmora_ss_1p08V_125C.lib
+	block/flow.sh $(BLOCK) $(JOBS)
+
+$(BLOCK)/standby.txt: $(BLOCK_RESULTS)/6_final.v ugmora/standby.py lib/ugmora_tt_1p20V_25C.lib | $(VENV_STAMP)
+	$(RUN) -m ugmora.standby $< --lib $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib --lib lib/ugmora_tt_1p20V_25C.lib > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+	tail -n 1 $@
+
+$(BLOCK)/timing_ss.rpt: $(BLOCK_FINAL) block/timing_ss.tcl
+	UGM_ODB=$(BLOCK_RESULTS)/6_final.odb UGM_SDC=$(BLOCK_RESULTS)/6_final.sdc UGM_SPEF=$(BLOCK_RESULTS)/6_final.spef \
+	UGM_LIBS="$(SS_LIBS)" openroad -exit -no_init block/timing_ss.tcl > $@.tmp 2>&1 || { tail -n 20 $@.tmp; exit 1; }
+	mv $@.tmp $@
+	grep '^timing_ss:' $@
+
+$(BLOCK)/vvss.txt: $(BLOCK_FINAL) ugmora/vvss.py | $(VENV_STAMP)
+	$(RUN) -m ugmora.vvss --spef $(BLOCK_RESULTS)/6_final.spef --def $(BLOCK_RESULTS)/6_final.def --rst $(BLOCK)/vvss.rst > $@.tmp || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+	cat $@
+
 # sign-off, whole
-signoff: all
+signoff: all block
 	signoff run $(CONFIG)
 
 # tests
 unit: $(VENV_STAMP)
 	$(RUN) -m pytest -q tests
 
-test: all
+test: all block
 	$(MAKE) unit
 	$(MAKE) signoff

@@ -187,7 +187,11 @@ drawn after these findings.
      - doc/footer.rst states the even-row rule. The block places its footers
        fixed on even rows and runs ``check_power_grid`` on VDD and VSS after
        the power grid.
-     - Brought by the routed block (ugmora:routed:footer_rows).
+     - The block's floorplan script refuses a footer on an odd row and
+       checks that each footer's row starts with VSS at its lower edge, and
+       ``check_power_grid`` runs on VDD and VSS after the power grid
+       (block/floorplan.tcl, block/pdn_check.tcl, tests/test_block.py).
+       signoff's routed check runs DRC and LVS on the whole block.
    * - R2
      - Kit cells whose NWell reaches up to 0.30 um past their edge
        (sg13g2_dlhq_1, sg13g2_slgcp_1, sg13g2_o21ai_1, sg13g2_nor2b_1 and
@@ -211,8 +215,9 @@ drawn after these findings.
        cross the middle rail in poly, and the two halves' VVSS and the node
        X each cross it in a contacted poly link.
      - The generator's rail-band check and tests/test_footer_layout.py.
-       A block run with a footer column under a VDD stripe is brought by the
-       routed block (ugmora:routed:footer_under_stripe).
+       The routed block puts footer_2 under the VDD stripe on TopMetal1, its
+       power-grid check fails the build when no footer stands under one,
+       and signoff's routed LVS shows no short.
    * - R4
      - The generator's positions fitted only the first-cut sizes. MS at 12 or
        20 um in 8 fingers, MS1 at 2 um and MD at 0.5 um failed DRC or LVS.
@@ -357,3 +362,20 @@ lands.
      - tests/test_hand_figures.py. The hand bound of DROWSY cannot catch a
        halving of its figure, and that case stands in the test as a listed
        miss (xfail).
+   * - C3
+     - In drowsy mode a stored 0 sits at VVSS (0.352 V at tt), not at 0 V. A
+       selected always-on sg13g2_nand2_1 reading it draws 250 nA at tt and
+       384 nA at ss 125 C, and an all-zero selected word draws 2.0 uA, 100
+       times the four sections' drowsy leakage. Write enable and clock were
+       ungated too, so a write in standby would store the forced D.
+     - serious
+     - The first read stage on every Q is a dont_touch sg13g2_nand2_1 whose
+       other input is the word's read select ANDed with NOT SLEEP. The word
+       enables are ANDed with NOT SLEEP, and every D is ORed with SLEEP.
+     - ``ugmora.standby`` runs on the routed netlist of every block build
+       and fails it when a Q has any other load, a read stage's select is
+       not 0, or a GATE, GATE_N or D is not at its standby level with SLEEP
+       high and every other input unknown (``make block``,
+       tests/test_block.py). tests/test_standby.py plants each of these
+       faults in a small netlist. The modes bench load is brought by the
+       footer benches (brief:proof:theorem1).

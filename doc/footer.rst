@@ -120,7 +120,12 @@ NMOS on the same poly line. A Metal1 bar joins the MD1 and inverter gates and
 is the DROWSY pin. X reaches MS2 through a second poly link beside the switch.
 
 MS1 and MS2 form a thin-oxide column drawn in the style of a kit inverter, with
-GS on the left and the SLEEP pin on the right of the gate.
+GS on the left and the SLEEP pin on the right of the gate. The node X rises
+on Metal2 right over the gate contact, so the SLEEP pad runs on to the right
+past that riser until a Via1 landing fits clear of all Metal2 across a whole
+0.42 um Metal2 track pitch. With a shorter pad the detailed router of the
+block found no access point on SLEEP (DRT-0073). The generator checks on every
+build that SLEEP and DROWSY each offer such a landing.
 
 All thick-oxide devices sit under one ThickGateOx region. Its outer edges are
 0.43 um from the outer rails and from the right side, so two footers keep the

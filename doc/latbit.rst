@@ -126,7 +126,7 @@ Pin            Liberty    Hand      Hand calculation
 latch VVSS     6.34 fF    7.00 fF   diffusions and wiring of VVSS, Q and S, gates
                                     on Q and S
 footer VVSS    11.39 fF   12.25 fF  diffusions and wiring of VVSS
-footer SLEEP   1.50 fF    2.97 fF   upper bound: whole gate channels and wiring
+footer SLEEP   1.59 fF    3.06 fF   upper bound: whole gate channels and wiring
 footer DROWSY  2.73 fF    2.93 fF   upper bound: whole gate channels and wiring
 =============  =========  ========  ==============================================
 

@@ -104,3 +104,28 @@ def test_limits(default, changes, message):
         return
     with pytest.raises(LayoutError, match=message):
         Footer(sized).draw()
+
+
+def test_input_pins_reach_a_metal2_track(drawn):
+    print("checking Via1 access to SLEEP and DROWSY")
+    drawn.check_pin_access()
+
+
+def test_pin_access_check_catches_metal2_over_the_landing(default):
+    print("planting Metal2 over the right end of the SLEEP pin")
+    footer = Footer(default).draw()
+    pin = footer.pins["SLEEP"][0]
+    footer.add("Metal2", box(pin.right - 300, pin.bottom, pin.right, pin.top))
+    with pytest.raises(LayoutError, match="the SLEEP pin has no Via1 landing clear of Metal2"):
+        footer.check_pin_access()
+
+
+def test_pin_access_needs_a_whole_track_pitch(default):
+    print("shortening the SLEEP pin to a landing one track pitch wide, then 5 nm less")
+    footer = Footer(default).draw()
+    pin = footer.pins["SLEEP"][0]
+    footer.pins["SLEEP"] = [box(pin.left, pin.bottom, pin.right - 85, pin.top)]
+    footer.check_pin_access()
+    footer.pins["SLEEP"] = [box(pin.left, pin.bottom, pin.right - 90, pin.top)]
+    with pytest.raises(LayoutError, match="the SLEEP pin has no Via1 landing"):
+        footer.check_pin_access()

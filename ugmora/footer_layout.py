@@ -41,6 +41,13 @@ M1_SPACE = 180
 M1_WIDE_SPACE = 220
 M1_LEAST_LENGTH = 430
 M2_WIDTH = 280
+M2_SPACE = 210
+# Metal2 track pitch of the block's routing grid (ORFS ihp-sg13g2 make_tracks.tcl)
+M2_PITCH = 420
+# Via1 landing on a Metal1 pin and its Metal2 pad, both with 0.05 um ends (V1.c1)
+LANDING_LONG = VIA + 2 * VIA_END
+LANDING_SHORT = VIA + 2 * 10
+PAD_SHORT = VIA + 2 * 5
 TGO_OVER_ACTIV = 270
 TGO_TO_ACTIV = 270
 TGO_OVER_GATE = 340
@@ -93,6 +100,7 @@ class Footer:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(params.cell)
+        self.pins = {}
         self.check_sizes()
 
     def check_sizes(self):
@@ -146,6 +154,7 @@ class Footer:
 
     def pin(self, name, layer, shape):
         self.add(layer + ".pin", shape)
+        self.pins.setdefault(name, []).append(shape)
         center = shape.center()
         self.layer(layer + ".text").insert(db.Text(name, db.Trans(center.x, center.y)))
 
@@ -327,14 +336,16 @@ class Footer:
         cut_x = gate.left + POLY_OVER_CONT + CONT // 2 + 20
         self.add("GatPoly", box(gate.left, pad_y - 150, cut_x + CONT // 2 + POLY_OVER_CONT, pad_y + 150))
         self.add("Cont", square(cut_x, pad_y, CONT))
-        sleep_pin = box(cut_x - CONT // 2, SLEEP_PAD[0], max(x_n.right, vdd_p.right) + 100, SLEEP_PAD[1])
+        # reach past the X riser by a whole Metal2 track and a Via1 landing, or the router finds no access point
+        access = x + M2_WIDTH // 2 + M2_SPACE + M2_PITCH + VIA + 2 * VIA_END
+        sleep_pin = box(cut_x - CONT // 2, SLEEP_PAD[0], max(x_n.right + 100, vdd_p.right + 100, access), SLEEP_PAD[1])
         self.add("Metal1", sleep_pin)
         self.pin("SLEEP", "Metal1", sleep_pin)
 
         self.pmos = pmos
         self.well_left = well_left
         self.tie_left = tie_left
-        right = max(nmos.activ.right + ACTIV_SPACE // 2, self.thick[1] + TGO_SPACE // 2)
+        right = max(nmos.activ.right + ACTIV_SPACE // 2, self.thick[1] + TGO_SPACE // 2, sleep_pin.right + M1_SPACE // 2)
         self.width = -(-right // SITE) * SITE
 
     # rails, taps, wells, implants and pins
@@ -382,6 +393,7 @@ class Footer:
             self.layer(name).clear()
             self.layer(name).insert(merged)
         self.check_rail_bands()
+        self.check_pin_access()
         return self
 
     def check_rail_bands(self):
@@ -394,6 +406,21 @@ class Footer:
                 where = inside.bbox()
                 raise LayoutError(f"{self.params.cell}: Metal2 at ({where.left / 1000:g}, {where.bottom / 1000:g}) "
                                   f"lies within {RAIL_KEEPOUT / 1000:g} um of the rail at y = {y / 1000:g} um")
+
+
+    def check_pin_access(self):
+        """Fail where a Metal1 input pin offers no Via1 landing that every Metal2 track position reaches."""
+        metal2 = db.Region(self.layer("Metal2"))
+
+        # centres of a Via1 whose Metal1 landing lies inside the pin and whose vertical Metal2 pad clears all Metal2
+        clear = metal2.sized(M2_SPACE + PAD_SHORT // 2, M2_SPACE + LANDING_LONG // 2, 2)
+        for name in ("SLEEP", "DROWSY"):
+            pin = db.Region(self.pins[name])
+            centres = pin.sized(-(LANDING_LONG // 2), -(LANDING_SHORT // 2), 2) + pin.sized(-(LANDING_SHORT // 2), -(LANDING_LONG // 2), 2)
+            free = centres - clear
+            if not any(polygon.bbox().width() >= M2_PITCH for polygon in free.each()):
+                raise LayoutError(f"{self.params.cell}: the {name} pin has no Via1 landing clear of Metal2 "
+                                  f"across a whole {M2_PITCH / 1000:g} um Metal2 track pitch")
 
 
 def build(params, gds):

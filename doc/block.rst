@@ -1,0 +1,195 @@
+Routed latch array ugm_latch_array
+==================================
+
+The block is a 16-word by 8-bit retention latch array, placed and routed by
+OpenROAD-flow-scripts on ihp-sg13g2. It shows that the library's row cells
+abut, route and pass the kit's DRC and LVS in a real block, next to kit cells.
+Its 128 bit cells are ``ugm_latbit_1``, and four ``ugm_tmfooter_hv_1`` give
+them their switched grounds. The decoders, the read multiplexer and the data
+drivers are kit cells on VSS and stay powered in every mode.
+
+Ports
+-----
+
+==============  =========  ===================================================
+Port            Direction  Meaning
+==============  =========  ===================================================
+CLK             input      write clock
+WE              input      write enable, taken at the rising edge of CLK
+WA[3:0]         input      write word address, taken at the rising edge
+DIN[7:0]        input      write data, taken at the rising edge
+RA[3:0]         input      read word address
+DOUT[7:0]       output     read data of word RA
+SLEEP, DROWSY   input      footer modes, from an always-on power controller
+==============  =========  ===================================================
+
+Operation
+---------
+
+WE, WA and DIN are captured in flip-flops at the rising edge of CLK. While CLK
+is low, the addressed word's GATE is high and its GATE_N low, so its latches
+are transparent, and they close at the next rising edge. The read is
+combinational: DOUT follows RA and the stored data.
+
+Each section holds two bit slices of all 16 words, so it has N = 32 bit cells
+on its own VVSS net, and a word write switches K = 2 of them on each footer.
+The footer modes are those of doc/footer.rst. All four sections share SLEEP
+and DROWSY.
+
+In standby (SLEEP high) nothing is read or written. The word enables are ANDed
+with NOT SLEEP, so every GATE is low and every GATE_N high, and every D is
+ORed with SLEEP, so it sits at VDD. In drowsy mode a stored 0 sits at the VVSS
+level (about 0.35 V), not at 0 V, and an always-on gate whose other inputs
+enable it would conduct. The first read stage on every Q is therefore a
+``sg13g2_nand2_1`` whose other input is the word's read select ANDed with
+NOT SLEEP, so it is off in standby. Q drives nothing else.
+
+Every build checks these rules on the routed netlist with
+``python -m ugmora.standby``. It evaluates the netlist in three-valued logic
+from the kit's and the project's Liberty functions, with SLEEP at 1 and every
+other input, flip-flop and bit cell unknown. It fails when a Q has a load that
+is not a read stage, when a read stage's other input is not 0, or when a GATE,
+GATE_N or D is not at its standby level.
+
+Netlist and floorplan
+---------------------
+
+``python -m ugmora.block params/ugm_latch_array.toml`` writes the netlist
+``block/ugm_latch_array.v``, the fixed places ``block/places.tcl`` and the die
+and core ``block/floorplan.mk``. The bit cells, footers and read stages are
+instances in the netlist, and the periphery is written as RTL for Yosys.
+
+The floorplan script places each footer on an even row line and its section
+around it. The section's two bit slices are columns of bit cells side by side,
+with eight words below the footer and eight above it, so the footer sits in
+the middle of its section. The slices are 19 sites apart, and the placer fills
+the sites between the bit cells with the read stages and the read
+multiplexer. The footers and bit cells are fixed before global placement, so
+the detailed placer only moves single-height kit cells. The four footers stand
+on row 12, and footer_2 lies under the VDD stripe of the power grid on
+TopMetal1.
+
+The generator refuses, with a message that names the limit:
+
+- a footer on an odd row, or on a row that leaves too few rows above or below
+  it for its section,
+- a section of more bit cells than the footer serves (32),
+- a column that is not a whole number of sites, or a section that reaches out
+  of the core, or two sections that overlap,
+- a bit-slice pitch narrower than the bit cell.
+
+The floorplan script in OpenROAD checks again that each footer's row has its
+VSS rail at the lower edge and that the bit cell is as wide as the places
+assume. After the power grid, ``check_power_grid`` runs on VDD and VSS, and the
+build stops when no footer stands under a VDD stripe.
+
+Flow
+----
+
+``make block`` runs the flow in ``build/block/`` with the configuration
+``block/config.mk`` and prints each stage as it starts. It reads the
+committed LEF and typical Liberty of the library and the built GDS. The
+hooks are:
+
+======================  =====================================================
+Script                  What it does
+======================  =====================================================
+block/dont_touch.tcl    connects the supplies, then marks the bit cells,
+                        footers and read stages, and every net on their pins,
+                        dont_touch
+block/floorplan.tcl     places and fixes the footers and bit cells
+block/pdn_check.tcl     ``check_power_grid`` on VDD and VSS, and the footer
+                        under a VDD stripe
+block/cts_skip.tcl      leaves the word enables out of clock tree synthesis
+block/vvss_rule.tcl     routes each VVSS net on the non-default rule
+                        ``vvss_2w2s``
+block/fastroute.tcl     holds back 30% of each routing layer in global routing
+======================  =====================================================
+
+Each VVSS net is routed on signal tracks from Metal2 to Metal5 at twice the
+least width and twice the least spacing, and never on a rail. The constraints
+in ``block/constraint.sdc`` set a 10 ns clock with 2 ns of input and output
+delay, and derate the bit cells' delays by 5% late, the specification's
+delay_loss limit, because the bit cells are characterised with VVSS at 0 V.
+VVSS has no timing arc and is left untimed.
+
+Three settings work round limits of the flow as installed. OpenROAD stops
+with RSZ-3006 when timing-driven global placement or the resizer tries to
+buffer a net whose loads are dont_touch, so global placement is
+wirelength-driven and every net on a bit cell or footer is dont_touch as
+well. Clock tree synthesis treats the word enables as gated clocks and stops
+with ODB-0370 when it tries to reconnect a dont_touch bit cell, so those nets
+are skipped and the write decoder drives them as synthesised. The platform's
+global routing holds back only 5% of each layer, which left the detailed
+router about 600 shorts to repair, so the block's own ``fastroute.tcl`` holds
+back 30%.
+
+ORFS times the block with the typical libraries. ``block/timing_ss.tcl``
+times the routed block again with the kit's and the project's ss libraries
+and the block's parasitics, and the build stops on a negative setup or hold
+slack there.
+
+Figures
+-------
+
+The figures below come from ``make block`` on 2 cores, the run of this
+commit (build/block/flow.log, build/block/timing_ss.rpt, build/block/vvss.txt).
+
+==================================  ==========================================
+Figure                              Value
+==================================  ==========================================
+Die                                 140.64 x 136.08 um
+Core                                100.32 x 98.28 um (209 sites by 26 rows)
+Instances                           472 (128 bit cells, 4 footers, 340 kit
+                                    cells), and fill
+Cell area                           5,935 um2, 60% of the core
+Worst setup slack, ss               0.506 ns (10 ns clock)
+Worst hold slack, ss                0.633 ns
+Worst setup slack, tt (ORFS)        1.43 ns
+Footers and sections                4, each of 32 bit cells (N = 32, K = 2)
+Flow time                           442 s on 2 cores, 318 s of it detailed
+                                    routing
+==================================  ==========================================
+
+The 128 bit cells and four footers take 2,337 um2. The same 128 bits as the
+kit's ``sg13g2_dlhq_1`` would take 3,948 um2 (30.84 um2 each, from the kit's
+Liberty), and would have no switched ground.
+
+.. image:: block.png
+   :width: 600
+
+The picture shows the routed block, drawn by KLayout from its GDS with
+``scripts/block_picture.py``: footers in orange, bit cells in blue, kit cells
+as outlines, and the Metal2 to Metal5 routing.
+
+VVSS nets
+---------
+
+The table gives each VVSS net's routed length, its resistance from the footer
+to its farthest bit cell and its total resistance in the block's OpenRCX
+parasitics (6_final.spef), the total resistance by hand, and its
+capacitance. ``python -m ugmora.vvss`` writes it. The hand calculation takes
+the routed length of each layer from the DEF, the rule's width, the count of
+each via, the typical sheet resistance of Metal2 to Metal5 (0.088 ohm/sq,
+"SG13G2 Process Specification", Section 2.13) and the typical via resistance
+of Via1 to Via4 (9 ohm, Section 2.14).
+
+.. include:: vvss_table.rst
+
+The extraction is about 2.2 times the hand calculation on every net. OpenRCX's
+ihp-sg13g2 rules give each via 20 ohm, the specification's largest value,
+and give Metal2 to Metal5 0.44 ohm/um at any width, which is right at the
+least width of 0.2 um but twice too high at the VVSS rule's 0.4 um. Most of
+each net's resistance is in its vias. This disagreement stands as a listed
+miss in tests/test_block.py and on the open list
+(brief:loop:sizing:vvss_wire_r): the delay-loss bench must state which
+figure it takes for the section's VVSS wire.
+
+Sign-off
+--------
+
+``signoff run signoff/ugmora.toml`` runs its routed check on
+``6_final.odb`` and ``6_final.gds``: both row cells are used as now drawn, the
+kit's KLayout deck finds no violation in the whole block, and the block's
+LVS matches (3,400 devices). The check does not cover timing, antennas or
+density, which the block's own reports above stand in for timing.

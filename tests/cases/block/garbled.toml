@@ -1,0 +1,2 @@
+design = "ugm_latch_array"
+words = [

@@ -1,0 +1,122 @@
+"""Latch array netlist, footer places and routed block"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from ugmora import block, kit, standby, vvss
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "block"
+PARAMS = REPO / "params" / "ugm_latch_array.toml"
+RESULTS = REPO / "build" / "block" / "results" / "ihp-sg13g2" / "ugm_latch_array" / "base"
+
+
+@pytest.fixture(scope="module")
+def array():
+    return block.read(PARAMS)
+
+
+def test_default_array(array):
+    print("block: the default parameter set")
+    assert (array.words, array.bits, array.sections, array.section_bits) == (16, 8, 4, 2)
+    assert [(one.name, one.section, one.row % 2) for one in array.footers] == [
+        (f"footer_{number}", number, 0) for number in range(4)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("odd_row.toml", r"row 13 is odd: a footer's lower edge must be on an even row line"),
+    ("section_over.toml", r"holds 34 bit cells, over the 32 its footer serves"),
+    ("column_off_grid.toml", r"site: 100.5 is off the site grid"),
+    ("column_outside.toml", r"a section of 38 sites at site 172 reaches outside the core's 209 sites"),
+    ("footer_past_core.toml", r"a footer on row 18 leaves no room for 8 word rows below it and 8 above it"),
+    ("footer_too_low.toml", r"a footer on row 6 leaves no room for 8 word rows below it"),
+    ("sections_overlap.toml", r"the sections of footer_0 and footer_1 overlap"),
+    ("footers_too_few.toml", r"2 footer places for 4 sections"),
+    ("kit_nokit.toml", r"'nokit' is not the kit of this project"),
+    ("core_off_sites.toml", r"is not whole 0.48 um sites"),
+    ("bits_uneven.toml", r"7 bits do not split into sections of 2 bit slices"),
+    ("missing_key.toml", r"read_stage: missing"),
+    ("width_text.toml", r"bit_cell_sites: '9' is not a whole number"),
+    ("slice_narrow.toml", r"a slice of 8 sites is narrower than the bit cell's 9"),
+    ("garbled.toml", r"not valid TOML"),
+    ("absent.toml", r"no such parameter file"),
+])
+def test_bad_parameter_set_fails(case, message):
+    print(f"block: parameter case {case}")
+    with pytest.raises(block.BlockError, match=message):
+        block.read(CASES / case)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("site = 140\n", "site = 171\n"),
+    ("site = 60\n", "site = 58\n"),
+    ("rows = [12]", "rows = [16]"),
+    ("rows = [12]", "rows = [8]"),
+])
+def test_limits_are_inclusive(old, new, tmp_path):
+    print(f"block: {new.strip()} just inside its limit")
+    path = tmp_path / "edge.toml"
+    path.write_text(PARAMS.read_text().replace(old, new, 1))
+    assert len(block.read(path).footers) == 4
+
+
+def test_sections_are_placed_around_their_footers(array):
+    print("block: each section's 32 bit cells sit in its footer's columns, half below and half above")
+    places = array.places()
+    assert len(places) == 4 + 128
+    for footer in array.footers:
+        spots = {(site, row) for name, master, site, row in places
+                 if master == array.bit_cell and footer.site <= site < footer.site + array.section_sites}
+        rows = list(range(footer.row - 8, footer.row)) + list(range(footer.row + 2, footer.row + 10))
+        assert spots == {(footer.site + slice_ * 19, row) for slice_ in (0, 1) for row in rows}
+
+
+def test_netlist_loads_each_q_with_one_read_stage(array):
+    print("block: every Q of the written netlist reaches one read stage and nothing else")
+    text = block.verilog(array)
+    bits = re.findall(r"^\s*ugm_latbit_1 (\S+) \(.*\.Q\((q_\d+\[\d+\])\)", text, re.M)
+    assert len(bits) == 128
+    for name, net in bits:
+        uses = re.findall(rf"\.\w+\({re.escape(net)}\)", text)
+        stage = re.search(rf"^\s*sg13g2_nand2_1 read_{name[4:]} \(\.A\({re.escape(net)}\), \.B\(rsel\[\d+\]\)", text, re.M)
+        assert len(uses) == 2 and stage, name
+
+
+def test_netlist_sections(array):
+    print("block: each switched ground joins one footer and 32 bit cells")
+    text = block.verilog(array)
+    for section in range(array.sections):
+        assert len(re.findall(rf"\.VVSS\(vvss_{section}\)", text)) == 33
+
+
+def test_committed_files_are_generated(array, tmp_path):
+    print("block: block/ holds what the generator writes")
+    for path in block.write(array, tmp_path):
+        assert path.read_text() == (REPO / "block" / path.name).read_text(), path.name
+
+
+# the routed block, built by make block before the unit tests run
+
+def test_routed_netlist_in_standby():
+    print("block: standby check of the routed netlist")
+    kit_lib = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    cells = standby.read_cells([kit_lib, REPO / "lib" / "ugmora_tt_1p20V_25C.lib"])
+    result = standby.check_standby(standby.read_netlist(RESULTS / "6_final.v"), cells)
+    assert (result.bit_cells, result.read_stages) == (128, 128)
+    assert not result.failures, result.failures
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: OpenRCX's ihp-sg13g2 rules give every via the "
+                   "specification's largest resistance (20 ohm against 9 typical) and do not scale wire "
+                   "resistance with the VVSS rule's double width, so the extraction is about 2.2 times "
+                   "the hand calculation")
+def test_routed_vvss_resistance_against_hand_calculation():
+    print("block: each VVSS net's extracted resistance against the hand calculation")
+    spef = vvss.read_spef(RESULTS / "6_final.spef")
+    design = vvss.read_def(RESULTS / "6_final.def")
+    tech = vvss.read_tech(vvss.tech_lef())
+    rows = [vvss.net_row(spef, design, tech, name) for name in vvss.vvss_nets(spef)]
+    assert len(rows) == 4
+    assert all(row.in_band for row in rows), [(row.net, round(row.ratio, 3)) for row in rows]

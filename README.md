@@ -21,7 +21,7 @@ Python environment in `.venv` with the pinned packages of `requirements.txt`.
 | Command | What it does |
 |---|---|
 | `make` | builds the library from the default parameter sets in `params/`: schematic, layout (GDS), LEF and the extracted netlist, all under `build/` |
-| `make test` | builds, runs the unit tests, then runs `signoff run signoff/ugmora.toml` whole, and fails when sign-off fails |
+| `make test` | builds the library and the routed block, runs the unit tests, then runs `signoff run signoff/ugmora.toml` whole, and fails when sign-off fails |
 
 Other targets:
 
@@ -32,6 +32,7 @@ Other targets:
 | `make lib` | characterises the extracted cells at tt and ss into `build/lib/` |
 | `make verilog` | writes the Verilog models from `lib/ugmora_tt_1p20V_25C.lib` into `build/verilog/` |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones and writes `cells/CELL/CELL.v` from them |
+| `make block` | places and routes the latch array `ugm_latch_array` with OpenROAD-flow-scripts under `build/block/`, then checks its standby levels and writes its slow-corner timing and VVSS reports (doc/block.rst) |
 | `make unit` | runs the unit tests alone |
 
 ## Tools
@@ -46,6 +47,7 @@ folder that holds `ihp-sg13g2`:
 | Magic | the LEF view (`lef write`), and extraction inside signoff |
 | ngspice | characterisation, with the kit's models and OSDI files |
 | Icarus Verilog (`iverilog`, `vvp`) | the test of the Verilog models through drowsy and deep sleep |
+| OpenROAD-flow-scripts (`FLOW_HOME`), with `openroad` and `yosys` | the routed block |
 | `signoff` | sign-off of the whole library |
 
 `signoff` is the project's sign-off. Only a run whose last line is
@@ -62,7 +64,8 @@ you may add only rows whose reason starts with `tool:`.
 | `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, Verilog writer, datasheet table |
 | `tech/` | the lclayout technology file for SG13G2 |
 | `scripts/` | Magic Tcl scripts |
-| `params/` | parameter sets |
+| `params/` | parameter sets of the cells and of the routed block |
+| `block/` | the routed block: flow configuration, constraints, OpenROAD scripts, and the netlist and fixed places that `python -m ugmora.block` writes |
 | `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout), `CELL.lef` and `CELL.v` |
 | `lib/` | committed Liberty, one library a corner |
 | `signoff/` | the sign-off configuration, the locked limits and the open list |
@@ -133,3 +136,15 @@ The characteriser is the project's own. LibreCell's lctime was tried first,
 but PyPI refused the package here, and lctime's source stops on a latch
 ("Characterization of latches is not yet supported"). doc/latbit.rst gives
 the method and the figures against the kit's sg13g2_dlhq_1.
+
+## Routed block
+
+`make block` builds `ugm_latch_array`, a 16-word by 8-bit latch array of
+`ugm_latbit_1` on four `ugm_tmfooter_hv_1`, with its always-on periphery
+from the kit, through OpenROAD-flow-scripts on ihp-sg13g2. It reads the
+committed LEF and Liberty and the built GDS, and takes about 7 minutes on
+2 cores. `python -m ugmora.block params/ugm_latch_array.toml` writes the
+netlist, the fixed places of the footers and bit cells and the die size into
+`block/`. Commit them after a change to the parameter set; signoff's rebuilt
+check compares them with a fresh run. signoff's routed check runs DRC and
+LVS on the whole block. doc/block.rst describes the block and its figures.
