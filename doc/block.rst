@@ -132,8 +132,10 @@ slack there.
 Figures
 -------
 
-The figures below come from ``make block`` on 2 cores, the run of this
-commit (build/block/flow.log, build/block/timing_ss.rpt, build/block/vvss.txt).
+The figures below come from ``make block JOBS=2`` on the commit that added
+this page (build/block/flow.log, build/block/timing_ss.rpt and
+build/block/vvss.txt). A run on more cores can route a few wires
+differently.
 
 ==================================  ==========================================
 Figure                              Value
@@ -147,7 +149,7 @@ Worst setup slack, ss               0.506 ns (10 ns clock)
 Worst hold slack, ss                0.633 ns
 Worst setup slack, tt (ORFS)        1.43 ns
 Footers and sections                4, each of 32 bit cells (N = 32, K = 2)
-Flow time                           442 s on 2 cores, 318 s of it detailed
+Flow time                           409 s on 2 cores, 311 s of it detailed
                                     routing
 ==================================  ==========================================
 
@@ -174,7 +176,22 @@ each via, the typical sheet resistance of Metal2 to Metal5 (0.088 ohm/sq,
 "SG13G2 Process Specification", Section 2.13) and the typical via resistance
 of Via1 to Via4 (9 ohm, Section 2.14).
 
-.. include:: vvss_table.rst
+======  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
+Net     Bit cells  Routed um  Farthest bit  R to farthest ohm  R SPEF ohm  R hand ohm  Hand/SPEF  C total fF  R per um ohm  C per um fF
+======  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
+vvss_0  32         148.1      bit_w15_b1    194.6              794.4       371.5       0.468      18.04       5.364         0.1218
+vvss_1  32         134.9      bit_w7_b3     133.9              826.6       384.1       0.465      17.46       6.126         0.1294
+vvss_2  32         152.8      bit_w15_b4    288.6              1178.2      540.9       0.459      19.11       7.711         0.1250
+vvss_3  32         154.6      bit_w15_b7    159.3              956.3       443.6       0.464      19.15       6.184         0.1238
+======  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
+
+The bit cell farthest from its footer in resistance lies at the top of a
+slice in three sections and just below the footer in vvss_1, whose routed
+tree reaches it last. That resistance is 134 to 289 ohm in the extraction,
+and about 0.46 of that at the typical values, 62 to 133 ohm. The plan
+estimated 75 to 103 ohm of wire and cuts for the far cell of a section laid
+out as a row. Each bit cell's VVSS pin is a Metal1 track, so every branch
+of the tree climbs to it through vias of its own.
 
 The extraction is about 2.2 times the hand calculation on every net. OpenRCX's
 ihp-sg13g2 rules give each via 20 ohm, the specification's largest value,
@@ -182,7 +199,7 @@ and give Metal2 to Metal5 0.44 ohm/um at any width, which is right at the
 least width of 0.2 um but twice too high at the VVSS rule's 0.4 um. Most of
 each net's resistance is in its vias. This disagreement stands as a listed
 miss in tests/test_block.py and on the open list
-(brief:loop:sizing:vvss_wire_r): the delay-loss bench must state which
+(brief:loop:sizing:vvss_wire_r), and the delay-loss bench must state which
 figure it takes for the section's VVSS wire.
 
 Sign-off
@@ -192,4 +209,5 @@ Sign-off
 ``6_final.odb`` and ``6_final.gds``: both row cells are used as now drawn, the
 kit's KLayout deck finds no violation in the whole block, and the block's
 LVS matches (3,400 devices). The check does not cover timing, antennas or
-density, which the block's own reports above stand in for timing.
+density. The block's slow-corner report above stands in for timing, and
+antennas and density are not checked.

@@ -1,6 +1,8 @@
 """Latch array netlist, footer places and routed block"""
 
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -120,3 +122,29 @@ def test_routed_vvss_resistance_against_hand_calculation():
     rows = [vvss.net_row(spef, design, tech, name) for name in vvss.vvss_nets(spef)]
     assert len(rows) == 4
     assert all(row.in_band for row in rows), [(row.net, round(row.ratio, 3)) for row in rows]
+
+
+def slow_corner(sdc):
+    libs = [Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib",
+            REPO / "lib" / "ugmora_ss_1p08V_125C.lib"]
+    environment = {**os.environ, "UGM_ODB": str(RESULTS / "6_final.odb"), "UGM_SDC": str(sdc),
+                   "UGM_SPEF": str(RESULTS / "6_final.spef"), "UGM_LIBS": " ".join(map(str, libs))}
+    done = subprocess.run(["openroad", "-exit", "-no_init", str(REPO / "block" / "timing_ss.tcl")],
+                          env=environment, capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_slow_corner_report_meets_timing():
+    print("block: slow-corner timing of the routed block")
+    code, output = slow_corner(RESULTS / "6_final.sdc")
+    assert code == 0 and "timing_ss: worst setup slack" in output, output[-2000:]
+
+
+def test_slow_corner_report_fails_on_negative_slack(tmp_path):
+    print("block: the same report with a 1 ns clock")
+    sdc = tmp_path / "fast.sdc"
+    text = (RESULTS / "6_final.sdc").read_text()
+    assert "-period 10.0000" in text
+    sdc.write_text(text.replace("-period 10.0000", "-period 1.0000"))
+    code, output = slow_corner(sdc)
+    assert code != 0 and "timing_ss: negative slack at ss" in output
