@@ -44,9 +44,9 @@ GARBLED = [
     ("A & (B", "expected )"),
     ("A +", "expected an operand"),
     ("A ? B", "unexpected '?'"),
-    ("2 & A", "constant '2'"),
+    ("2 & A", "unexpected '2'"),
     ("A B)", "unexpected ')'"),
-    ("", "empty expression"),
+    ("", "empty function"),
 ]
 
 # case, failure

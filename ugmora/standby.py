@@ -10,6 +10,8 @@ from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 from liberty.types import EscapedString
 
+from ugmora.verilog import VerilogError, names_in, parse_function
+
 BIT_CELL = "ugm_latbit_1"
 READ_STAGE = "sg13g2_nand2_1"
 FIXED_INPUTS = {"SLEEP": 1}
@@ -38,106 +40,17 @@ def text(value):
 
 # Liberty expressions
 
-EXPRESSION_TOKEN = re.compile(r"[A-Za-z_]\w*|\d+|\S")
-EXPRESSION_SYMBOLS = set("!'&*|+^()")
-
-
 def parse_expression(expression, where="expression"):
-    tokens = EXPRESSION_TOKEN.findall(expression)
-    position = 0
-
-    for token in tokens:
-        if token[0].isdigit() and token not in ("0", "1"):
-            raise StandbyError(f"{where}: constant {token!r} in {expression!r} is not 0 or 1")
-        if not (token[0].isalnum() or token[0] == "_" or token in EXPRESSION_SYMBOLS):
-            raise StandbyError(f"{where}: unexpected {token!r} in {expression!r}")
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take(expected=None):
-        nonlocal position
-        token = peek()
-        if token is None or (expected and token != expected):
-            wanted = expected or "an operand"
-            raise StandbyError(f"{where}: expected {wanted} in {expression!r}, "
-                               f"found {token or 'the end'}")
-        position += 1
-        return token
-
-    def starts_operand(token):
-        return token is not None and (token in ("(", "!") or token[0].isalnum() or token[0] == "_")
-
-    # bind inversion first, then XOR, AND, OR, as Liberty does
-    def or_term():
-        children = [and_term()]
-        while peek() in ("|", "+"):
-            take()
-            children.append(and_term())
-        return children[0] if len(children) == 1 else ("|", children)
-
-    def and_term():
-        children = [xor_term()]
-        while True:
-            token = peek()
-            if token in ("&", "*"):
-                take()
-            elif not starts_operand(token):
-                break
-            children.append(xor_term())
-        return children[0] if len(children) == 1 else ("&", children)
-
-    def xor_term():
-        children = [unary()]
-        while peek() == "^":
-            take()
-            children.append(unary())
-        return children[0] if len(children) == 1 else ("^", children)
-
-    def unary():
-        if peek() == "!":
-            take()
-            return ("!", unary())
-        node = primary()
-        while peek() == "'":
-            take()
-            node = ("!", node)
-        return node
-
-    def primary():
-        token = take()
-        if token == "(":
-            node = or_term()
-            take(")")
-            return node
-        if token in ("0", "1"):
-            return ("const", int(token))
-        if token[0].isalpha() or token[0] == "_":
-            return ("name", token)
-        raise StandbyError(f"{where}: unexpected {token!r} in {expression!r}")
-
-    if not tokens:
-        raise StandbyError(f"{where}: empty expression")
-    tree = or_term()
-    if peek() is not None:
-        raise StandbyError(f"{where}: unexpected {peek()!r} in {expression!r}")
-    return tree
-
-
-def names_in(tree):
-    if tree[0] == "name":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    if tree[0] == "!":
-        return names_in(tree[1])
-    return set().union(*(names_in(child) for child in tree[1]))
+    try:
+        return parse_function(expression, where)
+    except VerilogError as error:
+        raise StandbyError(str(error)) from None
 
 
 def evaluate(tree, values):
     kind = tree[0]
     if kind == "const":
-        return tree[1]
+        return int(tree[1])
     if kind == "name":
         value = values.get(tree[1], X)
         return X if value == Z else value
