@@ -21,6 +21,17 @@ report_tns -digits 3
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 
+# list slew, capacitance and fanout violations; OpenSTA's violation counters are not used, because
+# the fanout counter crashes on this build
+sta::redirect_string_begin
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set violators [sta::redirect_string_end]
+puts $violators
+if {[string match "*VIOLATED*" $violators]} {
+  error "timing_ss: slew, capacitance or fanout limit violated at ss"
+}
+puts "timing_ss: no slew, capacitance or fanout violation"
+
 # fail on a negative slack at the slow corner
 set setup [sta::worst_slack_cmd max]
 set hold [sta::worst_slack_cmd min]

@@ -36,9 +36,17 @@ on its own VVSS net, and a word write switches K = 2 of them on each footer.
 The footer modes are those of doc/footer.rst. All four sections share SLEEP
 and DROWSY.
 
+SLEEP and DROWSY must change only while CLK is high and WE has been low in
+the cycle before, so that no word is open when the mode changes. The mode
+order of doc/footer.rst holds for all four footers at once. After SLEEP falls,
+no write may start until the footers have woken up (the wakeup bench of the
+footer gives that time).
+
 In standby (SLEEP high) nothing is read or written. The word enables are ANDed
-with NOT SLEEP, so every GATE is low and every GATE_N high, and every D is
-ORed with SLEEP, so it sits at VDD. In drowsy mode a stored 0 sits at the VVSS
+with NOT SLEEP, so every GATE is low and every GATE_N high. Each half of a
+bit slice has its own D driver, a ``sg13g2_or2_1`` of the captured data and
+SLEEP, so every D sits at VDD in standby and no driver has more than eight
+loads. In drowsy mode a stored 0 sits at the VVSS
 level (about 0.35 V), not at 0 V, and an always-on gate whose other inputs
 enable it would conduct. The first read stage on every Q is therefore a
 ``sg13g2_nand2_1`` whose other input is the word's read select ANDed with
@@ -46,10 +54,13 @@ NOT SLEEP, so it is off in standby. Q drives nothing else.
 
 Every build checks these rules on the routed netlist with
 ``python -m ugmora.standby``. It evaluates the netlist in three-valued logic
-from the kit's and the project's Liberty functions, with SLEEP at 1 and every
-other input, flip-flop and bit cell unknown. It fails when a Q has a load that
-is not a read stage, when a read stage's other input is not 0, or when a GATE,
-GATE_N or D is not at its standby level.
+from the kit's and the project's Liberty functions, once in drowsy mode
+(SLEEP and DROWSY at 1) and once in deep sleep (SLEEP at 1, DROWSY at 0), with
+every other input, flip-flop and bit cell unknown. It fails when a Q has a
+load that is not a read stage, when a read stage's other input is not 0, when
+a GATE, GATE_N or D is not at its standby level, when a footer's SLEEP or
+DROWSY does not follow the block's input, or when a VVSS net joins anything
+but one footer and bit cells.
 
 Netlist and floorplan
 ---------------------
@@ -103,31 +114,31 @@ block/pdn_check.tcl     ``check_power_grid`` on VDD and VSS, and the footer
 block/cts_skip.tcl      leaves the word enables out of clock tree synthesis
 block/vvss_rule.tcl     routes each VVSS net on the non-default rule
                         ``vvss_2w2s``
-block/fastroute.tcl     holds back 30% of each routing layer in global routing
 ======================  =====================================================
 
-Each VVSS net is routed on signal tracks from Metal2 to Metal5 at twice the
-least width and twice the least spacing, and never on a rail. The constraints
+Each VVSS net is routed on signal tracks from Metal2 to Metal5 with twice the
+least width and twice the least spacing, and never on a rail. The router
+tapers each branch to the default width where it meets a pin. The constraints
 in ``block/constraint.sdc`` set a 10 ns clock with 2 ns of input and output
 delay, and derate the bit cells' delays by 5% late, the specification's
 delay_loss limit, because the bit cells are characterised with VVSS at 0 V.
 VVSS has no timing arc and is left untimed.
 
-Three settings work round limits of the flow as installed. OpenROAD stops
+Two settings work round limits of the flow as installed. OpenROAD stops
 with RSZ-3006 when timing-driven global placement or the resizer tries to
 buffer a net whose loads are dont_touch, so global placement is
 wirelength-driven and every net on a bit cell or footer is dont_touch as
 well. Clock tree synthesis treats the word enables as gated clocks and stops
 with ODB-0370 when it tries to reconnect a dont_touch bit cell, so those nets
-are skipped and the write decoder drives them as synthesised. The platform's
-global routing holds back only 5% of each layer, which left the detailed
-router about 600 shorts to repair, so the block's own ``fastroute.tcl`` holds
-back 30%.
+are skipped and the write decoder drives them as synthesised.
 
 ORFS times the block with the typical libraries. ``block/timing_ss.tcl``
 times the routed block again with the kit's and the project's ss libraries
 and the block's parasitics, and the build stops on a negative setup or hold
-slack there.
+slack, or on any slew, capacitance or fanout violation there. The check of
+the word enables' clock gating that OpenSTA infers pairs each edge with the
+previous cycle, so it does not measure the race between the address and the
+gate's clock edge (design review A3).
 
 Figures
 -------
@@ -169,7 +180,7 @@ VVSS nets
 
 The table gives each VVSS net's routed length, its resistance from the footer
 to its farthest bit cell and its total resistance in the block's OpenRCX
-parasitics (6_final.spef), the total resistance by hand, and its
+parasitics (6_final.spef), the total resistance by hand calculation, and its
 capacitance. ``python -m ugmora.vvss`` writes it. The hand calculation takes
 the routed length of each layer from the DEF, the rule's width, the count of
 each via, the typical sheet resistance of Metal2 to Metal5 (0.088 ohm/sq,

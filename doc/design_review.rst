@@ -379,3 +379,114 @@ lands.
        tests/test_block.py). tests/test_standby.py plants each of these
        faults in a small netlist. The modes bench load is brought by the
        footer benches (brief:proof:theorem1).
+
+Review of the routed block
+--------------------------
+
+The routed latch array changed the plan's section from a row of 32 bit cells
+with the footer in its middle to two columns of 16 bit cells with the footer
+between their halves, and it added flow settings of its own. One reviewer who
+had no part in the work got the requirements, the plan and the change, and
+worked through the routed block of commit 25a7d72 with OpenSTA at the ss, tt
+and fast libraries, the standby and VVSS reports, small netlists and traces
+of the DEF and SPEF. The reviewer ran no ngspice, DRC or LVS of its own. Row
+A10 was found by the block's first flow run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The VVSS wire to the farthest bit cell is 134 to 289 ohm in the
+       extraction, against 115 to 380 ohm that the plan allows MS for the
+       whole 5% delay loss, and it differs by 2.2 times between four alike
+       sections. 36 to 46% of each net's length is tapered to the default
+       0.2 um width near the pins, and every via has one cut. A row section
+       would have about 33 ohm at typical values.
+     - serious
+     - Not fixed here. The VVSS report gives the tapered length of each net,
+       and doc/block.rst no longer says that the whole net is double width.
+       A routed spine over each slice, or double-cut vias in the rule, and a
+       delay-loss bench that takes the worst net, belong to the sizing loop.
+     - brief:loop:sizing:vvss_wire_r; the "Narrow um" column of
+       ``python -m ugmora.vvss``.
+   * - A2
+     - ``block/fastroute.tcl`` was never read by the flow, so the page's
+       reason for it (a 30% capacity reduction) was false.
+     - moderate
+     - The file and its reason are removed.
+     - Nothing; the page lists the hook scripts that block/config.mk names.
+   * - A3
+     - OpenSTA pairs the word-enable gates' clock-gating hold check with the
+       previous cycle's launch and reports about 10 ns of slack. The real
+       race is on one edge: the address must change after the gate's clock
+       input rises. By hand the margin is 0.22 ns with the kit's fast library
+       and 0.53 ns at ss.
+     - moderate
+     - Not fixed. A same-edge hold constraint on the gate inputs, or
+       latch-based enable gating, would cover it.
+     - Open; no check covers it yet.
+   * - A4
+     - The constraints take SLEEP as synchronous, 2 ns after the rising edge.
+       With CLK stopped low after a write, SLEEP rising closes GATE about
+       0.46 ns before D rises at ss, a margin that only placement gives, and
+       SLEEP falling reopens the written word before VVSS has settled.
+     - moderate
+     - doc/block.rst states that SLEEP and DROWSY change only while CLK is
+       high with WE low, and that no write starts until the footer has
+       woken up.
+     - The wakeup row (ugmora:spec:*) gives the wake-up time.
+   * - A5
+     - The standby check did not look at the footers. A footer whose SLEEP
+       is tied low and whose DROWSY comes from CLK passed.
+     - moderate
+     - The check runs in drowsy and in deep sleep, requires each footer's
+       SLEEP and DROWSY to follow the block's inputs, and requires each VVSS
+       net to join one footer and bit cells only.
+     - tests/test_standby.py (footer_sleep_tied, footer_drowsy_clk,
+       vvss_to_gate, two_footers, vvss_no_footer, no_footer), and the block
+       build.
+   * - A6
+     - The standby check's reader takes the escaped scalar ``\rsel[0]`` and
+       the bus bit ``rsel[0]`` as one net, which they are not, so a select
+       that only the escaped net carries passes.
+     - minor
+     - Not fixed.
+     - tests/test_standby.py, listed miss (xfail).
+   * - A7
+     - Eight D nets had a fanout of 16 against the kit's limit of 8, and the
+       resizer could not repair them because they are dont_touch. The
+       slow-corner report did not look at slew, capacitance or fanout.
+     - minor
+     - Each half of a bit slice has its own explicit ``sg13g2_or2_1`` D
+       driver. The slow-corner report fails on any slew, capacitance or
+       fanout violation.
+     - tests/test_block.py (a fanout limit of 4 fails the report), and the
+       block build.
+   * - A8
+     - The block's own parameter set states the largest section, so a set
+       with 64 cells a section is accepted, and nothing checks K.
+     - moderate
+     - Not fixed. The footer's rating comes with the sizing loop.
+     - brief:loop:sizing:k_of_block.
+   * - A9
+     - Nothing enforces the 8 minutes on 2 cores.
+     - minor
+     - Limits are by count, not by seconds. doc/block.rst gives the time of
+       a 2-core run.
+     - The CI time of each landing.
+   * - A10
+     - The footer's SLEEP pad lay under the Metal2 riser of node X, so the
+       detailed router found no access point on SLEEP (DRT-0073) and the
+       block could not be routed.
+     - serious
+     - The SLEEP pad reaches past the riser by a whole Metal2 track and a
+       Via1 landing, and the generator checks on every build that SLEEP and
+       DROWSY each have such a landing.
+     - tests/test_footer_layout.py (Metal2 over the landing, and a pad
+       5 nm short of a track pitch, each fail), and the block build.

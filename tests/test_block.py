@@ -105,8 +105,8 @@ def test_routed_netlist_in_standby():
     print("block: standby check of the routed netlist")
     kit_lib = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
     cells = standby.read_cells([kit_lib, REPO / "lib" / "ugmora_tt_1p20V_25C.lib"])
-    result = standby.check_standby(standby.read_netlist(RESULTS / "6_final.v"), cells)
-    assert (result.bit_cells, result.read_stages) == (128, 128)
+    result = standby.check_modes(standby.read_netlist(RESULTS / "6_final.v"), cells)
+    assert (result.bit_cells, result.read_stages, result.footers) == (128, 128, 4)
     assert not result.failures, result.failures
 
 
@@ -148,3 +148,11 @@ def test_slow_corner_report_fails_on_negative_slack(tmp_path):
     sdc.write_text(text.replace("-period 10.0000", "-period 1.0000"))
     code, output = slow_corner(sdc)
     assert code != 0 and "timing_ss: negative slack at ss" in output
+
+
+def test_slow_corner_report_fails_on_a_fanout_violation(tmp_path):
+    print("block: the same report with a fanout limit of 4")
+    sdc = tmp_path / "fanout.sdc"
+    sdc.write_text((RESULTS / "6_final.sdc").read_text() + "\nset_max_fanout 4 [current_design]\n")
+    code, output = slow_corner(sdc)
+    assert code != 0 and "timing_ss: slew, capacitance or fanout limit violated at ss" in output

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from ugmora.kit import kit_dir
-from ugmora.standby import (X, StandbyError, check_standby, evaluate, parse_expression,
+from ugmora.standby import (X, StandbyError, check_modes, check_standby, evaluate, parse_expression,
                             read_cells, read_netlist)
 
 REPO = Path(__file__).resolve().parents[1]
@@ -59,6 +59,12 @@ FAULTS = [
     ("d_not_forced", "bit_w0_b1: D (net d[1]) is X in standby, not 1"),
     ("three_state_select", "read_w0_b0: input B (net rsel[0]) is X in standby, not 0"),
     ("empty", "ugm_latch_array: no ugm_latbit_1 instance, so nothing was checked"),
+    ("footer_sleep_tied", "footer_0: SLEEP (net 1'b0) is 0 with SLEEP = 1, not 1"),
+    ("footer_drowsy_clk", "footer_0: DROWSY (net CLK) is X with DROWSY = 0, not 0"),
+    ("vvss_to_gate", "footer_0: VVSS net vvss_0 reaches sg13g2_inv_1 _40_ pin A, not only bit cells"),
+    ("two_footers", "footer_0: VVSS net vvss_0 joins more than one footer"),
+    ("vvss_no_footer", "bit_w0_b0: VVSS net vvss_0 has no footer"),
+    ("no_footer", "ugm_latch_array: no ugm_tmfooter_hv_1 instance, so no footer was checked"),
 ]
 
 # case, part of the error
@@ -83,7 +89,7 @@ def cells():
 
 
 def check_case(case, cells):
-    return check_standby(read_netlist(CASES / f"{case}.v"), cells)
+    return check_modes(read_netlist(CASES / f"{case}.v"), cells)
 
 
 # three-valued expressions
@@ -176,7 +182,7 @@ def test_inverter_ring_fails(cells):
     print("standby: a ring of three inverters stops with an error")
     with pytest.raises(StandbyError, match="combinational loop through ring_0, ring_1, ring_2 "
                                            "does not settle"):
-        check_case("ring", cells)
+        check_standby(read_netlist(CASES / "ring.v"), cells)
 
 
 def test_loop_held_by_sleep_passes(cells):
@@ -202,4 +208,17 @@ def test_command_line(case, code):
         assert "standby: FAIL bit_w1_b0: Q net q_0[1] feeds sg13g2_inv_1 _30_ pin A" in run.stdout
         assert lines[-1].endswith("1 failure: FAIL")
     else:
-        assert lines[-1] == "standby: ugm_latch_array: 4 bit cells, 4 read stages, 0 failures: pass"
+        assert lines[-1] == ("standby: ugm_latch_array: 4 bit cells, 4 read stages, 1 footer, 0 failures: "
+                             "pass")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the reader takes the escaped scalar \\rsel[0] and the bus bit "
+                          "rsel[0] as one net, so a read select that only the escaped net carries passes")
+def test_escaped_scalar_is_not_the_bus_bit(cells):
+    print("standby: an escaped scalar that shadows a bus bit")
+    try:
+        result = check_case("escaped_alias", cells)
+    except StandbyError:
+        return
+    assert not result.passed

@@ -13,7 +13,7 @@ from ugmora.vvss import (BAND, SHEET_OHMS, VIA_OHMS, VvssError, hand_resistance,
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "vvss"
 
-# tiny.def by hand: Metal2 10 um at 0.4 and 2 um at 0.2, Metal3 10 um at 0.4,
+# tiny.def by hand calculation: Metal2 10 um at 0.4 and 2 um at 0.2, Metal3 10 um at 0.4,
 # one Via1, one single-cut Via2 and one two-cut Via2
 TINY_HAND_OHMS = (SHEET_OHMS["Metal2"] * 10 / 0.4 + SHEET_OHMS["Metal2"] * 2 / 0.2
                   + SHEET_OHMS["Metal3"] * 10 / 0.4
@@ -270,6 +270,7 @@ def test_row_per_um(tiny, tech):
     assert row.ohms_per_um == pytest.approx(27.78 / 22.0)
     assert row.femtofarads == pytest.approx(4.2)
     assert row.femtofarads_per_um == pytest.approx(4.2 / 22.0)
+    assert row.narrow_um == pytest.approx(2.0)
 
 
 def test_table_rst(tiny, tech):
@@ -279,11 +280,11 @@ def test_table_rst(tiny, tech):
     lines = table_rst(rows).splitlines()
     assert len(lines) == 6
     assert lines[0] == lines[2] == lines[5]
-    assert len(lines[0].split()) == 11
+    assert len(lines[0].split()) == 12
     assert set(lines[0].replace(" ", "")) == {"="}
     assert lines[1].split("  ")[0] == "Net"
     assert "Hand/SPEF" in lines[1]
-    assert lines[3].split()[:4] == ["vvss_0", "2", "22.0", "bit_w1_b0"]
+    assert lines[3].split()[:5] == ["vvss_0", "2", "22.0", "2.0", "bit_w1_b0"]
     assert "0.500" in lines[4].split()
 
     # every cell starts at its column
@@ -317,8 +318,8 @@ def test_command_line(spef, code, tmp_path):
     assert lines and all(line.startswith("vvss:") for line in lines)
     if spef == "match.spef":
         row = next(line for line in lines if line.startswith("vvss: vvss_0 "))
-        assert row.split()[1:9] == ["vvss_0", "2", "22.0", "bit_w1_b0", "27.8", "27.8", "27.8",
-                                    "1.000"]
+        assert row.split()[1:10] == ["vvss_0", "2", "22.0", "2.0", "bit_w1_b0", "27.8", "27.8",
+                                     "27.8", "1.000"]
         assert lines[-1] == "vvss: 1 of 1 nets read"
         assert "outside" not in run.stdout
         assert table.read_text().startswith("=")

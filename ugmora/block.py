@@ -15,6 +15,8 @@ KEYS = ("design", "kit", "bit_cell", "footer", "read_stage", "words", "bits", "s
 FLOORPLAN_KEYS = ("die_um", "core_um", "bit_cell_sites", "slice_sites", "column")
 COLUMN_KEYS = ("site", "rows")
 FOOTER_ROWS = 2
+# kit OR2 that drives D, with SLEEP on its second input
+DATA_DRIVER = "sg13g2_or2_1"
 
 
 class BlockError(ValueError):
@@ -235,8 +237,6 @@ def verilog(block):
         "    din_q <= DIN;",
         "  end",
         "",
-        "  // hold every D at VDD in standby, so that no write gate half opens",
-        f"  wire [{bits - 1}:0] d = din_q | {{{bits}{{SLEEP}}}};",
         "",
         "  // open a word's latches while CLK is low, never in standby",
         f"  wire [{words - 1}:0] gate;",
@@ -255,12 +255,20 @@ def verilog(block):
     lines += [f"  wire vvss_{section};" for section in range(block.sections)]
     for footer in block.footers:
         lines.append(f"  {block.footer} {footer.name} (.SLEEP(SLEEP), .DROWSY(DROWSY), .VVSS(vvss_{footer.section}));")
+    # Each half of a slice has a D driver of its own, which holds D at VDD in standby so that no write
+    # gate half opens. The D nets are dont_touch in the flow, so their fanout is kept to a half slice here.
+    lines += ["", "  // data drivers, one for each half of a bit slice"]
+    for bit in range(bits):
+        lines.append(f"  wire [1:0] d_{bit};")
+        for half in range(2):
+            lines.append(f"  {DATA_DRIVER} drive_h{half}_b{bit} (.A(din_q[{bit}]), .B(SLEEP), .X(d_{bit}[{half}]));")
     lines += ["", "  // bit cells, and the read stage on each Q"]
     for bit in range(bits):
         lines += [f"  wire [{words - 1}:0] q_{bit};", f"  wire [{words - 1}:0] rd_n_{bit};"]
         for word in range(words):
             name = f"w{word}_b{bit}"
-            lines.append(f"  {block.bit_cell} bit_{name} (.D(d[{bit}]), .GATE(gate[{word}]), .GATE_N(gate_n[{word}]), "
+            half = 0 if word < words // 2 else 1
+            lines.append(f"  {block.bit_cell} bit_{name} (.D(d_{bit}[{half}]), .GATE(gate[{word}]), .GATE_N(gate_n[{word}]), "
                          f".Q(q_{bit}[{word}]), .VVSS(vvss_{block.section_of(bit)}));")
             lines.append(f"  {block.read_stage} read_{name} (.A(q_{bit}[{word}]), .B(rsel[{word}]), .Y(rd_n_{bit}[{word}]));")
         lines.append(f"  assign DOUT[{bit}] = ~&rd_n_{bit};")

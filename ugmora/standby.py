@@ -15,6 +15,13 @@ from ugmora.verilog import VerilogError, names_in, parse_function
 BIT_CELL = "ugm_latbit_1"
 READ_STAGE = "sg13g2_nand2_1"
 FIXED_INPUTS = {"SLEEP": 1}
+# the two standby modes, drowsy and deep sleep
+MODES = ({"SLEEP": 1, "DROWSY": 1}, {"SLEEP": 1, "DROWSY": 0})
+
+# footer pins and the block inputs they must follow, and the switched ground
+FOOTER = "ugm_tmfooter_hv_1"
+FOOTER_INPUTS = {"SLEEP": "SLEEP", "DROWSY": "DROWSY"}
+VVSS = "VVSS"
 
 # bit-cell pins and their standby levels
 BIT_Q = "Q"
@@ -686,6 +693,7 @@ def settle(netlist, cells, nets, fixed, held):
 class Result:
     bit_cells: int = 0
     read_stages: int = 0
+    footers: int = 0
     failures: list = field(default_factory=list)
 
     @property
@@ -693,7 +701,7 @@ class Result:
         return not self.failures
 
 
-def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixed=None):
+def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixed=None, footer=FOOTER):
     fixed = dict(FIXED_INPUTS if fixed is None else fixed)
     resolve_masters(netlist, cells)
     nets = Nets(netlist, cells)
@@ -770,7 +778,61 @@ def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixe
             if level != 0:
                 result.failures.append(f"{reader.name}: input {pin} (net {net}) is {level} in "
                                        "standby, not 0")
+
+    check_footers(netlist, nets, level_of, fixed, result, bit_cell, footer)
     return result
+
+
+def check_footers(netlist, nets, level_of, fixed, result, bit_cell, footer):
+    """Each footer follows the mode inputs, and each switched ground joins one footer and bit cells only."""
+    instances = netlist.instances
+    footers = [instance for instance in instances if instance.master == footer]
+    result.footers = len(footers)
+    if not footers:
+        result.failures.append(f"{netlist.module}: no {footer} instance, so no footer was checked")
+        return
+
+    # check the mode pins
+    for one in footers:
+        for pin, port in FOOTER_INPUTS.items():
+            wanted = fixed.get(port)
+            net = one.pins.get(pin)
+            level = X if net is None else level_of(net)
+            if wanted is not None and level != wanted:
+                result.failures.append(f"{one.name}: {pin} (net {net}) is {level} with {port} = "
+                                       f"{wanted}, not {wanted}")
+
+    # check what each switched ground joins
+    grounds = {}
+    for index, instance in enumerate(instances):
+        net = instance.pins.get(VVSS) if instance.master in (footer, bit_cell) else None
+        if net is not None:
+            grounds.setdefault(nets.root(net), []).append(instance)
+    for one in footers:
+        net = one.pins.get(VVSS)
+        if net is None:
+            result.failures.append(f"{one.name}: VVSS is unconnected")
+            continue
+        root = nets.root(net)
+        members = grounds.get(root, [])
+        others = [load for load in nets.loads.get(root, []) + nets.drivers.get(root, [])
+                  if load[0] != "pin" or instances[load[1]].master not in (footer, bit_cell)
+                  or load[2] != VVSS]
+        if sum(member.master == footer for member in members) > 1:
+            result.failures.append(f"{one.name}: VVSS net {net} joins more than one footer")
+        if others:
+            result.failures.append(f"{one.name}: VVSS net {net} reaches "
+                                   f"{describe(netlist, others[0])}, not only bit cells")
+    for root, members in grounds.items():
+        if not any(member.master == footer for member in members):
+            result.failures.append(f"{members[0].name}: VVSS net {root} has no footer")
+
+
+def check_modes(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, modes=MODES):
+    """Check every standby mode; a failure found in several modes is listed once."""
+    results = [check_standby(netlist, cells, bit_cell, read_stage, mode) for mode in modes]
+    failures = list(dict.fromkeys(failure for one in results for failure in one.failures))
+    return Result(results[0].bit_cells, results[0].read_stages, results[0].footers, failures)
 
 
 def plural(number, word):
@@ -797,9 +859,9 @@ def main(argv=None):
         print(f"standby: reading {', '.join(args.lib)}", flush=True)
         cells = read_cells(args.lib)
         print(f"standby: {plural(len(cells), 'Liberty cell')}", flush=True)
-        fixed = ", ".join(f"{port} = {value}" for port, value in FIXED_INPUTS.items())
-        print(f"standby: evaluating with {fixed}, every other input and state X", flush=True)
-        result = check_standby(netlist, cells, args.bit_cell, args.read_stage, FIXED_INPUTS)
+        modes = "; ".join(", ".join(f"{port} = {value}" for port, value in mode.items()) for mode in MODES)
+        print(f"standby: evaluating with {modes}, every other input and state X", flush=True)
+        result = check_modes(netlist, cells, args.bit_cell, args.read_stage)
     except StandbyError as error:
         print(f"standby: error: {error}", flush=True)
         return 1
@@ -808,7 +870,7 @@ def main(argv=None):
         print(f"standby: FAIL {failure}", flush=True)
     verdict = "pass" if result.passed else "FAIL"
     counts = ", ".join(plural(number, word) for number, word in (
-        (result.bit_cells, "bit cell"), (result.read_stages, "read stage"),
+        (result.bit_cells, "bit cell"), (result.read_stages, "read stage"), (result.footers, "footer"),
         (len(result.failures), "failure")))
     print(f"standby: {netlist.module}: {counts}: {verdict}", flush=True)
     return 0 if result.passed else 1

@@ -923,6 +923,7 @@ class NetRow:
     spef_ohms: float
     hand_ohms: float
     farads: float
+    narrow_um: float = 0.0
 
     @property
     def ratio(self):
@@ -951,9 +952,14 @@ def net_row(spef, design, tech, name):
     if routing.length_um <= 0:
         raise VvssError(f"{design.path}: net {name} has no routed wire")
     hand = hand_resistance(routing)
+
+    # measure the wire left narrower than its rule, where the router tapers down to a pin
+    widths = design.rules.get(routing.rule, {})
+    narrow = sum(length for (layer, width), length in routing.wires.items()
+                 if layer in widths and width < widths[layer] - 1e-9)
     return NetRow(name, len(resistance.bits), routing.length_um, resistance.farthest,
                   resistance.farthest_ohms, resistance.total_ohms, hand.total_ohms,
-                  resistance.total_farads)
+                  resistance.total_farads, narrow)
 
 
 # R per um is the SPEF total including vias; C total is grounded plus coupling
@@ -961,6 +967,7 @@ COLUMNS = [
     ("Net", lambda row: row.net),
     ("Bit cells", lambda row: f"{row.bits}"),
     ("Routed um", lambda row: f"{row.length_um:.1f}"),
+    ("Narrow um", lambda row: f"{row.narrow_um:.1f}"),
     ("Farthest bit", lambda row: row.farthest),
     ("R to farthest ohm", lambda row: f"{row.farthest_ohms:.1f}"),
     ("R SPEF ohm", lambda row: f"{row.spef_ohms:.1f}"),
