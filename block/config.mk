@@ -22,10 +22,19 @@ include $(UGM_ROOT)/block/floorplan.mk
 export PRE_FLOORPLAN_TCL = $(UGM_ROOT)/block/dont_touch.tcl
 export POST_FLOORPLAN_TCL = $(UGM_ROOT)/block/floorplan.tcl
 export POST_PDN_TCL = $(UGM_ROOT)/block/pdn_check.tcl
-export PRE_CTS_TCL = $(UGM_ROOT)/block/cts_skip.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(UGM_ROOT)/block/vvss_rule.tcl
 
 export PLACE_DENSITY = 0.60
+
+# One free site each side of every placed kit cell leaves the detailed router room at the pins; it
+# cut detailed routing from 6.2 to 4.2 minutes in one pair of 2-core runs.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The clock tree is built from CLK alone. Traced through the write decoder, the word enables reach
+# the latch enables of dont_touch bit cells, and CTS stops with ODB-0370 when it tries to buffer them
+# or to balance their latency.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK
 export TNS_END_PERCENT = 100
 
 # Decap cells break M1.b in the kit's deck, so fill with fill cells alone.

@@ -20,6 +20,6 @@ cd "$work"
 
 start=$(date +%s)
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/block/config.mk" UGM_ROOT="$root" NUM_CORES="$cores" 2>&1 \
-    | tee flow.log | grep --line-buffered -E '^Running [a-z_]+\.tcl, stage|^(floorplan|pdn_check|dont_touch|cts_skip|vvss_rule): ' \
+    | tee flow.log | grep --line-buffered -E '^Running [a-z_]+\.tcl, stage|^(floorplan|pdn_check|dont_touch|vvss_rule): ' \
     | sed -u 's/^/block: /'
 echo "block: flow took $(( $(date +%s) - start )) s on $cores cores, log in $work/flow.log"

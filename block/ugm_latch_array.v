@@ -19,28 +19,61 @@ module ugm_latch_array (CLK, WE, WA, RA, DIN, DOUT, SLEEP, DROWSY);
     din_q <= DIN;
   end
 
-
-  // open a word's latches while CLK is low, never in standby
+  // word enables, never in standby
+  wire [15:0] enable_n;
   wire [15:0] gate;
   wire [15:0] gate_n;
   wire [15:0] rsel;
-  assign gate[0] = ~CLK & we_q & (wa_q == 4'd0) & ~SLEEP;
-  assign gate[1] = ~CLK & we_q & (wa_q == 4'd1) & ~SLEEP;
-  assign gate[2] = ~CLK & we_q & (wa_q == 4'd2) & ~SLEEP;
-  assign gate[3] = ~CLK & we_q & (wa_q == 4'd3) & ~SLEEP;
-  assign gate[4] = ~CLK & we_q & (wa_q == 4'd4) & ~SLEEP;
-  assign gate[5] = ~CLK & we_q & (wa_q == 4'd5) & ~SLEEP;
-  assign gate[6] = ~CLK & we_q & (wa_q == 4'd6) & ~SLEEP;
-  assign gate[7] = ~CLK & we_q & (wa_q == 4'd7) & ~SLEEP;
-  assign gate[8] = ~CLK & we_q & (wa_q == 4'd8) & ~SLEEP;
-  assign gate[9] = ~CLK & we_q & (wa_q == 4'd9) & ~SLEEP;
-  assign gate[10] = ~CLK & we_q & (wa_q == 4'd10) & ~SLEEP;
-  assign gate[11] = ~CLK & we_q & (wa_q == 4'd11) & ~SLEEP;
-  assign gate[12] = ~CLK & we_q & (wa_q == 4'd12) & ~SLEEP;
-  assign gate[13] = ~CLK & we_q & (wa_q == 4'd13) & ~SLEEP;
-  assign gate[14] = ~CLK & we_q & (wa_q == 4'd14) & ~SLEEP;
-  assign gate[15] = ~CLK & we_q & (wa_q == 4'd15) & ~SLEEP;
-  assign gate_n = ~gate;
+  assign enable_n[0] = ~(we_q & (wa_q == 4'd0) & ~SLEEP);
+  assign enable_n[1] = ~(we_q & (wa_q == 4'd1) & ~SLEEP);
+  assign enable_n[2] = ~(we_q & (wa_q == 4'd2) & ~SLEEP);
+  assign enable_n[3] = ~(we_q & (wa_q == 4'd3) & ~SLEEP);
+  assign enable_n[4] = ~(we_q & (wa_q == 4'd4) & ~SLEEP);
+  assign enable_n[5] = ~(we_q & (wa_q == 4'd5) & ~SLEEP);
+  assign enable_n[6] = ~(we_q & (wa_q == 4'd6) & ~SLEEP);
+  assign enable_n[7] = ~(we_q & (wa_q == 4'd7) & ~SLEEP);
+  assign enable_n[8] = ~(we_q & (wa_q == 4'd8) & ~SLEEP);
+  assign enable_n[9] = ~(we_q & (wa_q == 4'd9) & ~SLEEP);
+  assign enable_n[10] = ~(we_q & (wa_q == 4'd10) & ~SLEEP);
+  assign enable_n[11] = ~(we_q & (wa_q == 4'd11) & ~SLEEP);
+  assign enable_n[12] = ~(we_q & (wa_q == 4'd12) & ~SLEEP);
+  assign enable_n[13] = ~(we_q & (wa_q == 4'd13) & ~SLEEP);
+  assign enable_n[14] = ~(we_q & (wa_q == 4'd14) & ~SLEEP);
+  assign enable_n[15] = ~(we_q & (wa_q == 4'd15) & ~SLEEP);
+
+  // word line drivers: a word's latches are open while CLK is low
+  sg13g2_nor2_2 gate_w0 (.A(CLK), .B(enable_n[0]), .Y(gate[0]));
+  sg13g2_or2_2 gate_n_w0 (.A(CLK), .B(enable_n[0]), .X(gate_n[0]));
+  sg13g2_nor2_2 gate_w1 (.A(CLK), .B(enable_n[1]), .Y(gate[1]));
+  sg13g2_or2_2 gate_n_w1 (.A(CLK), .B(enable_n[1]), .X(gate_n[1]));
+  sg13g2_nor2_2 gate_w2 (.A(CLK), .B(enable_n[2]), .Y(gate[2]));
+  sg13g2_or2_2 gate_n_w2 (.A(CLK), .B(enable_n[2]), .X(gate_n[2]));
+  sg13g2_nor2_2 gate_w3 (.A(CLK), .B(enable_n[3]), .Y(gate[3]));
+  sg13g2_or2_2 gate_n_w3 (.A(CLK), .B(enable_n[3]), .X(gate_n[3]));
+  sg13g2_nor2_2 gate_w4 (.A(CLK), .B(enable_n[4]), .Y(gate[4]));
+  sg13g2_or2_2 gate_n_w4 (.A(CLK), .B(enable_n[4]), .X(gate_n[4]));
+  sg13g2_nor2_2 gate_w5 (.A(CLK), .B(enable_n[5]), .Y(gate[5]));
+  sg13g2_or2_2 gate_n_w5 (.A(CLK), .B(enable_n[5]), .X(gate_n[5]));
+  sg13g2_nor2_2 gate_w6 (.A(CLK), .B(enable_n[6]), .Y(gate[6]));
+  sg13g2_or2_2 gate_n_w6 (.A(CLK), .B(enable_n[6]), .X(gate_n[6]));
+  sg13g2_nor2_2 gate_w7 (.A(CLK), .B(enable_n[7]), .Y(gate[7]));
+  sg13g2_or2_2 gate_n_w7 (.A(CLK), .B(enable_n[7]), .X(gate_n[7]));
+  sg13g2_nor2_2 gate_w8 (.A(CLK), .B(enable_n[8]), .Y(gate[8]));
+  sg13g2_or2_2 gate_n_w8 (.A(CLK), .B(enable_n[8]), .X(gate_n[8]));
+  sg13g2_nor2_2 gate_w9 (.A(CLK), .B(enable_n[9]), .Y(gate[9]));
+  sg13g2_or2_2 gate_n_w9 (.A(CLK), .B(enable_n[9]), .X(gate_n[9]));
+  sg13g2_nor2_2 gate_w10 (.A(CLK), .B(enable_n[10]), .Y(gate[10]));
+  sg13g2_or2_2 gate_n_w10 (.A(CLK), .B(enable_n[10]), .X(gate_n[10]));
+  sg13g2_nor2_2 gate_w11 (.A(CLK), .B(enable_n[11]), .Y(gate[11]));
+  sg13g2_or2_2 gate_n_w11 (.A(CLK), .B(enable_n[11]), .X(gate_n[11]));
+  sg13g2_nor2_2 gate_w12 (.A(CLK), .B(enable_n[12]), .Y(gate[12]));
+  sg13g2_or2_2 gate_n_w12 (.A(CLK), .B(enable_n[12]), .X(gate_n[12]));
+  sg13g2_nor2_2 gate_w13 (.A(CLK), .B(enable_n[13]), .Y(gate[13]));
+  sg13g2_or2_2 gate_n_w13 (.A(CLK), .B(enable_n[13]), .X(gate_n[13]));
+  sg13g2_nor2_2 gate_w14 (.A(CLK), .B(enable_n[14]), .Y(gate[14]));
+  sg13g2_or2_2 gate_n_w14 (.A(CLK), .B(enable_n[14]), .X(gate_n[14]));
+  sg13g2_nor2_2 gate_w15 (.A(CLK), .B(enable_n[15]), .Y(gate[15]));
+  sg13g2_or2_2 gate_n_w15 (.A(CLK), .B(enable_n[15]), .X(gate_n[15]));
 
   // read select of each word, low in standby
   assign rsel[0] = (RA == 4'd0) & ~SLEEP;

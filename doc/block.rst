@@ -42,8 +42,10 @@ order of doc/footer.rst holds for all four footers at once. After SLEEP falls,
 no write may start until the footers have woken up (the wakeup bench of the
 footer gives that time).
 
-In standby (SLEEP high) nothing is read or written. The word enables are ANDed
-with NOT SLEEP, so every GATE is low and every GATE_N high. Each half of a
+In standby (SLEEP high) nothing is read or written. Each word's enable is
+ANDed with NOT SLEEP, and each word line has drivers of its own, a
+``sg13g2_nor2_2`` for GATE and a ``sg13g2_or2_2`` for GATE_N, both of CLK and
+the inverted enable, so every GATE is low and every GATE_N high. Each half of a
 bit slice has its own D driver, a ``sg13g2_or2_1`` of the captured data and
 SLEEP, so every D sits at VDD in standby and no driver has more than eight
 loads. In drowsy mode a stored 0 sits at the VVSS
@@ -67,8 +69,10 @@ Netlist and floorplan
 
 ``python -m ugmora.block params/ugm_latch_array.toml`` writes the netlist
 ``block/ugm_latch_array.v``, the fixed places ``block/places.tcl`` and the die
-and core ``block/floorplan.mk``. The bit cells, footers and read stages are
-instances in the netlist, and the periphery is written as RTL for Yosys.
+and core ``block/floorplan.mk``. The bit cells, footers, read stages, word line
+drivers and D drivers are instances in the netlist, and the rest of the
+periphery (flip-flops, decoders and the read multiplexer) is written as RTL
+for Yosys.
 
 The floorplan script places each footer on an even row line and its section
 around it. The section's two bit slices are columns of bit cells side by side,
@@ -111,7 +115,6 @@ block/dont_touch.tcl    connects the supplies, then marks the bit cells,
 block/floorplan.tcl     places and fixes the footers and bit cells
 block/pdn_check.tcl     ``check_power_grid`` on VDD and VSS, and the footer
                         under a VDD stripe
-block/cts_skip.tcl      leaves the word enables out of clock tree synthesis
 block/vvss_rule.tcl     routes each VVSS net on the non-default rule
                         ``vvss_2w2s``
 ======================  =====================================================
@@ -128,17 +131,21 @@ Two settings work round limits of the flow as installed. OpenROAD stops
 with RSZ-3006 when timing-driven global placement or the resizer tries to
 buffer a net whose loads are dont_touch, so global placement is
 wirelength-driven and every net on a bit cell or footer is dont_touch as
-well. Clock tree synthesis treats the word enables as gated clocks and stops
-with ODB-0370 when it tries to reconnect a dont_touch bit cell, so those nets
-are skipped and the write decoder drives them as synthesised.
+well. Clock tree synthesis traces CLK through the word line drivers to the
+latch enables and stops with ODB-0370 when it tries to buffer them or balance
+their latency, so it builds the tree from CLK alone (``-clk_nets CLK``).
+CLK reaches only the flip-flops and the 32 word line drivers, which the tree
+drives, and each driver has eight latch enables. Every placed kit cell keeps
+one free site on each side, which leaves the detailed router room at the
+pins.
 
 ORFS times the block with the typical libraries. ``block/timing_ss.tcl``
 times the routed block again with the kit's and the project's ss libraries
 and the block's parasitics, and the build stops on a negative setup or hold
 slack, or on any slew, capacitance or fanout violation there. The check of
-the word enables' clock gating that OpenSTA infers pairs each edge with the
-previous cycle, so it does not measure the race between the address and the
-gate's clock edge (design review A3).
+the word line drivers' clock gating that OpenSTA infers pairs the launch
+with the previous cycle's clock edge, so it does not measure the race between
+the address and the driver's clock edge (design review A3).
 
 Figures
 -------
@@ -153,14 +160,15 @@ Figure                              Value
 ==================================  ==========================================
 Die                                 140.64 x 136.08 um
 Core                                100.32 x 98.28 um (209 sites by 26 rows)
-Instances                           472 (128 bit cells, 4 footers, 340 kit
+Instances                           474 (128 bit cells, 4 footers, 342 kit
                                     cells), and fill
-Cell area                           5,935 um2, 60% of the core
-Worst setup slack, ss               0.506 ns (10 ns clock)
-Worst hold slack, ss                0.633 ns
-Worst setup slack, tt (ORFS)        1.43 ns
+Cell area                           5,988 um2, 61% of the core
+Worst setup slack, ss               1.188 ns (10 ns clock)
+Worst hold slack, ss                0.415 ns
+Worst setup slack, tt (ORFS)        1.87 ns
+Slew, capacitance and fanout, ss    no violation
 Footers and sections                4, each of 32 bit cells (N = 32, K = 2)
-Flow time                           409 s on 2 cores, 311 s of it detailed
+Flow time                           213 s on 2 cores, 116 s of it detailed
                                     routing
 ==================================  ==========================================
 
@@ -187,22 +195,23 @@ each via, the typical sheet resistance of Metal2 to Metal5 (0.088 ohm/sq,
 "SG13G2 Process Specification", Section 2.13) and the typical via resistance
 of Via1 to Via4 (9 ohm, Section 2.14).
 
-======  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
-Net     Bit cells  Routed um  Farthest bit  R to farthest ohm  R SPEF ohm  R hand ohm  Hand/SPEF  C total fF  R per um ohm  C per um fF
-======  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
-vvss_0  32         148.1      bit_w15_b1    194.6              794.4       371.5       0.468      18.04       5.364         0.1218
-vvss_1  32         134.9      bit_w7_b3     133.9              826.6       384.1       0.465      17.46       6.126         0.1294
-vvss_2  32         152.8      bit_w15_b4    288.6              1178.2      540.9       0.459      19.11       7.711         0.1250
-vvss_3  32         154.6      bit_w15_b7    159.3              956.3       443.6       0.464      19.15       6.184         0.1238
-======  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
+======  =========  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
+Net     Bit cells  Routed um  Narrow um  Farthest bit  R to farthest ohm  R SPEF ohm  R hand ohm  Hand/SPEF  C total fF  R per um ohm  C per um fF
+======  =========  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
+vvss_0  32         152.2      65.9       bit_w15_b1    274.1              957.1       444.0       0.464      19.16       6.290         0.1259
+vvss_1  32         139.2      59.0       bit_w15_b2    236.5              829.1       385.6       0.465      16.84       5.959         0.1210
+vvss_2  32         141.8      55.6       bit_w15_b5    194.2              829.8       385.4       0.464      17.63       5.853         0.1243
+vvss_3  32         162.8      62.4       bit_w3_b6     172.5              860.8       400.5       0.465      20.51       5.288         0.1260
+======  =========  =========  =========  ============  =================  ==========  ==========  =========  ==========  ============  ===========
 
-The bit cell farthest from its footer in resistance lies at the top of a
-slice in three sections and just below the footer in vvss_1, whose routed
-tree reaches it last. That resistance is 134 to 289 ohm in the extraction,
-and about 0.46 of that at the typical values, 62 to 133 ohm. The plan
+The bit cell farthest from its footer in resistance is the top word of a
+slice in three sections and a word below the footer in vvss_3, whose routed
+tree reaches it last. That resistance is 173 to 274 ohm in the extraction,
+and about 0.46 of that at the typical values, 80 to 127 ohm. The plan
 estimated 75 to 103 ohm of wire and cuts for the far cell of a section laid
-out as a row. Each bit cell's VVSS pin is a Metal1 track, so every branch
-of the tree climbs to it through vias of its own.
+out as a row. The router tapers each branch to the default 0.2 um width where
+it meets a pin (the "Narrow um" column, 37 to 42% of each net), and every via
+has a single cut.
 
 The extraction is about 2.2 times the hand calculation on every net. OpenRCX's
 ihp-sg13g2 rules give each via 20 ohm, the specification's largest value,
@@ -219,6 +228,6 @@ Sign-off
 ``signoff run signoff/ugmora.toml`` runs its routed check on
 ``6_final.odb`` and ``6_final.gds``: both row cells are used as now drawn, the
 kit's KLayout deck finds no violation in the whole block, and the block's
-LVS matches (3,400 devices). The check does not cover timing, antennas or
+LVS matches (3,372 devices). The check does not cover timing, antennas or
 density. The block's slow-corner report above stands in for timing, and
 antennas and density are not checked.

@@ -428,8 +428,12 @@ A10 was found by the block's first flow run.
        input rises. By hand the margin is 0.22 ns with the kit's fast library
        and 0.53 ns at ss.
      - moderate
-     - Not fixed. A same-edge hold constraint on the gate inputs, or
-       latch-based enable gating, would cover it.
+     - Not fixed. Each word line now has a NOR2 and an OR2 of CLK and the
+       word's inverted enable, and OpenSTA still pairs the previous cycle's
+       edge: at ss the enable of word 15 arrives 0.885 ns after the rising
+       edge and the driver's clock input rises at 0.422 ns, a margin of
+       0.46 ns read off build/block/timing_ss.rpt. A same-edge hold
+       constraint on the drivers' enable inputs would cover it.
      - Open; no check covers it yet.
    * - A4
      - The constraints take SLEEP as synchronous, 2 ns after the rising edge.
@@ -490,3 +494,13 @@ A10 was found by the block's first flow run.
        DROWSY each have such a landing.
      - tests/test_footer_layout.py (Metal2 over the landing, and a pad
        5 nm short of a track pitch, each fail), and the block build.
+   * - A11
+     - With the word enables only skipped in clock tree synthesis
+       (``set_cts_config -skip_nets``), a run at a placement density of 0.80
+       still stopped with ODB-0370: latency balancing tried to put a delay
+       buffer in front of a bit cell's GATE_N.
+     - serious
+     - Clock tree synthesis builds the tree from CLK alone
+       (``-clk_nets CLK``), so it never reaches the word enables.
+     - The block build; a 2-core run at density 0.80 with this setting
+       finished its clock tree.

@@ -15,8 +15,10 @@ KEYS = ("design", "kit", "bit_cell", "footer", "read_stage", "words", "bits", "s
 FLOORPLAN_KEYS = ("die_um", "core_um", "bit_cell_sites", "slice_sites", "column")
 COLUMN_KEYS = ("site", "rows")
 FOOTER_ROWS = 2
-# kit OR2 that drives D, with SLEEP on its second input
+# kit cells that drive D (with SLEEP on its second input), GATE and GATE_N
 DATA_DRIVER = "sg13g2_or2_1"
+GATE_DRIVER = "sg13g2_nor2_2"
+GATE_N_DRIVER = "sg13g2_or2_2"
 
 
 class BlockError(ValueError):
@@ -237,15 +239,21 @@ def verilog(block):
         "    din_q <= DIN;",
         "  end",
         "",
-        "",
-        "  // open a word's latches while CLK is low, never in standby",
+        "  // word enables, never in standby",
+        f"  wire [{words - 1}:0] enable_n;",
         f"  wire [{words - 1}:0] gate;",
         f"  wire [{words - 1}:0] gate_n;",
         f"  wire [{words - 1}:0] rsel;",
     ]
     for word in range(words):
-        lines.append(f"  assign gate[{word}] = ~CLK & we_q & (wa_q == {address}'d{word}) & ~SLEEP;")
-    lines.append("  assign gate_n = ~gate;")
+        lines.append(f"  assign enable_n[{word}] = ~(we_q & (wa_q == {address}'d{word}) & ~SLEEP);")
+
+    # The word lines are driven by cells of their own, so that CLK reaches no gate but these and the
+    # flip-flops: the clock tree is built from CLK alone, and no buffer it leaves out may overload.
+    lines += ["", "  // word line drivers: a word's latches are open while CLK is low"]
+    for word in range(words):
+        lines.append(f"  {GATE_DRIVER} gate_w{word} (.A(CLK), .B(enable_n[{word}]), .Y(gate[{word}]));")
+        lines.append(f"  {GATE_N_DRIVER} gate_n_w{word} (.A(CLK), .B(enable_n[{word}]), .X(gate_n[{word}]));")
     lines += ["", "  // read select of each word, low in standby"]
     for word in range(words):
         lines.append(f"  assign rsel[{word}] = (RA == {address}'d{word}) & ~SLEEP;")
