@@ -142,7 +142,7 @@ the method and the figures against the kit's sg13g2_dlhq_1.
 `make block` builds `ugm_latch_array`, a 16-word by 8-bit latch array of
 `ugm_latbit_1` on four `ugm_tmfooter_hv_1`, with its always-on periphery
 from the kit, through OpenROAD-flow-scripts on ihp-sg13g2. It reads the
-committed LEF and Liberty and the built GDS, and takes about 7 minutes on
+committed LEF and Liberty and the built GDS, and takes about 4 minutes on
 2 cores. `python -m ugmora.block params/ugm_latch_array.toml` writes the
 netlist, the fixed places of the footers and bit cells and the die size into
 `block/`. Commit them after a change to the parameter set; signoff's rebuilt
