@@ -425,8 +425,8 @@ A10 was found by the block's first flow run.
      - OpenSTA pairs the word-enable gates' clock-gating hold check with the
        previous cycle's launch and reports about 10 ns of slack. The real
        race is on one edge: the address must change after the gate's clock
-       input rises. By hand the margin is 0.22 ns with the kit's fast library
-       and 0.53 ns at ss.
+       input rises. By hand calculation the margin is 0.22 ns with the kit's
+       fast library and 0.53 ns at ss.
      - moderate
      - Not fixed. Each word line now has a NOR2 and an OR2 of CLK and the
        word's inverted enable, and OpenSTA still pairs the previous cycle's
