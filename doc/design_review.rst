@@ -460,8 +460,9 @@ A10 was found by the block's first flow run.
        the bus bit ``rsel[0]`` as one net, which they are not, so a select
        that only the escaped net carries passes.
      - minor
-     - Not fixed.
-     - tests/test_standby.py, listed miss (xfail).
+     - The reader refuses a netlist that declares an escaped name equal to
+       a bit of a declared bus.
+     - tests/test_standby.py (escaped_alias).
    * - A7
      - Eight D nets had a fanout of 16 against the kit's limit of 8, and the
        resizer could not repair them because they are dont_touch. The

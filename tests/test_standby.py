@@ -212,13 +212,8 @@ def test_command_line(case, code):
                              "pass")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the reader takes the escaped scalar \\rsel[0] and the bus bit "
-                          "rsel[0] as one net, so a read select that only the escaped net carries passes")
 def test_escaped_scalar_is_not_the_bus_bit(cells):
     print("standby: an escaped scalar that shadows a bus bit")
-    try:
-        result = check_case("escaped_alias", cells)
-    except StandbyError:
-        return
-    assert not result.passed
+    with pytest.raises(StandbyError, match=r"net rsel\[0\] is declared as an escaped name and as a bit of "
+                                           r"bus rsel, which are two nets"):
+        check_case("escaped_alias", cells)

@@ -317,6 +317,13 @@ class NetlistParser:
                 self.fail("a second module; a flat netlist has one")
             self.fail(f"unexpected {self.peek()!r} after endmodule")
 
+        # refuse an escaped scalar that shares its name with a bit of a bus, which is another net
+        for scalar in sorted(self.scalars):
+            match = re.fullmatch(r"(.+)\[(\d+)\]", scalar)
+            if match and f"{match[1]}[{match[2]}]" in self.bits(match[1]) and match[1] in self.buses:
+                self.fail(f"net {scalar} is declared as an escaped name and as a bit of bus {match[1]}, "
+                          "which are two nets")
+
         # expand the ports to bits
         ports = {}
         for port, line in header:
