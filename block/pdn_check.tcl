@@ -1,7 +1,7 @@
 # Power grid checks
-# A footer on the wrong rows shorts VDD to VSS through its rails, which check_power_grid reports.
 source [file join [file dirname [info script]] places.tcl]
 
+# check that every shape and supply pin of each grid is connected
 foreach net {VDD VSS} {
   check_power_grid -net $net
   puts "pdn_check: $net is connected"
