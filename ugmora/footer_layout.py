@@ -337,7 +337,7 @@ class Footer:
         self.add("GatPoly", box(gate.left, pad_y - 150, cut_x + CONT // 2 + POLY_OVER_CONT, pad_y + 150))
         self.add("Cont", square(cut_x, pad_y, CONT))
         # reach past the X riser by a whole Metal2 track and a Via1 landing, or the router finds no access point
-        access = x + M2_WIDTH // 2 + M2_SPACE + M2_PITCH + VIA + 2 * VIA_END
+        access = x + M2_WIDTH // 2 + M2_SPACE + M2_PITCH + LANDING_LONG
         sleep_pin = box(cut_x - CONT // 2, SLEEP_PAD[0], max(x_n.right + 100, vdd_p.right + 100, access), SLEEP_PAD[1])
         self.add("Metal1", sleep_pin)
         self.pin("SLEEP", "Metal1", sleep_pin)
@@ -406,7 +406,6 @@ class Footer:
                 where = inside.bbox()
                 raise LayoutError(f"{self.params.cell}: Metal2 at ({where.left / 1000:g}, {where.bottom / 1000:g}) "
                                   f"lies within {RAIL_KEEPOUT / 1000:g} um of the rail at y = {y / 1000:g} um")
-
 
     def check_pin_access(self):
         """Fail where a Metal1 input pin offers no Via1 landing that every Metal2 track position reaches."""
