@@ -21,7 +21,7 @@ COMMON := ugmora/kit.py ugmora/params.py
 JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv schematic layout extract lib verilog views block signoff unit test
+.PHONY: all venv schematic layout extract lib verilog views bench block signoff unit test
 
 all: schematic layout extract lib verilog
 
@@ -80,6 +80,13 @@ views: $(LEF) $(LIBS)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp $(LIBS) lib/
 	$(RUN) -m ugmora.verilog lib/ugmora_tt_1p20V_25C.lib --out cells
+
+# section benches of the footer at each corner, on their own; signoff runs them too
+BENCH_CORNERS := tt ss
+
+bench: $(EXTRACTED) | $(VENV_STAMP)
+	for corner in $(BENCH_CORNERS); do for bench in modes wakeup; do \
+		$(RUN) -m ugmora.bench $$bench --corner $$corner || exit 1; done; done
 
 # routed latch array: netlist and footer places, the flow, then its standby, slow-corner and VVSS reports
 BLOCK := build/block

@@ -33,8 +33,10 @@ inverter pairs on an hv footer), not from the project's cells.
        at VDD by a source, then one without the source seeded with the whole
        first solution. Nodes closer than half of (VDD - VVSS) are undecided,
        and an undecided result fails the bench.
-     - Bench unit test at the sf corner, modes and retention rows. Brought by
-       the proofs (brief:proof:theorem1).
+     - The modes and wakeup benches settle every state in two steps
+       (doc/footer.rst, Benches), and tests/test_bench.py fails the sf
+       balance point of this finding as undecided. The retention bench,
+       still open, takes the same settling.
    * - P2
      - MS sized on a read of the latch bit sees only leakage on VVSS, so the
        bisection returns the smallest MS, and a write's Q fall then slows from
@@ -297,7 +299,7 @@ they land.
        2.62 nA ungated at tt, 25 C (1.66%), which is the footer's own 42.6 pA.
        That ratio, 0.58 to 3.12% over the corners, belongs to the footer's
        sizing and stays open under the sleep_leakage row of the modes bench
-       (brief:proof:theorem1, brief:loop:sizing).
+       (ugmora:spec:sleep_leakage, brief:loop:sizing).
    * - L3
      - D and Q were 0.16 um Metal1 straps over their whole length, where a
        Via1 needs 0.21 by 0.29 um of Metal1, so a router would have to add
@@ -377,8 +379,49 @@ lands.
        not 0, or a GATE, GATE_N or D is not at its standby level with SLEEP
        high and every other input unknown (``make block``,
        tests/test_block.py). tests/test_standby.py plants each of these
-       faults in a small netlist. The modes bench load is brought by the
-       footer benches (brief:proof:theorem1).
+       faults in a small netlist. The modes and wakeup benches load each Q
+       with a kit sg13g2_nand2_1 whose select is low (doc/footer.rst,
+       Benches; tests/test_bench.py checks the section's lines).
+   * - D1
+     - The undecided rule applied to deep sleep: at tt with an hv MS of
+       16 um, VVSS settles at 1.194 V and both storage nodes at 1.199977 V
+       (27 nV apart, against a limit of 3 mV), so every modes run fails and
+       theorem1 and the leakage rows can never be measured.
+     - serious
+     - The undecided rule holds in active mode, drowsy mode and the ungated
+       reference. Deep sleep reports VVSS, its leakage, and whether the two
+       stored values are still told apart (``sleep_told_apart``,
+       ``sleep_split_mv``).
+     - tests/test_bench.py passes the finding's deep-sleep state as lost and
+       fails an undecided drowsy state (the sf balance point of finding 1),
+       a flipped active state and an undecided ungated reference, with a
+       case just either side of the limit. On the extracted section
+       ``signoff run`` gives sleep_told_apart = 0 at tt (VVSS 1190.3 mV,
+       nodes 0.77 mV apart) and ss (1032.2 mV, 0.42 mV) and measures every
+       modes row.
+   * - D5
+     - Leakage as the current from VDD alone: with a thick-oxide enable stage
+       at tt in deep sleep, VDD gives 90.8 pA while the D driver held at VDD
+       gives 96.2 pA, so the ratio reads 3.5% instead of 7.1%.
+     - moderate
+     - Leakage of a mode is the power of every section source (VDD and the
+       drivers of SLEEP, DROWSY, D, GATE and GATE_N) divided by VDD.
+     - tests/test_bench.py (the D driver's power is counted). On the
+       project's own section at tt the D driver gives 19.5 of 63.2 pA in
+       deep sleep and 1.33 of 3.41 nA ungated with a stored 0 (doc/footer.rst,
+       Figures).
+   * - D2
+     - Deep-sleep leakage checked against the footer's off-currents alone: at
+       tt the stand-in section draws 512 pA in deep sleep, 470 pA of it gate
+       tunnelling of thin-oxide PMOS held low in the bit cells' input stage,
+       so the hand check is 12 times low and MS1 cannot close the row.
+     - serious
+     - The hand check covers the whole section, with every thin-oxide gate
+       that deep sleep holds low or high. Where a modes row stays unmet, the
+       footer's logic item stays on the open list naming it.
+     - tests/test_bench_figures.py: 74.7 pA by hand calculation against
+       63.2 pA from the bench at tt (1.18 times). signoff/pending holds the
+       logic item and sleep_leakage with their measured values.
 
 Review of the routed block
 --------------------------
@@ -444,7 +487,8 @@ A10 was found by the block's first flow run.
      - doc/block.rst states that SLEEP and DROWSY change only while CLK is
        high with WE low, and that no write starts until the footer has
        woken up.
-     - The wakeup row (ugmora:spec:*) gives the wake-up time.
+     - The wakeup bench gives the wake-up time: 1.29 ns at ss from deep
+       sleep and 0.82 ns from drowsy mode (doc/footer.rst, Figures).
    * - A5
      - The standby check did not look at the footers. A footer whose SLEEP
        is tied low and whose DROWSY comes from CLK passed.

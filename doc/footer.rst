@@ -196,12 +196,134 @@ original    pass
 abutment    pass    with the kit cells named in ``library.abuts``
 rebuilt     pass    committed LEF, Liberty and Verilog equal the rebuilt ones
 liberty     pass    OpenSTA and Yosys read the footer's cell with no warning
+logic       open    judged by the modes bench, whose sleep_leakage row is
+                    missed (Figures, below)
+spec        open    theorem1, drowsy_leakage, wakeup and ready_before_wake
+                    met at tt and ss, sleep_leakage missed
 ==========  ======  ==========================================================
 
-The footer's logic is judged by its modes bench, which stands on the open
-list until it is built, and signoff's arcs check does not compare a cell with
-a stated bench. Its Liberty cell has the area, the capacitance of SLEEP and
+The footer's logic is judged by its modes bench (next section), and
+signoff's arcs check does not compare a cell with a stated bench. Its
+Liberty cell has the area, the capacitance of SLEEP and
 DROWSY and of VVSS with the footer off, and no timing arc. Those figures are
 checked against hand calculations (doc/latbit.rst and
 tests/test_hand_figures.py). Its leakage is left out of the Liberty, because
 it depends on the section on VVSS.
+
+Benches
+-------
+
+Two benches measure the footer in a section: the extracted footer with 32
+extracted ugm_latbit_1 on its VVSS. signoff runs both at tt and ss through
+the ``[[bench]]`` entries of signoff/ugmora.toml, on the netlists of
+``signoff extract``. You can run one on its own with
+``python -m ugmora.bench modes --corner tt`` (or ``wakeup``, or ``ss``),
+which works on build/extracted and keeps its run folders under build/bench,
+and ``make bench`` runs both at both corners. Each takes about 6 s (modes) or
+11 s (wakeup) a corner on one core.
+
+The section is simulated as the measured bit and one instance that stands for
+the other 31, in which each device's m and each capacitor are multiplied by
+31. Both hold the same value. This form agrees with 32 explicit instances
+within 0.02% on every modes figure at tt (tests/test_bench_figures.py). Each
+Q drives input A of a kit sg13g2_nand2_1, the block's first read stage,
+whose select input B is low. The read stages have a supply of their own.
+
+==========  ======  ==========  ======  =======
+Input       Active  Deep sleep  Drowsy  Ungated
+==========  ======  ==========  ======  =======
+SLEEP       0       1           1       none
+DROWSY      0       0           1       none
+GATE        0       0           0       0
+GATE_N      1       1           1       1
+D           1       1           1       1
+NAND2 B     0       0           0       0
+==========  ======  ==========  ======  =======
+
+The ungated reference is the same section with VVSS tied to VSS and no
+footer.
+
+Each level comes from two operating points. The first holds the node that
+stores 1 (S for a stored 1, SN for a stored 0) at VDD with a source, in the
+measured bit and in the multiplied one. The second drops that source and is
+seeded with a ``.nodeset`` of every circuit node of the first solution. A
+``.nodeset`` on the storage nodes alone can land a drowsy section on the
+latch's balance point (design review, finding 1). In active mode, drowsy mode
+and the ungated reference, a state whose storage nodes end less than half of
+VDD - VVSS apart in the stored sense is undecided and fails the bench, as
+does an operating point that ngspice finds only by its transient fallback.
+Deep sleep on the hv footer loses the data, so there the bench only reports
+whether the two values are still told apart (``sleep_told_apart``, 1 or 0)
+and the least split (``sleep_split_mv``).
+
+Leakage of a mode is the power that every section source delivers (VDD and
+the drivers of SLEEP, DROWSY, D, GATE and GATE_N) divided by VDD. The read
+stages' supply and select driver belong to the always-on periphery and are
+left out, but what each Q delivers into its read stage is counted. Note that
+the D driver's share is large. With a stored 0 at tt it gives 1.33 nA of the
+ungated section's 3.41 nA, because a bit storing 0 leaks from D through its
+off write devices.
+
+wakeup starts each transient from a settled state, given as ``.ic`` of every
+circuit node, and lowers SLEEP with a straight ramp of the kit's middle index
+slew (0.3294 ns, 20 to 80%). ``t_wake_ns`` runs from SLEEP at 50% to VVSS at
+5% of VDD after deep sleep, and ``t_ready_ns`` the same after drowsy mode. A
+drowsy VVSS that already starts below 5% counts as a ready time of 0.
+``rush_peak_ma`` is the peak current in the VSS supply over either wakeup.
+VVSS must fall within 40 ns, or the bench fails.
+
+Both stored values are run, and each figure is the worse of the two: the
+lower deep-sleep VVSS, the higher drowsy VVSS, the smaller
+sleep_minus_drowsy_mv (taken for each stored value), and the larger leakage,
+ratio (taken for each stored value), time and current. wake_minus_ready_ns is
+the smaller difference for one stored value.
+
+Figures
+~~~~~~~
+
+The table gives what ``signoff run signoff/ugmora.toml`` printed for the
+first-cut footer (params/ugm_tmfooter_hv_1.toml) on the commit that added
+the benches. ss is 1.08 V at 125 C.
+
+=====================  ========  ========  ================  ===================
+Figure                 tt        ss        Limit             Row
+=====================  ========  ========  ================  ===================
+vvss_active_mv         0.001     0.014
+vvss_sleep_mv          1190.3    1032.2
+vvss_drowsy_mv         323.9     314.0
+sleep_minus_drowsy_mv  866.4     718.2     at least 10       theorem1, met
+leak_ungated_na        3.414     23.94
+leak_active_na         3.430     23.97
+leak_sleep_na          0.0632    0.536
+leak_drowsy_na         1.886     16.61
+sleep_leak_ratio       0.0340    0.0555    at most 0.01      sleep_leakage,
+                                                             missed
+drowsy_leak_ratio      0.552     0.694     at most 0.7       drowsy_leakage,
+                                           (0.5 stretch)     met (stretch
+                                                             missed)
+sleep_told_apart       0         0
+t_wake_ns              0.719     1.286     at most 5         wakeup, met
+t_ready_ns             0.475     0.824
+wake_minus_ready_ns    0.244     0.462     at least 0        ready_before_wake,
+                                                             met
+rush_peak_ma           0.424     0.181
+=====================  ========  ========  ================  ===================
+
+Deep sleep misses its row at both corners, so the footer's logic item stands
+on the open list with it. At tt the section draws 63.2 pA in deep sleep:
+42.2 pA from VDD, nearly all of it MS1 (a 1 um sg13_lv_pmos with the whole
+supply across it), 19.5 pA from the D driver, which is the gate tunnelling of
+the 32 write NMOS whose gate is held low under D and S at VDD, and 1.5 pA
+from the SLEEP driver. At ss MS1 alone leaks about 0.39 nA of 0.536 nA. Both
+causes belong to the sizing loop's second step, which chooses MS1's device
+and holds GATE high in deep sleep.
+
+Two figures are compared at tt with a second method in
+tests/test_bench_figures.py. The drowsy VVSS of a stored 0 agrees within
+0.05 mV with a 120 us transient that enters drowsy mode from the settled
+active state, and the ready time and peak current after that transient
+agree with the bench's within 0.2% and 0.4%. The deep-sleep leakage is
+74.7 pA by hand calculation over the section (MS1, MS, MD1 and the inverter
+NMOS off, MS2's gate high and the write NMOS gates low, at per-um currents of
+single-device operating points that the same test repeats), 1.18 times the
+bench's figure.

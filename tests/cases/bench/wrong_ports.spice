@@ -1,0 +1,4 @@
+* a footer with its ports in another order
+.subckt ugm_tmfooter_hv_1 DROWSY SLEEP VVSS VDD VSS
+X0 VVSS gs VSS VSS sg13_hv_nmos w=2u l=0.45u
+.ends

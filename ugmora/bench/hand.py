@@ -1,0 +1,41 @@
+"""Deep-sleep leakage of a section by hand calculation, at tt"""
+
+from ugmora.bench import BenchError
+
+# Currents per um of width at tt, 1.2 V, 25 C: single-device operating points of the kit's models
+# (tests/test_bench_figures.py repeats them). Off: gate at its source, the full supply across the channel.
+OFF_A_PER_UM = {
+    "sg13_lv_pmos": 42.0e-12,
+    "sg13_hv_pmos": 0.169e-12,
+    "sg13_hv_nmos": 0.0386e-12,
+}
+# Gate tunnelling of thin oxide: gate low over diffusions at VDD, or gate high over a channel at 0 V.
+GATE_LOW_A_PER_UM = {"sg13_lv_nmos": 2.16e-12, "sg13_lv_pmos": 15.6e-12}
+GATE_HIGH_A_PER_UM = {"sg13_lv_nmos": 29.4e-12}
+THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def _figure(table, model, what):
+    if model in THICK and table is not OFF_A_PER_UM:
+        return 0.0
+    try:
+        return table[model]
+    except KeyError:
+        raise BenchError(f"the hand calculation has no {what} figure for {model}") from None
+
+
+def deep_sleep(footer, latch, size):
+    """Paths of a section in deep sleep (SLEEP high, DROWSY low), with VVSS near VDD, GATE low,
+    GATE_N and D high: {path: A}. Every bit node then sits near VDD."""
+    if size < 1:
+        raise BenchError(f"a section holds at least one bit, not {size}")
+    inverter = footer.inverter
+    return {
+        "MS1 off": footer.ms1.w_um * _figure(OFF_A_PER_UM, footer.ms1.model, "off"),
+        "MS off": footer.ms.w_um * _figure(OFF_A_PER_UM, footer.ms.model, "off"),
+        "MD1 off": footer.md.w_um * _figure(OFF_A_PER_UM, footer.md.model, "off"),
+        "inverter NMOS off": inverter.wn_um * _figure(OFF_A_PER_UM, inverter.nmos_model, "off"),
+        "MS2 gate high": footer.ms2.w_um * _figure(GATE_HIGH_A_PER_UM, footer.ms2.model, "gate-high"),
+        "write NMOS gates low": size * latch.write.wn_um
+        * _figure(GATE_LOW_A_PER_UM, latch.write.nmos_model, "gate-low"),
+    }

@@ -1,0 +1,171 @@
+"""ngspice runs of the section benches"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugmora.bench import BenchError
+from ugmora.characterise import CharacteriseError
+from ugmora.characterise.spice import Corner, load_corners, model_lines, spiceinit
+
+REPO = Path(__file__).resolve().parents[2]
+EXTRACTED = REPO / "build" / "extracted"
+FIGURE = re.compile(r"^ugm: (\S+) = (\S*)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"undefined parameter|unable to open|mismatch: \d+ formal", re.I)
+
+
+@dataclass
+class Setup:
+    """Where a bench runs: its corner, the header that loads the models, the cells' netlist."""
+    corner: Corner
+    header: Path
+    netlist: Path
+    folder: Path
+    own_init: bool = True
+
+    @classmethod
+    def from_signoff(cls, environ=os.environ):
+        """The setup that signoff gives a bench command."""
+        try:
+            corner = Corner(environ["SIGNOFF_CORNER"], environ["SIGNOFF_PROCESS"],
+                            float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]))
+            return cls(corner, Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]),
+                       Path(environ["SIGNOFF_DIR"]), own_init=False)
+        except KeyError as error:
+            raise BenchError(f"signoff sets {error.args[0]} for a bench command; it is not set") from None
+        except ValueError as error:
+            raise BenchError(f"a corner figure from signoff is not a number ({error})") from None
+
+    @classmethod
+    def standalone(cls, corner_name, folder, extracted=EXTRACTED):
+        """A setup of its own: the models of a corner of the specification and the extracted cells."""
+        try:
+            corners = load_corners()
+            if corner_name not in corners:
+                raise BenchError(f"unknown corner {corner_name}; the corners are {', '.join(corners)}")
+            corner = corners[corner_name]
+            models = model_lines(corner)
+        except CharacteriseError as error:
+            raise BenchError(str(error)) from None
+
+        folder = Path(folder).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text("\n".join([*models, ".option seed=1", f".temp {corner.temp:g}",
+                                     f".param vdd={corner.vdd:g}", ""]))
+        netlist = folder / "cells.spice"
+        parts = []
+        for cell in ("ugm_tmfooter_hv_1", "ugm_latbit_1"):
+            path = Path(extracted) / f"{cell}.spice"
+            if not path.is_file():
+                raise BenchError(f"no extracted netlist {path}; run `make extract`")
+            parts.append(path.read_text())
+        netlist.write_text("\n".join(parts))
+        return cls(corner, header, netlist, folder)
+
+
+def run(setup, name, body, control, may_fail=()):
+    """Run one deck in a folder of its own; return its log. A measure named in may_fail may find
+    nothing, and its figure is then left out."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the path")
+
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    if setup.own_init:
+        try:
+            (folder / ".spiceinit").write_text(spiceinit())
+        except CharacteriseError as error:
+            raise BenchError(str(error)) from None
+    deck = [f"* {name} at {setup.corner.name}", f'.include "{setup.header}"', *body,
+            ".option nopage", ".control", "set num_threads=1", *control, ".endc", ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(deck))
+
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}): {_first_error(log)}")
+    failed = [re.compile(rf"measure\s+{name}\b|&{name}:", re.I) for name in may_fail]
+    errors = [line.strip() for line in log.splitlines()
+              if ERROR.search(line) and not any(pattern.search(line) for pattern in failed)]
+    if errors:
+        raise BenchError(f"ngspice reported an error in {folder}: {errors[0]}")
+    return log
+
+
+def figures(log, keys, where=""):
+    """The lines 'ugm: name = number' of a log; every key must be there."""
+    found = {}
+    for line in log.splitlines():
+        if not line.startswith("ugm:"):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise BenchError(f"{where}: unparsed line '{line.strip()}'")
+        name, text = match.groups()
+        if not text:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{where}: {name} is '{text}', not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} is {text}")
+        found[name] = value
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise BenchError(f"{where}: no figure for {', '.join(missing)}; a measurement found no crossing "
+                         f"({_first_error(log)})")
+    return found
+
+
+def read_raw(path):
+    """Names and values of the one point of an ASCII raw file of an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} is not an ASCII raw file") from None
+    if points != 1:
+        raise BenchError(f"{path} holds {points} points, not one operating point")
+
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise BenchError(f"{path}: unparsed variable line '{line}'")
+        names.append(words[1].lower())
+    numbers = []
+    for line in lines[values_at:]:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            numbers.append(float(words[-1]))
+        except ValueError:
+            raise BenchError(f"{path}: unparsed value line '{line}'") from None
+    if len(numbers) != count:
+        raise BenchError(f"{path}: {len(numbers)} values for {count} variables")
+    if not all(map(math.isfinite, numbers)):
+        raise BenchError(f"{path}: a value is not finite")
+    return dict(zip(names, numbers))
+
+
+def _first_error(log):
+    for line in log.splitlines():
+        if re.search(r"error|failed|not found|cannot", line, re.I):
+            return line.strip()
+    return "ngspice printed no reason"

@@ -31,6 +31,7 @@ Other targets:
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract` |
 | `make lib` | characterises the extracted cells at tt and ss into `build/lib/` |
 | `make verilog` | writes the Verilog models from `lib/ugmora_tt_1p20V_25C.lib` into `build/verilog/` |
+| `make bench` | runs the footer's section benches `modes` and `wakeup` at tt and ss on the extracted netlists and prints their figures (doc/footer.rst, Benches) |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones and writes `cells/CELL/CELL.v` from them |
 | `make block` | places and routes the latch array `ugm_latch_array` with OpenROAD-flow-scripts under `build/block/`, then checks its standby levels and writes its slow-corner timing and VVSS reports (doc/block.rst) |
 | `make unit` | runs the unit tests alone |
@@ -61,7 +62,7 @@ you may add only rows whose reason starts with `tool:`.
 
 | Path | Contents |
 |---|---|
-| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, Verilog writer, datasheet table |
+| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, section benches, Verilog writer, datasheet table |
 | `tech/` | the lclayout technology file for SG13G2 |
 | `scripts/` | Magic Tcl scripts |
 | `params/` | parameter sets of the cells and of the routed block |
@@ -136,6 +137,18 @@ The characteriser is the project's own. LibreCell's lctime was tried first,
 but PyPI refused the package here, and lctime's source stops on a latch
 ("Characterization of latches is not yet supported"). doc/latbit.rst gives
 the method and the figures against the kit's sg13g2_dlhq_1.
+
+## Benches
+
+The footer is judged in a section: the extracted footer with 32 extracted
+latch bits on its VVSS. `python -m ugmora.bench modes` measures VVSS and the
+section's leakage in each mode against the ungated section (Theorem 1 and
+the leakage rows), and `python -m ugmora.bench wakeup` the time VVSS takes
+to return to ground after deep sleep and after drowsy mode. signoff runs
+both at tt and ss as `[[bench]]` commands, and its logic check passes the
+footer only when every binding row of `modes` is met. With `--corner tt`
+either runs on its own on `build/extracted`. doc/footer.rst gives the method
+and the figures.
 
 ## Routed block
 
