@@ -282,7 +282,7 @@ Figures
 ~~~~~~~
 
 The table gives what ``signoff run signoff/ugmora.toml`` printed for the
-first-cut footer (params/ugm_tmfooter_hv_1.toml) on the commit that added
+first-cut footer (params/ugm_tmfooter_hv_1.toml) on commit d83ce18, which added
 the benches. ss is 1.08 V at 125 C.
 
 =====================  ========  ========  ================  ===================

@@ -149,9 +149,9 @@ def test_garbled_output_fails(log, message):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("absent.raw", "no raw file"),
-    ("garbled_op.raw", "unparsed value line"),
-    ("short_op.raw", "2 values for 3 variables"),
+    ("absent_raw.txt", "no raw file"),
+    ("garbled_op_raw.txt", "unparsed value line"),
+    ("short_op_raw.txt", "2 values for 3 variables"),
     ("no_ends.spice", "not an ASCII raw file"),
 ])
 def test_garbled_raw_fails(case, message):
@@ -162,7 +162,7 @@ def test_garbled_raw_fails(case, message):
 
 def test_raw_is_read():
     print("bench: an operating point's raw file")
-    values = read_raw(CASES / "good_op.raw")
+    values = read_raw(CASES / "good_op_raw.txt")
     assert values["v(vvss)"] == pytest.approx(0.31)
     assert values["i(vdd)"] == pytest.approx(-1e-9)
 

@@ -2,21 +2,15 @@
 
 import math
 import os
-import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from ugmora.bench import BenchError
 from ugmora.characterise import CharacteriseError
-from ugmora.characterise.spice import Corner, load_corners, model_lines, spiceinit
+from ugmora.characterise.spice import Corner, load_corners, model_lines, ngspice, read_figures
 
 REPO = Path(__file__).resolve().parents[2]
 EXTRACTED = REPO / "build" / "extracted"
-FIGURE = re.compile(r"^ugm: (\S+) = (\S*)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"undefined parameter|unable to open|mismatch: \d+ formal", re.I)
 
 
 @dataclass
@@ -72,58 +66,20 @@ class Setup:
 def run(setup, name, body, control, may_fail=()):
     """Run one deck in a folder of its own; return its log. A measure named in may_fail may find
     nothing, and its figure is then left out."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on the path")
-
-    folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    if setup.own_init:
-        try:
-            (folder / ".spiceinit").write_text(spiceinit())
-        except CharacteriseError as error:
-            raise BenchError(str(error)) from None
     deck = [f"* {name} at {setup.corner.name}", f'.include "{setup.header}"', *body,
             ".option nopage", ".control", "set num_threads=1", *control, ".endc", ".end", ""]
-    (folder / "deck.sp").write_text("\n".join(deck))
-
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode}): {_first_error(log)}")
-    failed = [re.compile(rf"measure\s+{name}\b|&{name}:", re.I) for name in may_fail]
-    errors = [line.strip() for line in log.splitlines()
-              if ERROR.search(line) and not any(pattern.search(line) for pattern in failed)]
-    if errors:
-        raise BenchError(f"ngspice reported an error in {folder}: {errors[0]}")
-    return log
+    try:
+        return ngspice("\n".join(deck), setup.folder / name, setup.own_init, may_fail)
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 def figures(log, keys, where=""):
     """The lines 'ugm: name = number' of a log; every key must be there."""
-    found = {}
-    for line in log.splitlines():
-        if not line.startswith("ugm:"):
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise BenchError(f"{where}: unparsed line '{line.strip()}'")
-        name, text = match.groups()
-        if not text:
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{where}: {name} is '{text}', not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: {name} is {text}")
-        found[name] = value
-    missing = [key for key in keys if key not in found]
-    if missing:
-        raise BenchError(f"{where}: no figure for {', '.join(missing)}; a measurement found no crossing "
-                         f"({_first_error(log)})")
-    return found
+    try:
+        return read_figures(log, keys, where)
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_raw(path):
@@ -162,10 +118,3 @@ def read_raw(path):
     if not all(map(math.isfinite, numbers)):
         raise BenchError(f"{path}: a value is not finite")
     return dict(zip(names, numbers))
-
-
-def _first_error(log):
-    for line in log.splitlines():
-        if re.search(r"error|failed|not found|cannot", line, re.I):
-            return line.strip()
-    return "ngspice printed no reason"

@@ -16,7 +16,9 @@ REPO = Path(__file__).resolve().parents[2]
 LIMITS = REPO / "signoff" / "ugmora.limits.toml"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MODEL_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib")
-FIGURE = re.compile(r"^ugm: (\S+) = (\S+)\s*$")
+FIGURE = re.compile(r"^ugm: (\S+) = (\S*)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"undefined parameter|unable to open|mismatch: \d+ formal", re.I)
 
 
 @dataclass(frozen=True)
@@ -86,14 +88,16 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, folder, keys):
-    """Run one deck in batch mode and return its figures, every one of keys."""
+def ngspice(deck, folder, own_init=True, may_fail=()):
+    """Run one deck in batch mode in its folder and return the log. A measure named in may_fail
+    may find nothing."""
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on the path")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    if own_init:
+        (folder / ".spiceinit").write_text(spiceinit())
     (folder / "deck.sp").write_text(deck)
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -105,32 +109,46 @@ def run_deck(deck, folder, keys):
         raise CharacteriseError(f"ngspice failed in {folder} (exit {result.returncode}): "
                                 f"{_first_error(log)}")
 
-    errors = [line for line in log.splitlines() if re.match(r"\s*error\b", line, re.I)]
+    allowed = [re.compile(rf"measure\s+{name}\b|&{name}:", re.I) for name in may_fail]
+    errors = [line.strip() for line in log.splitlines()
+              if ERROR.search(line) and not any(pattern.search(line) for pattern in allowed)]
     if errors:
-        raise CharacteriseError(f"ngspice reported an error in {folder}: {errors[0].strip()}")
+        raise CharacteriseError(f"ngspice reported an error in {folder}: {errors[0]}")
+    return log
 
+
+def read_figures(log, keys, where):
+    """The lines 'ugm: name = number' of a log, every one of keys among them. A failed measure
+    echoes no number, and its figure is left out."""
     figures = {}
     for line in log.splitlines():
         if not line.startswith("ugm:"):
             continue
         match = FIGURE.match(line)
         if not match:
-            raise CharacteriseError(f"{folder}: unparsed line '{line.strip()}'")
+            raise CharacteriseError(f"{where}: unparsed line '{line.strip()}'")
         name, text = match.groups()
+        if not text:
+            continue
         try:
             value = float(text)
         except ValueError:
-            raise CharacteriseError(f"{folder}: {name} is '{text}', not a number") from None
+            raise CharacteriseError(f"{where}: {name} is '{text}', not a number") from None
         if not math.isfinite(value):
-            raise CharacteriseError(f"{folder}: {name} is {text}")
+            raise CharacteriseError(f"{where}: {name} is {text}")
         figures[name] = value
 
     missing = [key for key in keys if key not in figures]
     if missing:
-        raise CharacteriseError(f"{folder}: no figure for {', '.join(missing[:4])}"
+        raise CharacteriseError(f"{where}: no figure for {', '.join(missing[:4])}"
                                 f"{' and more' if len(missing) > 4 else ''}; "
                                 f"a measurement found no crossing ({_first_error(log)})")
     return figures
+
+
+def run_deck(deck, folder, keys):
+    """Run one deck in batch mode and return its figures, every one of keys."""
+    return read_figures(ngspice(deck, folder), keys, folder)
 
 
 def _first_error(log):
