@@ -7,7 +7,7 @@ import pytest
 from ugmora.characterise import CharacteriseError, latch
 from ugmora.characterise.cells import area_um2, worst
 from ugmora.characterise.netlist import check_netlist
-from ugmora.characterise.spice import Corner, load_corners, model_lines, run_deck
+from ugmora.characterise.spice import Corner, load_corners, model_lines, ngspice, read_figures, run_deck
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "characterise"
@@ -151,6 +151,35 @@ def test_missing_figure_fails(tmp_path):
                       'echo "ugm: x = 1"', ".endc", ".end", ""])
     with pytest.raises(CharacteriseError, match="no figure for y"):
         run_deck(deck, tmp_path, ["x", "y"])
+
+
+@pytest.mark.parametrize("printed", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    "simulation(s) aborted",
+    "Undefined parameter [wn]",
+    "Warning: no such vector v(x1.nokit)",
+    "Mismatch: 0 formal but 1 actual params.",
+    "Fatal error in ngspice",
+])
+def test_error_lines_fail(tmp_path, printed):
+    print(f"characterise: ngspice printed '{printed}'")
+    deck = "\n".join(["error line", "V1 a 0 1", "R1 a 0 1k", ".control", "op", f'echo "{printed}"',
+                      'echo "ugm: x = 1"', ".endc", ".end", ""])
+    with pytest.raises(CharacteriseError, match="reported an error"):
+        ngspice(deck, tmp_path)
+
+
+def test_measure_that_may_fail(tmp_path):
+    print("characterise: a failed measure named in may_fail leaves its figure out; another fails the run")
+    control = ["tran 10p 2n", "meas tran late when v(a)=0.5 rise=1", "meas tran early when v(a)=0.5 fall=1",
+               'echo "ugm: late = $&late"', 'echo "ugm: early = $&early"']
+    deck = "\n".join(["may fail", "V1 a 0 PWL(0 1 1n 0)", "R1 a 0 1k", ".control", *control, ".endc", ".end", ""])
+    log = ngspice(deck, tmp_path / "listed", may_fail=("late",))
+    assert read_figures(log, ["early"], "listed")["early"] == pytest.approx(0.5e-9, rel=0.01)
+    with pytest.raises(CharacteriseError, match="no figure for late"):
+        read_figures(log, ["early", "late"], "listed")
+    with pytest.raises(CharacteriseError, match="reported an error.*late"):
+        ngspice(deck, tmp_path / "unlisted")
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
