@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugmora.bench import BenchError
+from ugmora.bench.section import BIT, FOOTER
 from ugmora.characterise import CharacteriseError
 from ugmora.characterise.spice import Corner, load_corners, model_lines, ngspice, read_figures
 
@@ -54,7 +55,7 @@ class Setup:
                                      f".param vdd={corner.vdd:g}", ""]))
         netlist = folder / "cells.spice"
         parts = []
-        for cell in ("ugm_tmfooter_hv_1", "ugm_latbit_1"):
+        for cell in (FOOTER, BIT):
             path = Path(extracted) / f"{cell}.spice"
             if not path.is_file():
                 raise BenchError(f"no extracted netlist {path}; run `make extract`")

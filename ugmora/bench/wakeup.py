@@ -19,8 +19,6 @@ WINDOW = 40e-9
 STEP = 5e-12
 MAX_STEP = 20e-12
 
-FIGURES = ("t_wake_ns", "t_ready_ns", "wake_minus_ready_ns", "rush_peak_ma")
-
 
 def wake(setup, section, state):
     """Transient from a settled state: SLEEP falls; returns (ns from SLEEP at 50% to VVSS at 5%
