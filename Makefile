@@ -21,7 +21,7 @@ COMMON := ugmora/kit.py ugmora/params.py
 JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv schematic layout extract lib verilog views bench block signoff unit test
+.PHONY: all venv schematic layout extract lib verilog views pictures bench block signoff unit test
 
 all: schematic layout extract lib verilog
 
@@ -80,6 +80,11 @@ views: $(LEF) $(LIBS)
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	cp $(LIBS) lib/
 	$(RUN) -m ugmora.verilog lib/ugmora_tt_1p20V_25C.lib --out cells
+
+# pictures of the default cells for the documents
+pictures: $(GDS) scripts/cell_picture.py | $(VENV_STAMP)
+	$(RUN) scripts/cell_picture.py build/gds/$(FOOTER).gds doc/footer.png --width 560
+	$(RUN) scripts/cell_picture.py build/gds/$(LATCH).gds doc/latch.png --width 560
 
 # section benches of the footer at each corner, on their own; signoff runs them too
 BENCH_CORNERS := tt ss

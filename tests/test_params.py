@@ -34,6 +34,11 @@ FAILING = [
     ("unknown_key", "ms.vt", "unknown key"),
     ("missing_key", "ms2.l_um", "missing"),
     ("missing_section", "inverter", "missing"),
+    ("ms2_width_over_max", "ms2.w_um", "0.795 um is over the greatest W of 0.79 um"),
+    ("finger_over_max", "ms.w_um", "finger width 16.96 / 8 = 2.12 um is over the greatest W of 2.11 um"),
+    ("fingers_over_max", "ms.fingers", "36 must be a multiple of 4 from 4 to 32"),
+    ("fingers_not_four", "ms.fingers", "6 must be a multiple of 4"),
+    ("md_width_over_max", "md.w_um", "0.365 um is over the greatest W of 0.36 um"),
 ]
 
 
@@ -132,6 +137,10 @@ LATCH_FAILING = [
     ("latch_stack_over", "keeper.stack", "5 is not a whole number from 1 to 4"),
     ("latch_stack_text", "keeper.stack", "'2' is not a whole number"),
     ("latch_stack_missing", "keeper.stack", "missing"),
+    ("latch_nmos_over_max", "output.wn_um", "0.635 um is over the greatest W of 0.63 um"),
+    ("latch_pmos_over_max", "write.wp_um", "0.98 um is over the greatest W of 0.975 um"),
+    ("latch_length_over_max", "keeper.ln_um", "1.005 um is over the greatest L of 1.0 um"),
+    ("latch_joint_over", "wn_um", "the widest NMOS (0.55 um, counted as at least 0.37 um) plus the widest PMOS (0.9 um) is over 1.445 um"),
 ]
 
 
@@ -155,6 +164,12 @@ def test_latch_loads():
     assert (params.write.wn_um, params.write.wp_um) == (0.40, 0.80)
     assert load_latch(case_path("latch_stack_at_max")).keeper.stack == 4
     assert (params.output.wn_um, params.output.wp_um) == (0.55, 0.80)
+
+
+def test_latch_at_its_width_limits_loads():
+    print("params: the latch with its PMOS at the joint limit, and at the greatest W, loads")
+    assert load_latch(case_path("latch_joint_at")).write.wp_um == 0.895
+    assert load_latch(case_path("latch_pmos_at_max")).write.wp_um == 0.975
 
 
 def test_kind_follows_sections():

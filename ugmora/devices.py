@@ -29,6 +29,10 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+# contact of a narrow device's square source and drain pad, nm
+CUT = 160
+CUT_INSIDE_PAD = 70
+
 # PCell names of the kit's device library
 PCELLS = {
     "sg13_lv_nmos": "nmos",
@@ -102,7 +106,22 @@ def place(layout, top, model, w_um, l_um, fingers, x, y, drop=("ThickGateOx",)):
             polygon = shape.shape().polygon
             if polygon is not None:
                 target.insert(polygon.transformed(db.ICplxTrans(move) * shape.trans()))
-    return moved(device, x, y)
+    placed = moved(device, x, y)
+    add_missing_contacts(layout, top, placed)
+    return placed
+
+
+def add_missing_contacts(layout, top, device):
+    """Contact every source and drain stripe that the PCell left bare."""
+    # The kit's sg13_lv PCells draw no contacts when W is under 0.3 um and an odd
+    # number of 5 nm steps; at the widths either side they put one 0.16 um cut
+    # 0.07 um inside the 0.3 um square pad at each stripe, which is drawn here.
+    cuts = db.Region(top.shapes(layout.layer(*LAYERS["Cont"])))
+    for stripe in device.stripes:
+        if not cuts.interacting(db.Region(stripe)).is_empty():
+            continue
+        bottom = device.activ.bottom + CUT_INSIDE_PAD
+        top.shapes(layout.layer(*LAYERS["Cont"])).insert(db.Box(stripe.left, bottom, stripe.right, bottom + CUT))
 
 
 @contextmanager
@@ -136,3 +155,19 @@ def write_gds(layout, gds):
     options.write_context_info = False
     layout.write(str(gds), options)
     return gds
+
+
+def off_grid(layout, cell, grid_nm=round(kit.GRID_UM * 1000)):
+    """Vertices of a cell's shapes that fall between steps of the grid, as (layer, x, y) in nm."""
+    found = []
+    names = {value: name for name, value in LAYERS.items()}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        name = names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                points = [shape.text.trans.disp]
+            else:
+                points = list(shape.polygon.each_point_hull())
+            found += [(name, point.x, point.y) for point in points if point.x % grid_nm or point.y % grid_nm]
+    return found

@@ -8,6 +8,9 @@ import klayout.db as db
 from ugmora import params as parameters
 from ugmora.devices import LAYERS, place, run_folder, shape_of, write_gds
 
+# drawing grid of the kit, nm
+GRID = 5
+
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
 HEIGHT = 2 * ROW
@@ -56,6 +59,7 @@ NWELL_TO_HV_N = 620
 NWELL_OVER_HV_P = 620
 NWELL_OVER_LV_P = 310
 NWELL_OVER_TIE = 240
+PSD_TO_LV_GATE = 300
 
 # Metal2 keeps this far from every rail centre: half the 0.29 um Metal2 pad of a
 # power-grid via stack (ORFS ihp-sg13g2 pdn.tcl, Metal1 to TopMetal1) plus 0.21 um of spacing
@@ -68,6 +72,8 @@ MS_LEFT = NEIGHBOUR_NWELL_OVERHANG + NWELL_TO_HV_N
 MS_BOTTOM = TGO_SPACE // 2 + TGO_OVER_GATE
 BAR = 300
 SMALL_BOTTOM = 820
+# a wider MS2 grows down from here, clear of the SLEEP pad above it by M1.b
+SMALL_TOP = 1270
 SLEEP_PAD = (1450, 1800)
 DROWSY_BAR = 280
 DN_CONTACT_DROP = 600
@@ -75,6 +81,11 @@ LANDING = 210
 LINK_LEFT = 260
 LINK_HALF = CONT // 2 + POLY_OVER_CONT
 LINK_LANDING_GROWTH = 130
+
+
+# the one model of each device that this cell's thick-oxide and well layout fits
+DRAWN_MODELS = {"ms": "sg13_hv_nmos", "ms1": "sg13_lv_pmos", "ms2": "sg13_lv_nmos", "md": "sg13_hv_nmos",
+                "inverter PMOS": "sg13_hv_pmos"}
 
 
 class LayoutError(ValueError):
@@ -88,6 +99,24 @@ def box(left, bottom, right, top):
 def mirror(shape):
     """Reflect a box about the middle rail into the upper row."""
     return box(shape.left, HEIGHT - shape.bottom, shape.right, HEIGHT - shape.top)
+
+
+def snap(value):
+    """The grid step at or below a coordinate, nm."""
+    return value - value % GRID
+
+
+def mid(low, high):
+    """The middle of a span, on the grid, so that shapes centred on it keep to the grid."""
+    return snap((low + high) // 2)
+
+
+def mid_x(shape):
+    return mid(shape.left, shape.right)
+
+
+def mid_y(shape):
+    return mid(shape.bottom, shape.top)
 
 
 def square(x, y, size):
@@ -105,6 +134,12 @@ class Footer:
 
     def check_sizes(self):
         ms, md, inverter = self.params.ms, self.params.md, self.params.inverter
+        drawn = {"ms": ms.model, "ms1": self.params.ms1.model, "ms2": self.params.ms2.model, "md": md.model,
+                 "inverter PMOS": inverter.pmos_model}
+        for name, model in drawn.items():
+            if model != DRAWN_MODELS[name]:
+                raise LayoutError(f"{self.params.cell}: this generator draws {name} as {DRAWN_MODELS[name]} "
+                                  f"only (got {model})")
         finger = round(ms.finger_w_um * 1000)
         island_top = MS_BOTTOM + finger + POLY_END + BAR - 20
         if island_top > ROW - RAIL_HALF - M1_WIDE_SPACE:
@@ -116,6 +151,9 @@ class Footer:
         if not shared:
             raise LayoutError(f"{self.params.cell}: MD1, MD2 and the inverter NMOS share one active area, "
                               "so [md] and the inverter's NMOS must have the same model, width and length")
+        if SMALL_TOP - round(self.params.ms2.w_um * 1000) < TAP_PSD_HALF + PSD_TO_LV_GATE:
+            raise LayoutError(f"{self.params.cell}: an MS2 of {self.params.ms2.w_um:g} um comes within "
+                              f"{PSD_TO_LV_GATE / 1000:g} um of the substrate tie's pSD")
         if PMOS_BOTTOM + round(self.params.ms1.w_um * 1000) + PCELL_PSD_OVER_ACTIV > PSD_BAND[1]:
             raise LayoutError(f"{self.params.cell}: MS1 wider than one finger of the PMOS band is not drawn")
 
@@ -131,7 +169,7 @@ class Footer:
     def gate_offset(self, model, w_um, l_um):
         """Distance from a one-finger device's active edge to its gate centre."""
         device = shape_of(self.layout, model, w_um, l_um, 1)[2]
-        return device.gates[0].center().x - device.activ.left
+        return mid_x(device.gates[0]) - device.activ.left
 
     def contacts(self, area):
         cuts = db.Region(self.layer("Cont")) & db.Region(area)
@@ -141,7 +179,7 @@ class Footer:
         """Via1 cuts on a vertical line, with Metal1 around them grown to the least area."""
         count = max(1, (top - bottom - 2 * VIA_END + VIA_SPACE) // (VIA + VIA_SPACE))
         used = count * VIA + (count - 1) * VIA_SPACE
-        start = bottom + (top - bottom - used) // 2
+        start = snap(bottom + (top - bottom - used) // 2)
         for index in range(count):
             low = start + index * (VIA + VIA_SPACE)
             self.add("Via1", box(x - VIA // 2, low, x + VIA // 2, low + VIA))
@@ -155,8 +193,7 @@ class Footer:
     def pin(self, name, layer, shape):
         self.add(layer + ".pin", shape)
         self.pins.setdefault(name, []).append(shape)
-        center = shape.center()
-        self.layer(layer + ".text").insert(db.Text(name, db.Trans(center.x, center.y)))
+        self.layer(layer + ".text").insert(db.Text(name, db.Trans(mid_x(shape), mid_y(shape))))
 
     # main switch, half in each row, drains at both ends
     def draw_switch(self):
@@ -170,18 +207,18 @@ class Footer:
         # tie sources to the outer rails and lift drains to Metal2, one line in each row
         self.vvss_columns = []
         for index, stripe in enumerate(lower.stripes):
-            x = stripe.center().x
+            x = mid_x(stripe)
             if (half - index) % 2:
                 self.add("Metal1", box(stripe.left, 0, stripe.right, stripe.top))
                 self.add("Metal1", mirror(box(stripe.left, 0, stripe.right, stripe.top)))
                 continue
             self.vvss_columns.append(x)
             for device in (lower, upper):
-                self.via_pad(x, device.activ.bottom, device.activ.top)
+                self.via_pad(x, device.activ.bottom, device.activ.top, upward=device is self.upper)
                 self.add("Metal2", box(x - M2_WIDTH // 2, device.activ.bottom, x + M2_WIDTH // 2, device.activ.top))
 
         # strap the drain lines of each row
-        middle = lower.activ.center().y
+        middle = mid_y(lower.activ)
         strap = box(self.vvss_columns[0] - M2_WIDTH // 2, middle - M2_WIDTH // 2, self.vvss_columns[-1] + M2_WIDTH // 2, middle + M2_WIDTH // 2)
         self.add("Metal2", strap)
         self.add("Metal2", mirror(strap))
@@ -195,9 +232,9 @@ class Footer:
         bar = box(left, lower.activ.top + POLY_END, right, lower.activ.top + POLY_END + BAR)
         self.add("GatPoly", bar)
         for gate in lower.gates:
-            self.add("Cont", square(gate.center().x, bar.center().y, CONT))
+            self.add("Cont", square(mid_x(gate), mid_y(bar), CONT))
         self.gs_line = (bar.bottom + 20, bar.top - 20)
-        first = lower.gates[0].center().x
+        first = mid_x(lower.gates[0])
         self.add("Metal1", box(first - CONT // 2 - M1_OVER_CONT_END, self.gs_line[0], right, self.gs_line[1]))
 
         # join the two halves' VVSS through a poly link at the left edge
@@ -220,16 +257,15 @@ class Footer:
     # MD1, MD2 and the inverter NMOS on one active area, sharing the last MS drain
     def draw_drowsy(self):
         md, inverter, upper = self.params.md, self.params.inverter, self.upper
-        stripe = upper.stripes[-1]
-        top_cut = self.contacts(box(stripe.left, upper.activ.bottom, stripe.right, upper.activ.top))[-1]
         # share the diffusion of the last MS drain, with the MD1 gate just clear of the MS active area
+        # and the trio's top flush with the MS top, as far from the well below as the row allows (NW.d1)
         probe = shape_of(self.layout, md.model, 3 * md.w_um, md.l_um, 3)[2]
         start = upper.activ.right + POLY_TO_ACTIV + 10 - (probe.gates[0].left - probe.activ.left)
-        bottom = top_cut.bottom - ACTIV_OVER_CONT
+        bottom = upper.activ.top - probe.activ.height()
         kept = self.contacts(upper.activ)
         trio = self.device(md.model, 3 * md.w_um, md.l_um, 3, start, bottom)
-        if trio.activ.top > upper.activ.top:
-            raise LayoutError(f"{self.params.cell}: MD1 and MD2 are wider than the MS contact row they share")
+        if trio.activ.bottom < HEIGHT - NWELL_LOW + NWELL_TO_HV_N:
+            raise LayoutError(f"{self.params.cell}: MD1 and MD2 come within {NWELL_TO_HV_N / 1000:g} um of the well below them")
 
         # drop the trio's own contacts on the shared stripe, which sit off the MS contacts
         shared = box(trio.activ.left, trio.activ.bottom, trio.gates[0].left, trio.activ.top)
@@ -243,7 +279,7 @@ class Footer:
 
         # inverter PMOS under the inverter NMOS gate, clear of the well tie by the oxide rules
         thick_bottom = ROW + TAP_HALF + TGO_TO_ACTIV
-        invp_x = invn.center().x - self.gate_offset(inverter.pmos_model, inverter.wp_um, inverter.lp_um)
+        invp_x = mid_x(invn) - self.gate_offset(inverter.pmos_model, inverter.wp_um, inverter.lp_um)
         invp = self.device(inverter.pmos_model, inverter.wp_um, inverter.lp_um, 1, invp_x, thick_bottom + TGO_OVER_GATE)
         self.invp = invp
 
@@ -254,8 +290,8 @@ class Footer:
         cut_y = trio.activ.bottom - M1_SPACE - DROWSY_BAR // 2
         for gate in (md1, invn):
             self.add("GatPoly", box(gate.left, cut_y - CONT // 2 - POLY_OVER_CONT, gate.right, gate.bottom))
-            self.add("Cont", square(gate.center().x, cut_y, CONT))
-        drowsy = box(md1.center().x - CONT // 2 - M1_OVER_CONT_END, cut_y - DROWSY_BAR // 2, invn.center().x + CONT // 2 + M1_OVER_CONT_END, cut_y + DROWSY_BAR // 2)
+            self.add("Cont", square(mid_x(gate), cut_y, CONT))
+        drowsy = box(mid_x(md1) - CONT // 2 - M1_OVER_CONT_END, cut_y - DROWSY_BAR // 2, mid_x(invn) + CONT // 2 + M1_OVER_CONT_END, cut_y + DROWSY_BAR // 2)
         self.add("Metal1", drowsy)
         self.pin("DROWSY", "Metal1", drowsy)
         wide_bottom = invp.activ.top + POLY_END
@@ -267,17 +303,17 @@ class Footer:
         self.add("Metal1", box(dn_left, invp.activ.bottom, dn_right, trio.activ.top))
         dn_y = cut_y - DN_CONTACT_DROP
         self.add("GatPoly", box(md2.left, dn_y - CONT // 2 - POLY_OVER_CONT, md2.right, md2.bottom))
-        self.add("Cont", square(md2.center().x, dn_y, CONT))
-        self.add("Metal1", box(md2.center().x - CONT // 2 - M1_OVER_CONT_END, dn_y - DROWSY_BAR // 2, dn_right, dn_y + DROWSY_BAR // 2))
+        self.add("Cont", square(mid_x(md2), dn_y, CONT))
+        self.add("Metal1", box(mid_x(md2) - CONT // 2 - M1_OVER_CONT_END, dn_y - DROWSY_BAR // 2, dn_right, dn_y + DROWSY_BAR // 2))
 
         # inverter PMOS source down to VDD
         source = invp.stripes[0]
         self.add("Metal1", box(source.left, ROW, source.right, source.top))
 
         # X lifted to Metal2 for the trip down to MS2
-        self.via_pad(x_node.center().x, trio.activ.bottom, trio.activ.top)
-        self.x_riser = x_node.center().x
-        self.riser_top = trio.activ.center().y + VIA // 2 + VIA_END
+        self.via_pad(mid_x(x_node), trio.activ.bottom, trio.activ.top)
+        self.x_riser = mid_x(x_node)
+        self.riser_top = mid_y(trio.activ) + VIA // 2 + VIA_END
 
         # thick oxide over the switch and, in the upper row, over the drowsy devices
         right = max(trio.activ.right, invp.activ.right) + TGO_OVER_ACTIV
@@ -290,19 +326,26 @@ class Footer:
     def draw_sleep(self):
         ms1, ms2 = self.params.ms1, self.params.ms2
         well_left = self.lower.activ.right + NWELL_TO_HV_N
-        nmos_offset = self.gate_offset(ms2.model, ms2.w_um, ms2.l_um)
-        pmos_offset = self.gate_offset(ms1.model, ms1.w_um, ms1.l_um)
+        n_probe = shape_of(self.layout, ms2.model, ms2.w_um, ms2.l_um, 1)[2]
+        p_probe = shape_of(self.layout, ms1.model, ms1.w_um, ms1.l_um, 1)[2]
+        nmos_offset = mid_x(n_probe.gates[0]) - n_probe.activ.left
+        pmos_offset = mid_x(p_probe.gates[0]) - p_probe.activ.left
         left = max(self.thick[0] + TGO_TO_ACTIV, well_left + NWELL_OVER_LV_P + pmos_offset - nmos_offset)
-        nmos = self.device(ms2.model, ms2.w_um, ms2.l_um, 1, left, SMALL_BOTTOM)
+
+        # move right until the X link's Metal2 landing, left of the GS strip, clears the last VVSS line (M2.b)
+        gs_reach = min(n_probe.stripes[0].left, nmos_offset - pmos_offset + p_probe.stripes[0].left)
+        link_floor = mid_x(self.lower.stripes[-1]) + M2_WIDTH + M2_SPACE
+        left = max(left, link_floor + M1_SPACE + VIA // 2 + VIA_END - gs_reach)
+        nmos = self.device(ms2.model, ms2.w_um, ms2.l_um, 1, left, min(SMALL_BOTTOM, SMALL_TOP - round(ms2.w_um * 1000)))
         gate = nmos.gates[0]
-        pmos = self.device(ms1.model, ms1.w_um, ms1.l_um, 1, gate.center().x - pmos_offset, PMOS_BOTTOM)
+        pmos = self.device(ms1.model, ms1.w_um, ms1.l_um, 1, mid_x(gate) - pmos_offset, PMOS_BOTTOM)
         gs_n, x_n = nmos.stripes
         gs_p, vdd_p = pmos.stripes
 
         # GS down the left side and across to the switch gates
         gs_left, gs_right = min(gs_n.left, gs_p.left), max(gs_n.right, gs_p.right)
         self.add("Metal1", box(gs_left, gs_n.bottom, gs_right, max(gs_p.top, self.gs_line[1])))
-        self.add("Metal1", box(self.lower.gates[0].center().x - CONT // 2 - M1_OVER_CONT_END, self.gs_line[0], gs_right, self.gs_line[1]))
+        self.add("Metal1", box(mid_x(self.lower.gates[0]) - CONT // 2 - M1_OVER_CONT_END, self.gs_line[0], gs_right, self.gs_line[1]))
         self.add("Metal1", box(vdd_p.left, vdd_p.bottom, vdd_p.right, ROW))
 
         # X crosses the middle rail in poly, between the switch and the well tie
@@ -322,7 +365,7 @@ class Footer:
             self.add("Metal1", box(link - VIA // 2 - VIA_END, low, link + VIA // 2 + VIA_END, high))
 
         # X on Metal2 from MD1 down to the link, and from the link to the MS2 source
-        riser, x = self.x_riser, x_n.center().x
+        riser, x = self.x_riser, mid_x(x_n)
         reach = VIA // 2 + VIA_END
         self.add("Metal2", box(riser - M2_WIDTH // 2, high_cut - reach, riser + M2_WIDTH // 2, self.riser_top))
         self.add("Metal2", box(min(link, riser) - M2_WIDTH // 2, high_cut - reach, max(link, riser) + M2_WIDTH // 2, high_cut + reach))
@@ -331,9 +374,11 @@ class Footer:
         self.add("Metal2", box(x - M2_WIDTH // 2, nmos.activ.bottom - 40, x + M2_WIDTH // 2, low_cut + reach))
 
         # SLEEP contact to the right of the gate
-        self.add("GatPoly", box(gate.left, gate.top, gate.right, pmos.gates[0].bottom))
+        # join the two gates across their wider extent, which leaves no notch under a longer MS1 gate
+        upper = pmos.gates[0]
+        self.add("GatPoly", box(min(gate.left, upper.left), gate.top, max(gate.right, upper.right), upper.bottom))
         pad_y = sum(SLEEP_PAD) // 2
-        cut_x = gate.left + POLY_OVER_CONT + CONT // 2 + 20
+        cut_x = max(gate.left + POLY_OVER_CONT + CONT // 2 + 20, gs_right + M1_SPACE + CONT // 2)
         self.add("GatPoly", box(gate.left, pad_y - 150, cut_x + CONT // 2 + POLY_OVER_CONT, pad_y + 150))
         self.add("Cont", square(cut_x, pad_y, CONT))
         # reach past the X riser by a whole Metal2 track and a Via1 landing, or the router finds no access point
@@ -381,7 +426,7 @@ class Footer:
         for x in self.vvss_columns:
             for device in (self.lower, self.upper):
                 self.add("Metal2.pin", box(x - M2_WIDTH // 2, device.activ.bottom, x + M2_WIDTH // 2, device.activ.top))
-        self.layer("Metal2.text").insert(db.Text("VVSS", db.Trans(self.vvss_columns[0], self.lower.activ.center().y)))
+        self.layer("Metal2.text").insert(db.Text("VVSS", db.Trans(self.vvss_columns[0], mid_y(self.lower.activ))))
 
     def draw(self):
         self.draw_switch()

@@ -9,6 +9,9 @@ import klayout.db as db
 from ugmora import params as parameters
 from ugmora.devices import LAYERS, run_folder, write_gds
 
+# drawing grid of the kit, nm
+GRID = 5
+
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
 SITE = 480
@@ -55,6 +58,9 @@ LINE_STEP = 500               # the S line above the SN line, so that their pads
 NARROW = CONT + 2 * ACTIV_OVER_CONT
 
 
+DRAWN_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
 class LayoutError(ValueError):
     pass
 
@@ -63,8 +69,23 @@ def box(left, bottom, right, top):
     return db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
 
 
+def snap(value):
+    """The grid step at or below a coordinate, so that shapes centred on it keep to the grid."""
+    return value - value % GRID
+
+
 def nm(value_um):
     return round(value_um * 1000)
+
+
+def contact_rows(height):
+    return max(1, (height - 2 * ACTIV_OVER_CONT + CONT_SPACE) // (CONT + CONT_SPACE))
+
+
+def contact_reach(height):
+    """Height of diffusion, from the rail side, that encloses a region's contact rows."""
+    rows = contact_rows(height)
+    return 2 * ACTIV_OVER_CONT + rows * CONT + (rows - 1) * CONT_SPACE
 
 
 @dataclass
@@ -87,7 +108,7 @@ class Gate:
 
     @property
     def center(self):
-        return self.left + self.span // 2
+        return snap(self.left + self.span // 2)
 
     def lines(self):
         return [self.left + index * (self.length + POLY_SPACE) for index in range(self.count)]
@@ -103,6 +124,9 @@ class Latch:
         self.top = self.layout.create_cell(params.cell)
         stage = {name: getattr(params, name) for name in parameters.LATCH_STAGES}
         for name, inverter in stage.items():
+            if (inverter.nmos_model, inverter.pmos_model) != DRAWN_MODELS:
+                raise LayoutError(f"{params.cell}: the {name} stage is drawn with {' and '.join(DRAWN_MODELS)} "
+                                  f"only, and the cell has no thick oxide")
             if inverter.ln_um != inverter.lp_um:
                 raise LayoutError(f"{params.cell}: the {name} stage shares one gate column, "
                                   f"so its NMOS and PMOS need the same L")
@@ -122,15 +146,26 @@ class Latch:
     def pin(self, name, shape):
         self.add("Metal1", shape)
         self.add("Metal1.pin", shape)
-        center = shape.center()
+        center = db.Point(snap(shape.center().x), snap(shape.center().y))
         self.layer("Metal1.text").insert(db.Text(name, db.Trans(center.x, center.y)))
 
     # columns left to right
     def place_columns(self):
-        def gap(gate):
-            # a gate narrower than a contacted region keeps the region's step clear of its poly
-            narrow = min(gate.width_n, gate.width_p) < NARROW
-            return POLY_TO_ACTIV + ACTIV_OVER_CONT if narrow else ACTIV_CONT_TO_POLY
+        # the gates on either side of each contact column
+        self.neighbours = {
+            "Q": (None, self.output), "OS": (self.output, None),
+            "SN": (None, self.forward), "FS": (self.forward, self.keeper),
+            "S": (self.keeper, self.write), "D": (self.write, None),
+        }
+
+        def gap(gate, name):
+            # step the column back from a gate whose diffusion ends below the column's contacts
+            left, right = self.neighbours[name]
+            for polarity in ("n", "p"):
+                reach = contact_reach(self.region_height(left, right, polarity))
+                if (gate.width_n if polarity == "n" else gate.width_p) < reach:
+                    return POLY_TO_ACTIV + ACTIV_OVER_CONT
+            return ACTIV_CONT_TO_POLY
 
         x = EDGE + ACTIV_OVER_CONT
         self.columns = {}
@@ -140,26 +175,26 @@ class Latch:
             self.columns[name] = x + CONT // 2
             x += CONT
 
-        def gate(item):
+        def gate(item, before, after):
             nonlocal x
-            x += gap(item)
+            x += gap(item, before)
             item.left = x
-            x += item.span + gap(item)
+            x += item.span + gap(item, after)
 
         def split():
             nonlocal x
             x += 2 * ACTIV_OVER_CONT + ACTIV_SPACE
 
         column("Q")
-        gate(self.output)
+        gate(self.output, "Q", "OS")
         column("OS")
         split()
         column("SN")
-        gate(self.forward)
+        gate(self.forward, "SN", "FS")
         column("FS")
-        gate(self.keeper)
+        gate(self.keeper, "FS", "S")
         column("S")
-        gate(self.write)
+        gate(self.write, "S", "D")
         column("D")
 
         # GATE and GATE_N pads right of D, Cnt.e clear of its diffusion
@@ -205,7 +240,7 @@ class Latch:
                     self.add("Activ", box(start, low, stop, high))
 
                     # contacts from the rail side inwards
-                    count = max(1, (height - 2 * ACTIV_OVER_CONT + CONT_SPACE) // (CONT + CONT_SPACE))
+                    count = contact_rows(height)
                     cuts = []
                     for index in range(count):
                         if polarity == "n":

@@ -84,6 +84,29 @@ SECTION_KEYS = {
     "inverter": ("nmos_model", "pmos_model", "wn_um", "wp_um", "ln_um", "lp_um"),
 }
 
+# greatest sizes that the generators draw, um, with the reason; the least are the kit's
+FOOTER_GREATEST = {
+    "ms.l_um": (1.0, "the longest MS drawn clean"),
+    "ms.finger_w_um": (2.11, "a longer finger does not fit one row under its gate bar"),
+    "ms1.w_um": (1.225, "MS1 is one finger inside the PMOS band"),
+    "ms1.l_um": (1.0, "the longest MS1 drawn clean"),
+    "ms2.w_um": (0.79, "a wider MS2 comes within 0.3 um of the substrate tie's pSD under the VSS rail"),
+    "ms2.l_um": (1.0, "the longest MS2 drawn clean"),
+    "md.w_um": (0.36, "wider MD1 and MD2 come within 0.62 um of the well below them"),
+    "md.l_um": (1.0, "the longest MD drawn clean"),
+    "inverter.wp_um": (0.65, "the well must enclose the inverter PMOS by 0.62 um"),
+    "inverter.lp_um": (0.77, "the well must enclose the inverter PMOS by 0.62 um"),
+}
+MS_FINGERS = (4, 32)
+LATCH_GREATEST = {
+    "wn_um": (0.63, "a wider NMOS comes within 0.31 um of the well"),
+    "wp_um": (0.975, "a third row of PMOS contacts leaves no room for the gate contacts"),
+    "l_um": (1.0, "the longest gate drawn clean"),
+}
+# widest NMOS (counted as at least LATCH_NMOS_FLOOR) plus widest PMOS, the room for two rows of gate contacts
+LATCH_NMOS_FLOOR = 0.37
+LATCH_JOINT = 1.445
+
 SPLIT_MD = (
     "MD1 and MD2 take one width and length, set once in [md], because Theorem 1 of "
     "\"Design and Application of Multimodal Power Gating Structures\" (Section 2.2) "
@@ -122,10 +145,14 @@ class _Reader:
             self.fail(key, f"{value} um is off the {kit.GRID_UM} um grid")
         return steps
 
-    def size(self, key, value, least, what):
+    def size(self, key, value, least, what, greatest=None):
         steps = self.grid_steps(key, value)
         if steps < round(least / kit.GRID_UM):
             self.fail(key, f"{value} um is under the least {what} of {least} um")
+        if greatest is not None:
+            limit, reason = greatest
+            if steps > round(limit / kit.GRID_UM):
+                self.fail(key, f"{value} um is over the greatest {what} of {limit} um ({reason})")
         return float(value)
 
     def model(self, key, name, polarity):
@@ -139,8 +166,8 @@ class _Reader:
     def device(self, section, table, polarity):
         prefix = f"{section}."
         facts = self.model(prefix + "model", table["model"], polarity)
-        w_um = self.size(prefix + "w_um", table["w_um"], facts["min_w_um"], "W")
-        l_um = self.size(prefix + "l_um", table["l_um"], facts["min_l_um"], "L")
+        w_um = self.size(prefix + "w_um", table["w_um"], facts["min_w_um"], "W", FOOTER_GREATEST.get(prefix + "w_um"))
+        l_um = self.size(prefix + "l_um", table["l_um"], facts["min_l_um"], "L", FOOTER_GREATEST.get(prefix + "l_um"))
         return table["model"], w_um, l_um
 
     def switch(self, table):
@@ -153,6 +180,10 @@ class _Reader:
         if fingers <= 0 or fingers % 2:
             self.fail("ms.fingers", f"{fingers} must be a positive even number, "
                                     "half the fingers go in each row")
+        least, most = MS_FINGERS
+        if fingers % 4 or not least <= fingers <= most:
+            self.fail("ms.fingers", f"{fingers} must be a multiple of 4 from {least} to {most}, "
+                                    "an even number in each row so that both ends are drains")
         steps = round(w_um / kit.GRID_UM)
         finger_w = w_um / fingers
         if steps % fingers:
@@ -162,18 +193,22 @@ class _Reader:
         if steps // fingers < round(least / kit.GRID_UM):
             self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
                                  f"is under the least W of {least} um")
+        most, reason = FOOTER_GREATEST["ms.finger_w_um"]
+        if steps // fingers > round(most / kit.GRID_UM):
+            self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
+                                 f"is over the greatest W of {most} um ({reason})")
         return Switch(model, w_um, l_um, fingers)
 
-    def inverter(self, table, section="inverter"):
+    def inverter(self, table, section, greatest):
         n_facts = self.model(f"{section}.nmos_model", table["nmos_model"], "nmos")
         p_facts = self.model(f"{section}.pmos_model", table["pmos_model"], "pmos")
         return Inverter(
             nmos_model=table["nmos_model"],
             pmos_model=table["pmos_model"],
-            wn_um=self.size(f"{section}.wn_um", table["wn_um"], n_facts["min_w_um"], "W"),
-            wp_um=self.size(f"{section}.wp_um", table["wp_um"], p_facts["min_w_um"], "W"),
-            ln_um=self.size(f"{section}.ln_um", table["ln_um"], n_facts["min_l_um"], "L"),
-            lp_um=self.size(f"{section}.lp_um", table["lp_um"], p_facts["min_l_um"], "L"),
+            wn_um=self.size(f"{section}.wn_um", table["wn_um"], n_facts["min_w_um"], "W", greatest.get("wn_um")),
+            wp_um=self.size(f"{section}.wp_um", table["wp_um"], p_facts["min_w_um"], "W", greatest.get("wp_um")),
+            ln_um=self.size(f"{section}.ln_um", table["ln_um"], n_facts["min_l_um"], "L", greatest.get("ln_um")),
+            lp_um=self.size(f"{section}.lp_um", table["lp_um"], p_facts["min_l_um"], "L", greatest.get("lp_um")),
         )
 
     def load_toml(self):
@@ -209,6 +244,7 @@ class _Reader:
         # check the cell and the kit
         cell = self.cell_and_kit(data)
 
+        greatest = {key.split(".")[1]: value for key, value in FOOTER_GREATEST.items() if key.startswith("inverter.")}
         return FooterParams(
             cell=cell,
             kit=data["kit"],
@@ -216,7 +252,7 @@ class _Reader:
             ms1=Device(*self.device("ms1", data["ms1"], "pmos")),
             ms2=Device(*self.device("ms2", data["ms2"], "nmos")),
             md=Device(*self.device("md", data["md"], "nmos")),
-            inverter=self.inverter(data["inverter"]),
+            inverter=self.inverter(data["inverter"], "inverter", greatest),
             source=self.path,
         )
 
@@ -231,7 +267,18 @@ class _Reader:
             keys = SECTION_KEYS["inverter"] + (("stack",) if section == "keeper" else ())
             self.check_names(data[section], keys, f"{section}.")
         cell = self.cell_and_kit(data)
-        stages = {section: self.inverter(data[section], section) for section in LATCH_STAGES}
+        greatest = {"wn_um": LATCH_GREATEST["wn_um"], "wp_um": LATCH_GREATEST["wp_um"],
+                    "ln_um": LATCH_GREATEST["l_um"], "lp_um": LATCH_GREATEST["l_um"]}
+        stages = {section: self.inverter(data[section], section, greatest) for section in LATCH_STAGES}
+
+        # room for two rows of gate contacts between the widest NMOS and the widest PMOS
+        widest_n = max(stage.wn_um for stage in stages.values())
+        widest_p = max(stage.wp_um for stage in stages.values())
+        steps = round(max(widest_n, LATCH_NMOS_FLOOR) / kit.GRID_UM) + round(widest_p / kit.GRID_UM)
+        if steps > round(LATCH_JOINT / kit.GRID_UM):
+            self.fail("wn_um", f"the widest NMOS ({widest_n} um, counted as at least {LATCH_NMOS_FLOOR} um) "
+                               f"plus the widest PMOS ({widest_p} um) is over {LATCH_JOINT} um, "
+                               "which leaves no room for two rows of gate contacts")
 
         # the keeper's devices in series, to weaken it without the leakage of a long channel
         stack = data["keeper"]["stack"]
@@ -239,6 +286,11 @@ class _Reader:
             self.fail("keeper.stack", f"{stack!r} is not a whole number from 1 to {MAX_STACK}")
         stages["keeper"] = Keeper(**vars(stages["keeper"]), stack=stack)
         return LatchParams(cell=cell, kit=data["kit"], source=self.path, **stages)
+
+
+def read_table(path):
+    """The raw TOML table of a parameter set, before any check of its keys."""
+    return _Reader(Path(path)).load_toml()
 
 
 def load(path):

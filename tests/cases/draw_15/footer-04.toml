@@ -1,0 +1,33 @@
+# Written by python -m ugmora.draw random --seed 15 --count 10: inside the limits.
+
+cell = "ugm_tmfooter_hv_1"
+kit = "ihp-sg13g2"
+
+[ms]
+model = "sg13_hv_nmos"
+w_um = 12.44
+l_um = 0.985
+fingers = 8
+
+[ms1]
+model = "sg13_lv_pmos"
+w_um = 0.17
+l_um = 0.38
+
+[ms2]
+model = "sg13_lv_nmos"
+w_um = 0.325
+l_um = 0.81
+
+[md]
+model = "sg13_hv_nmos"
+w_um = 0.31
+l_um = 0.84
+
+[inverter]
+nmos_model = "sg13_hv_nmos"
+pmos_model = "sg13_hv_pmos"
+wn_um = 0.31
+wp_um = 0.31
+ln_um = 0.84
+lp_um = 0.58

@@ -1,0 +1,33 @@
+# Written by python -m ugmora.draw random --seed 15 --count 10: a set drawn inside with md.l_um past its greatest limit.
+
+cell = "ugm_tmfooter_hv_1"
+kit = "ihp-sg13g2"
+
+[ms]
+model = "sg13_hv_nmos"
+w_um = 45.76
+l_um = 0.705
+fingers = 32
+
+[ms1]
+model = "sg13_lv_pmos"
+w_um = 1.04
+l_um = 0.94
+
+[ms2]
+model = "sg13_lv_nmos"
+w_um = 0.79
+l_um = 0.285
+
+[md]
+model = "sg13_hv_nmos"
+w_um = 0.31
+l_um = 1.005
+
+[inverter]
+nmos_model = "sg13_hv_nmos"
+pmos_model = "sg13_hv_pmos"
+wn_um = 0.31
+wp_um = 0.5
+ln_um = 1.005
+lp_um = 0.685

@@ -1,0 +1,37 @@
+# Written by python -m ugmora.draw random --seed 15 --count 10: a set drawn inside with output.wn_um past its greatest limit.
+
+cell = "ugm_latbit_1"
+kit = "ihp-sg13g2"
+
+[write]
+nmos_model = "sg13_lv_nmos"
+pmos_model = "sg13_lv_pmos"
+wn_um = 0.38
+wp_um = 0.19
+ln_um = 0.215
+lp_um = 0.215
+
+[forward]
+nmos_model = "sg13_lv_nmos"
+pmos_model = "sg13_lv_pmos"
+wn_um = 0.34
+wp_um = 0.805
+ln_um = 0.97
+lp_um = 0.97
+
+[keeper]
+nmos_model = "sg13_lv_nmos"
+pmos_model = "sg13_lv_pmos"
+wn_um = 0.585
+wp_um = 0.53
+ln_um = 0.425
+lp_um = 0.425
+stack = 2
+
+[output]
+nmos_model = "sg13_lv_nmos"
+pmos_model = "sg13_lv_pmos"
+wn_um = 0.635
+wp_um = 0.385
+ln_um = 0.15
+lp_um = 0.15

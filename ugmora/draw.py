@@ -1,0 +1,432 @@
+"""Parameter draws judged by signoff"""
+
+import argparse
+import json
+import os
+import random
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugmora import footer_layout, kit, latch_layout
+from ugmora import params as parameters
+
+REPO = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/ugmora.toml"
+CHECKS = "drc,lvs,abutment"
+COPIED = ("Makefile", "requirements.txt", "ugmora", "params", "cells", "signoff", "scripts", "tech", "lib")
+CELLS = {"footer": "ugm_tmfooter_hv_1", "latch": "ugm_latbit_1"}
+
+
+class DrawError(RuntimeError):
+    pass
+
+
+@dataclass
+class Verdict:
+    name: str
+    result: str       # clean, refused, fail or error
+    detail: str
+
+    def line(self):
+        return f"{self.name}  {self.result}  {self.detail}"
+
+
+@dataclass(frozen=True)
+class Limit:
+    """One written limit of a parameter set: a key's least or greatest value, or a rule between keys."""
+    name: str
+    key: str          # the key that a set past this limit changes, section.key
+    bound: str        # least, greatest, or the rule's name
+    value: object     # the value just past the limit
+    named: str        # text that the refusal must contain
+
+
+FOOTER_SIZES = {
+    # key: least, greatest, um
+    "ms.l_um": (kit.MODELS["sg13_hv_nmos"]["min_l_um"], parameters.FOOTER_GREATEST["ms.l_um"][0]),
+    "ms.finger_w_um": (kit.MODELS["sg13_hv_nmos"]["min_w_um"], parameters.FOOTER_GREATEST["ms.finger_w_um"][0]),
+    "ms1.w_um": (kit.MODELS["sg13_lv_pmos"]["min_w_um"], parameters.FOOTER_GREATEST["ms1.w_um"][0]),
+    "ms1.l_um": (kit.MODELS["sg13_lv_pmos"]["min_l_um"], parameters.FOOTER_GREATEST["ms1.l_um"][0]),
+    "ms2.w_um": (kit.MODELS["sg13_lv_nmos"]["min_w_um"], parameters.FOOTER_GREATEST["ms2.w_um"][0]),
+    "ms2.l_um": (kit.MODELS["sg13_lv_nmos"]["min_l_um"], parameters.FOOTER_GREATEST["ms2.l_um"][0]),
+    "md.w_um": (kit.MODELS["sg13_hv_nmos"]["min_w_um"], parameters.FOOTER_GREATEST["md.w_um"][0]),
+    "md.l_um": (kit.MODELS["sg13_hv_nmos"]["min_l_um"], parameters.FOOTER_GREATEST["md.l_um"][0]),
+    "inverter.wp_um": (kit.MODELS["sg13_hv_pmos"]["min_w_um"], parameters.FOOTER_GREATEST["inverter.wp_um"][0]),
+    "inverter.lp_um": (kit.MODELS["sg13_hv_pmos"]["min_l_um"], parameters.FOOTER_GREATEST["inverter.lp_um"][0]),
+}
+LATCH_SIZES = {
+    "wn_um": (kit.MODELS["sg13_lv_nmos"]["min_w_um"], parameters.LATCH_GREATEST["wn_um"][0]),
+    "wp_um": (kit.MODELS["sg13_lv_pmos"]["min_w_um"], parameters.LATCH_GREATEST["wp_um"][0]),
+    "l_um": (kit.MODELS["sg13_lv_nmos"]["min_l_um"], parameters.LATCH_GREATEST["l_um"][0]),
+}
+STEP = kit.GRID_UM
+
+
+def steps(value):
+    return round(value / STEP)
+
+
+def um(count):
+    return round(count * STEP, 3)
+
+
+def uniform(rng, least, greatest):
+    """A size drawn evenly from the grid steps between two limits, both included."""
+    return um(rng.randint(steps(least), steps(greatest)))
+
+
+def default_set(kind):
+    return parameters.read_table(REPO / "params" / f"{CELLS[kind]}.toml")
+
+
+def footer_set(rng):
+    data = default_set("footer")
+    fingers = rng.randrange(parameters.MS_FINGERS[0], parameters.MS_FINGERS[1] + 1, 4)
+    finger = uniform(rng, *FOOTER_SIZES["ms.finger_w_um"])
+    data["ms"].update(fingers=fingers, w_um=um(steps(finger) * fingers))
+    for key, limits in FOOTER_SIZES.items():
+        section, name = key.split(".")
+        if key != "ms.finger_w_um":
+            data[section][name] = uniform(rng, *limits)
+
+    # the inverter NMOS shares the active area of MD1 and MD2
+    data["inverter"].update(wn_um=data["md"]["w_um"], ln_um=data["md"]["l_um"])
+    return data
+
+
+def latch_joint(data):
+    """Widest NMOS, counted as at least the floor, plus widest PMOS, in grid steps."""
+    widest_n = max(data[stage]["wn_um"] for stage in parameters.LATCH_STAGES)
+    widest_p = max(data[stage]["wp_um"] for stage in parameters.LATCH_STAGES)
+    return max(steps(widest_n), steps(parameters.LATCH_NMOS_FLOOR)) + steps(widest_p)
+
+
+def latch_set(rng):
+    data = default_set("latch")
+
+    # draw again until the widest NMOS and PMOS leave room for the gate contacts
+    while True:
+        for stage in parameters.LATCH_STAGES:
+            length = uniform(rng, *LATCH_SIZES["l_um"])
+            data[stage].update(wn_um=uniform(rng, *LATCH_SIZES["wn_um"]), wp_um=uniform(rng, *LATCH_SIZES["wp_um"]),
+                               ln_um=length, lp_um=length)
+        data["keeper"]["stack"] = rng.randint(1, parameters.MAX_STACK)
+        if latch_joint(data) <= steps(parameters.LATCH_JOINT):
+            return data
+
+
+def footer_limits():
+    found = []
+    for key, (least, greatest) in FOOTER_SIZES.items():
+        found.append(Limit(f"{key}-least", key, "least", um(steps(least) - 1), key.replace("finger_w_um", "w_um")))
+        found.append(Limit(f"{key}-greatest", key, "greatest", um(steps(greatest) + 1), key.replace("finger_w_um", "w_um")))
+    least, greatest = parameters.MS_FINGERS
+    found += [
+        Limit("ms.fingers-least", "ms.fingers", "least", least - 2, "ms.fingers"),
+        Limit("ms.fingers-greatest", "ms.fingers", "greatest", greatest + 4, "ms.fingers"),
+        Limit("ms.fingers-multiple", "ms.fingers", "multiple of 4", least + 2, "ms.fingers"),
+        Limit("inverter.wn_um-shared", "inverter.wn_um", "equal to md.w_um", None, "same model, width and length"),
+    ]
+    for name, model in footer_layout.DRAWN_MODELS.items():
+        section = "inverter" if name.startswith("inverter") else name
+        key = f"{section}.pmos_model" if section == "inverter" else f"{section}.model"
+        other = model.replace("_hv_", "_lv_") if "_hv_" in model else model.replace("_lv_", "_hv_")
+        found.append(Limit(f"{key}-drawn", key, "drawn model", other, f"draws {name} as {model}"))
+    return found
+
+
+def latch_limits():
+    found = []
+    for name, (least, greatest) in LATCH_SIZES.items():
+        key = f"output.{name.replace('l_um', 'ln_um')}"
+        found.append(Limit(f"{name}-least", key, "least", um(steps(least) - 1), key))
+        found.append(Limit(f"{name}-greatest", key, "greatest", um(steps(greatest) + 1), key))
+    found += [
+        Limit("keeper.stack-least", "keeper.stack", "least", 0, "keeper.stack"),
+        Limit("keeper.stack-greatest", "keeper.stack", "greatest", parameters.MAX_STACK + 1, "keeper.stack"),
+        Limit("wp_um-joint", "write.wp_um", "joint width", None, "no room for two rows of gate contacts"),
+        Limit("lp_um-equal", "forward.lp_um", "equal to ln_um", None, "need the same L"),
+        Limit("nmos_model-drawn", "write.nmos_model", "drawn model", "sg13_hv_nmos", "cell has no thick oxide"),
+        Limit("pmos_model-drawn", "write.pmos_model", "drawn model", "sg13_hv_pmos", "cell has no thick oxide"),
+    ]
+    return found
+
+
+def past(data, limit):
+    """A copy of a set with one limit crossed by one grid step."""
+    data = {name: dict(value) if isinstance(value, dict) else value for name, value in data.items()}
+    section, name = limit.key.split(".")
+    if limit.key == "ms.finger_w_um":
+        data["ms"]["w_um"] = um(round(limit.value / STEP) * data["ms"]["fingers"])
+    elif limit.key == "ms.fingers":
+        # keep the finger width, so that only the count is past its limit
+        finger = steps(data["ms"]["w_um"]) // data["ms"]["fingers"]
+        data["ms"].update(fingers=limit.value, w_um=um(finger * limit.value))
+    elif limit.bound == "equal to md.w_um":
+        data["inverter"]["wn_um"] = um(steps(data["md"]["w_um"]) + 1)
+    elif limit.bound == "joint width":
+        widest_n = max(data[stage]["wn_um"] for stage in parameters.LATCH_STAGES)
+        room = steps(parameters.LATCH_JOINT) - max(steps(widest_n), steps(parameters.LATCH_NMOS_FLOOR))
+        data["write"]["wp_um"] = um(room + 1)
+    elif limit.bound == "equal to ln_um":
+        data["forward"]["lp_um"] = um(steps(data["forward"]["ln_um"]) + 1)
+    elif limit.bound == "drawn model":
+        # raise the sizes to the other model's least, so that only the model is past its limit
+        facts = kit.MODELS[limit.value]
+        lengths = ("ln_um", "lp_um") if section != "inverter" and "ln_um" in data[section] else ()
+        data[section][name] = limit.value
+        if name == "model":
+            data[section].update(w_um=max(data[section]["w_um"], facts["min_w_um"]),
+                                 l_um=max(data[section]["l_um"], facts["min_l_um"]))
+        else:
+            side = "n" if name == "nmos_model" else "p"
+            data[section][f"w{side}_um"] = max(data[section][f"w{side}_um"], facts["min_w_um"])
+            length = max(data[section][f"l{side}_um"], facts["min_l_um"])
+            data[section].update({key: length for key in lengths} or {f"l{side}_um": length})
+        if section == "md":
+            data["inverter"].update(nmos_model=limit.value, wn_um=data["md"]["w_um"], ln_um=data["md"]["l_um"])
+    elif section == "md":
+        data["md"][name] = limit.value
+        data["inverter"]["wn_um" if name == "w_um" else "ln_um"] = limit.value
+    elif section == "output" and name == "ln_um":
+        data["output"].update(ln_um=limit.value, lp_um=limit.value)
+    else:
+        data[section][name] = limit.value
+    return data
+
+
+def at_limit(data, limit):
+    """A copy of a set with one key at its least or greatest value."""
+    inside = -1 if limit.bound == "greatest" else 1
+    if limit.key == "ms.fingers":
+        value = limit.value + 2 * inside if limit.bound == "least" else limit.value - 4
+    elif limit.key == "keeper.stack":
+        value = limit.value + inside
+    else:
+        value = um(steps(limit.value) + inside)
+    data = past(data, Limit(limit.name, limit.key, limit.bound, value, limit.named))
+
+    # narrow the latch's NMOS to the floor where the widest PMOS would cross the joint limit
+    if "write" in data and latch_joint(data) > steps(parameters.LATCH_JOINT):
+        for stage in parameters.LATCH_STAGES:
+            data[stage]["wn_um"] = min(data[stage]["wn_um"], parameters.LATCH_NMOS_FLOOR)
+    return data
+
+
+def write_set(path, data, header):
+    """A parameter set as TOML, with a header of comment lines."""
+    lines = [f"# {line}" for line in header] + [""]
+    for name, value in data.items():
+        if not isinstance(value, dict):
+            lines.append(f"{name} = {toml_value(value)}")
+    for name, value in data.items():
+        if isinstance(value, dict):
+            lines += ["", f"[{name}]"] + [f"{key} = {toml_value(item)}" for key, item in value.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
+def random_draw(seed, count, out):
+    """Sets drawn evenly inside the written limits, and two just past each limit, with a list of them."""
+    rng = random.Random(seed)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    command = f"python -m ugmora.draw random --seed {seed} --count {count}"
+    rows = []
+    for kind, drawer, limits in (("footer", footer_set, footer_limits()), ("latch", latch_set, latch_limits())):
+        for index in range(count):
+            name = f"{kind}-{index:02d}"
+            write_set(out / f"{name}.toml", drawer(rng), [f"Written by {command}: inside the limits."])
+            rows.append((name, "inside", ""))
+        for limit in limits:
+            if limit.bound == "joint width":
+                data = past(default_set(kind), limit)
+                data["write"]["wp_um"] = um(steps(data["write"]["wp_um"]) - 1)
+                header = [f"Written by {command}: the default set with the widest NMOS and PMOS at the joint limit."]
+                name = f"{kind}-{limit.name.replace('.', '-')}-at"
+                write_set(out / f"{name}.toml", data, header)
+                rows.append((name, "inside", ""))
+            if limit.bound not in ("least", "greatest"):
+                continue
+            name = f"{kind}-{limit.name.replace('.', '-')}-at"
+            header = [f"Written by {command}: the default set with {limit.key} at its {limit.bound} limit."]
+            write_set(out / f"{name}.toml", at_limit(default_set(kind), limit), header)
+            rows.append((name, "inside", ""))
+        for limit in limits:
+            for base, origin in ((default_set(kind), "the default set"), (drawer(rng), "a set drawn inside")):
+                name = f"{kind}-{limit.name.replace('.', '-')}-{'a' if origin.startswith('the') else 'b'}"
+                header = [f"Written by {command}: {origin} with {limit.key} past its {limit.bound} limit."]
+                write_set(out / f"{name}.toml", past(base, limit), header)
+                rows.append((name, "outside", limit.named))
+
+    # the list that the grid test reads
+    lines = [f"# Written by {command}. Each set, inside or outside the limits, and the text its refusal names.", ""]
+    lines += [f'{name} = ["{where}", "{named}"]' for name, where, named in rows]
+    (out / "draw.toml").write_text("\n".join(lines) + "\n")
+    return rows
+
+
+def refusal(path):
+    """The message with which the reader or the generator refuses a set, or None for a set it draws."""
+    try:
+        kind = kind_of(path)
+        if kind == "footer":
+            footer_layout.Footer(parameters.load(path))
+        else:
+            latch_layout.Latch(parameters.load_latch(path))
+    except (parameters.ParamError, footer_layout.LayoutError, latch_layout.LayoutError) as error:
+        return str(error)
+    return None
+
+
+def kind_of(path):
+    """Tell a footer set from a latch set by the reader that accepts its sections."""
+    return "footer" if "ms" in parameters.read_table(path) else "latch"
+
+
+def read_report(report):
+    """The failing items of a signoff report, or a clean verdict; anything unread is an error."""
+    report = Path(report)
+    if not report.is_file():
+        raise DrawError(f"{report}: signoff wrote no report")
+    try:
+        data = json.loads(report.read_text())
+        checks = data["checks"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise DrawError(f"{report}: unreadable report ({error})") from None
+    missing = [name for name in CHECKS.split(",") if name not in checks]
+    if missing:
+        raise DrawError(f"{report}: no result for {', '.join(missing)}")
+
+    failed = []
+    for name in CHECKS.split(","):
+        check = checks[name]
+        if check.get("status") == "pass":
+            continue
+        failed.append(f"{name}: {', '.join(rules(check)) or check.get('status', 'no status')}")
+    return failed
+
+
+def rules(check):
+    """The rule names of a failing check's items, or an LVS item's text."""
+    found = []
+    for item in check.get("items", []):
+        if item.get("status") == "pass":
+            continue
+        rule = item["name"].split("/", 1)[-1]
+        if rule.endswith("_Offgrid"):
+            rule = "off-grid"
+        elif "/" not in item["name"]:
+            rule = item.get("text", rule)
+        if rule not in found:
+            found.append(rule)
+    return found
+
+
+def prepare(folder):
+    """A run folder with the project's sources, sharing this checkout's Python environment."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name in COPIED:
+        source = REPO / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        elif source.is_file():
+            shutil.copy2(source, folder / name)
+    (folder / ".venv").symlink_to(REPO / ".venv")
+
+
+def judge(path, out):
+    """Draw one parameter set in a run folder of its own and judge it with signoff."""
+    path = Path(path).resolve()
+    name = path.stem
+    folder = Path(out).resolve() / name
+    log = []
+
+    def step(command):
+        done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.append(f"$ {' '.join(command)}\n{done.stdout}")
+        (folder / "draw.txt").write_text("\n".join(log))
+        return done
+
+    # a set that cannot be read is an error, and one outside the limits is refused before any run
+    try:
+        parameters.read_table(path)
+    except parameters.ParamError as error:
+        return Verdict(name, "error", str(error))
+    message = refusal(path)
+    if message is not None:
+        return Verdict(name, "refused", message.replace(f"{path}: ", ""))
+    cell = CELLS[kind_of(path)]
+
+    # draw with the project's Makefile, then put its LEF where signoff reads it
+    prepare(folder)
+    shutil.copy2(path, folder / "params" / f"{cell}.toml")
+    done = step(["make", "--no-print-directory", "schematic", "layout"])
+    if done.returncode:
+        refusals = [line for line in done.stdout.splitlines() if line.startswith(("footer_layout: ", "latch_layout: "))]
+        if refusals:
+            return Verdict(name, "refused", refusals[-1].split(": ", 2)[-1])
+        return Verdict(name, "error", f"make failed, see {folder / 'draw.txt'}")
+    shutil.copy2(folder / "build" / "lef" / f"{cell}.lef", folder / "cells" / cell / f"{cell}.lef")
+
+    done = step(["signoff", "run", CONFIG, "--only", CHECKS])
+    try:
+        failed = read_report(folder / "build" / "signoff" / "ugmora" / "report.json")
+    except DrawError as error:
+        return Verdict(name, "error", str(error))
+    if failed:
+        return Verdict(name, "fail", "; ".join(failed))
+    if done.returncode:
+        return Verdict(name, "error", f"signoff exited {done.returncode} with every check passed")
+    return Verdict(name, "clean", "")
+
+
+def judge_all(paths, out, jobs):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        verdicts = list(pool.map(lambda path: judge(path, out), paths))
+    for verdict in verdicts:
+        print(f"draw: {verdict.line()}", flush=True)
+    (out / "summary.txt").write_text("".join(verdict.line() + "\n" for verdict in verdicts))
+    return verdicts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draw parameter sets, and judge them with signoff's drc, lvs and abutment")
+    commands = parser.add_subparsers(dest="command", required=True)
+    drawing = commands.add_parser("random", help="write sets drawn inside the limits and just past each limit")
+    drawing.add_argument("--seed", type=int, required=True)
+    drawing.add_argument("--count", type=int, default=10, help="sets of each cell drawn inside the limits")
+    drawing.add_argument("--out", required=True, help="folder of the sets")
+    judging = commands.add_parser("judge", help="draw each set in a run folder of its own and run signoff")
+    judging.add_argument("sets", nargs="+", help="parameter sets (TOML)")
+    judging.add_argument("--out", default="build/draw", help="folder of the run folders")
+    judging.add_argument("--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+
+    if args.command == "random":
+        rows = random_draw(args.seed, args.count, args.out)
+        inside = sum(where == "inside" for _, where, _ in rows)
+        print(f"draw: wrote {len(rows)} sets to {args.out}, {inside} inside the limits and {len(rows) - inside} past one")
+        return 0
+
+    verdicts = judge_all(args.sets, args.out, args.jobs)
+    counts = {result: sum(verdict.result == result for verdict in verdicts) for result in ("clean", "refused", "fail", "error")}
+    print("draw: " + ", ".join(f"{count} {result}" for result, count in counts.items()))
+    return 1 if counts["error"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -33,6 +33,7 @@ Other targets:
 | `make verilog` | writes the Verilog models from `lib/ugmora_tt_1p20V_25C.lib` into `build/verilog/` |
 | `make bench` | runs the footer's section benches `modes` and `wakeup` at tt and ss on the extracted netlists and prints their figures (doc/footer.rst, Benches) |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones and writes `cells/CELL/CELL.v` from them |
+| `make pictures` | draws `doc/footer.png` and `doc/latch.png` from the built GDS with `scripts/cell_picture.py` |
 | `make block` | places and routes the latch array `ugm_latch_array` with OpenROAD-flow-scripts under `build/block/`, then checks its standby levels and writes its slow-corner timing and VVSS reports (doc/block.rst) |
 | `make unit` | runs the unit tests alone |
 
@@ -64,7 +65,7 @@ you may add only rows whose reason starts with `tool:`.
 |---|---|
 | `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, section benches, Verilog writer, datasheet table |
 | `tech/` | the lclayout technology file for SG13G2 |
-| `scripts/` | Magic Tcl scripts |
+| `scripts/` | Magic Tcl scripts, and the KLayout scripts that draw the pictures of the cells and of the routed block |
 | `params/` | parameter sets of the cells and of the routed block |
 | `block/` | the routed block: flow configuration, constraints, OpenROAD scripts, and the netlist and fixed places that `python -m ugmora.block` writes |
 | `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout), `CELL.lef` and `CELL.v` |
