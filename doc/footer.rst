@@ -95,6 +95,14 @@ band on every build.
 Layout
 ------
 
+.. image:: footer.png
+   :width: 560
+
+The picture shows the default footer, 8.16 by 7.56 um, drawn from its GDS by
+``scripts/cell_picture.py`` (``make pictures``): Activ in green, GatPoly in
+red, Metal1 in blue, Metal2 in orange, contacts in black and Via1 in purple,
+with NWell, pSD and ThickGateOx as outlines.
+
 MS is split into two halves, one in the NMOS band of each row, with drains at
 both ends. Each drain is lifted to a Metal2 line, and the lines of each row are
 joined by a Metal2 strap. These lines are the VVSS pin. The two halves' VVSS
@@ -150,34 +158,100 @@ come closer than 0.27 um to the substrate tie.
 Sizes the generator draws
 -------------------------
 
-The generator derives its positions from the PCells' geometry, and it refuses
-a parameter set it cannot draw with a ``LayoutError`` that names the limit.
+Every size is on the kit's 5 nm grid, and every drawn coordinate stays on it
+whatever the sizes. A contact or via centred on a gate or stripe of an odd
+number of grid steps is placed on the grid step just below the middle, so no
+size is refused for its half falling between steps. The kit's sg13_lv PCells
+draw no source or drain contacts at a W under 0.3 um that is an odd number of
+5 nm steps (0.155, 0.165 and so on). The generator then draws the cut that the
+PCell draws at the widths either side, 0.07 um inside the square pad of each
+stripe.
 
-===========================================  ==============================
-Limit                                        Value
-===========================================  ==============================
-MS finger width                              2.11 um at most
-MS finger count                              a multiple of 4
-MS1 width                                    1.225 um at most (one finger)
-MD1, MD2 and inverter NMOS                   one model, width and length
-MD1 and MD2 width                            0.3 um at most
-Inverter PMOS width                          0.65 um at most
-Inverter PMOS length                         0.77 um at most
-===========================================  ==============================
+The parameter reader (ugmora/params.py) refuses a size outside these limits,
+and the generator refuses another model or an inverter NMOS that differs from
+[md], each with a message that names the key and the limit. The least sizes
+are the kit's.
 
-The two inverter PMOS limits keep its active area 0.62 um inside the NWell
-(NW.c1, thick-oxide PMOS), at the top of the well and at its left edge. A wider
-or longer PMOS is refused with "the well does not enclose the inverter PMOS by
-0.62 um". Both limits were found by drawing the PMOS in 5 nm steps of width
-and 10 nm steps of length, and they are the same for each of the six MS sizes
-listed below. With the default MS, a 0.65 by 0.40 um PMOS and a 0.30 by
-0.77 um PMOS each passed the drc, lvs and abutment run named below.
+.. list-table::
+   :header-rows: 1
 
-These parameter sets were built and passed ``signoff run signoff/ugmora.toml
---only drc,lvs,abutment`` (MS width and fingers, MS1 width, resulting cell
-width): 16 um in 8 with 1 um (8.16 um), 8 um in 4 with 0.5 um (6.24 um),
-24 um in 12 with 0.15 um (9.60 um), 16.88 um in 8 with 1.225 um (8.16 um),
-12 um in 8 with 0.3 um (8.16 um), and 16 um in 16 with 1 um (11.52 um).
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Set by
+   * - MS, one finger
+     - sg13_hv_nmos
+     - 0.30 to 2.11
+     - 0.45 to 1.0
+     - a longer finger does not fit one row under its gate bar
+   * - MS1
+     - sg13_lv_pmos
+     - 0.15 to 1.225
+     - 0.13 to 1.0
+     - one finger in the PMOS band
+   * - MS2
+     - sg13_lv_nmos
+     - 0.15 to 0.79
+     - 0.13 to 1.0
+     - pSD.j to the substrate tie
+   * - MD1 and MD2
+     - sg13_hv_nmos
+     - 0.30 to 0.36
+     - 0.45 to 1.0
+     - NW.d1 to the well below them
+   * - Inverter NMOS
+     - as [md]
+     - as [md]
+     - as [md]
+     - one active area with MD1 and MD2
+   * - Inverter PMOS
+     - sg13_hv_pmos
+     - 0.30 to 0.65
+     - 0.40 to 0.77
+     - NW.c1 inside the well
+
+MS has 4 to 32 fingers, a multiple of 4, so that each row holds an even number
+and both its ends are drains. Its total width is the finger width times the
+finger count. The greatest L of 1.0 um for MS, MS1, MS2 and MD is the longest
+that was drawn clean, not a rule of the layout. MS2 grows down from 1.27 um, clear of the SLEEP pad, so a
+wider MS2 comes within 0.3 um of the pSD over the substrate tie (pSD.j). MD1,
+MD2 and the inverter NMOS hang from the top of the last MS drain, so a wider
+pair comes within 0.62 um of the well below them (NW.d1). The two inverter
+PMOS limits keep its active area 0.62 um inside the NWell (NW.c1, thick-oxide
+PMOS), at the top of the well and at its left edge.
+
+Parameter draws
+---------------
+
+You can check the generator over its whole range with ``python -m ugmora.draw``.
+``random --seed N --count K --out DIR`` writes K footer and K latch sets drawn
+evenly on the 5 nm grid inside the limits, one set at each limit, and two sets
+one step past each limit (one from the default set, one from a drawn set),
+with a list of them in ``draw.toml``. ``judge SETS...`` draws each set in a run
+folder of its own under build/draw/ with ``make schematic layout``, copies its
+LEF over the committed one and runs ``signoff run signoff/ugmora.toml --only
+drc,lvs,abutment``, several at once. A draw is a score and does not run in CI.
+tests/test_generator_grid.py draws every set of both draws below in CI and
+checks that every vertex lies on the 5 nm grid, and that each set past a limit
+is refused with a message naming it.
+
+Two draws were judged with ``python -m ugmora.draw judge`` on 2026-12-20, six
+at a time on 8 cores, with the generators of commit 8b9a685:
+
+* The draw with the seed 20261220, made before these limits were written, is
+  kept in tests/fixtures/draw_20261220/ (10 footer and 9 latch sets that
+  failed or were refused then). Nine of the footer sets now pass drc, lvs and
+  abutment, and footer-03 (MS2 of 0.995 um) is refused under the MS2 limit of
+  0.79 um. Its latch sets are reported on the latch page.
+* The draw with the seed 15 (``random --seed 15 --count 10``), kept in
+  tests/cases/draw_15/, holds 10 footer sets drawn inside the limits, 22 at a
+  limit and 58 one step past a limit (two for each of the 29 limits, the
+  model, shared-NMOS and finger-count rules among them). All 32 inside the
+  limits pass drc, lvs and abutment, and all 58 past a limit are refused with
+  a message naming it.
+
+No set inside the limits fails, so no set is listed as open.
 
 Sign-off results
 ----------------

@@ -90,6 +90,13 @@ drawn with klayout.db by ugmora/latch_layout.py from shapes of the kit's
 layers, not from PCells, because the four gate columns share their diffusion
 and the keeper is narrower than the regions beside it.
 
+.. image:: latch.png
+   :width: 560
+
+The picture shows the default cell, drawn from its GDS by
+``scripts/cell_picture.py`` (``make pictures``), in the colours of the
+footer's picture.
+
 The diffusion runs, left to right and alike in both rows, as Q, output gate,
 supply, break, SN, forward gate, supply, keeper gate, S, write gate, D. Every
 horizontal wire then crosses poly only. The write gate is drawn as two poly
@@ -118,17 +125,43 @@ The substrate tap under VSS and the well tap under VDD span the cell as in the
 kit's cells. VVSS reaches only the sources of the forward, keeper and output
 NMOS devices and never a tap.
 
-The generator refuses a parameter set it cannot draw, with a message that names
-the limit:
+Sizes the generator draws
+-------------------------
 
-============================================  ==============================
-Limit                                         Message
-============================================  ==============================
-NMOS W at most 0.63 um                        reaches the well
-PMOS W at most 0.895 um (with the NMOS sizes  no room for two rows of gate
-of the default set)                           contacts
-NMOS and PMOS of one stage have the same L    need the same L
-============================================  ==============================
+Every drawn coordinate stays on the kit's 5 nm grid whatever the sizes. A
+gate contact centred on a gate of an odd number of grid steps is placed on the
+grid step just below the middle, so no size is refused for its half falling
+between steps. A contact column stands 0.11 um from the poly beside it (Cnt.f).
+Where that gate's diffusion ends below the column's contact rows, the
+column's diffusion steps down 0.07 um from the poly (Gat.d) and the column
+stands 0.14 um off instead, so the contacts keep their 0.07 um of Activ
+(Cnt.c).
+
+The parameter reader (ugmora/params.py) refuses a size outside these limits,
+and the generator refuses another model or a stage whose NMOS and PMOS lengths
+differ, each with a message that names the key and the limit. The least sizes
+are the kit's.
+
+=================  ==========  =============  ==================================
+Parameter          Least       Greatest       Set by
+=================  ==========  =============  ==================================
+NMOS W             0.15 um     0.63 um        NW.d, 0.31 um to the well
+PMOS W             0.15 um     0.975 um       a third row of PMOS contacts
+                                              leaves no room for the gate
+                                              contacts
+L of a stage       0.13 um     1.0 um         the longest drawn clean, the same
+                                              for its NMOS and PMOS
+Keeper stack       1           4
+=================  ==========  =============  ==================================
+
+Every device is an sg13_lv_nmos or sg13_lv_pmos, because the cell has no thick
+oxide.
+
+The widest NMOS of the four stages, counted as at least 0.37 um, plus the
+widest PMOS may be at most 1.445 um. The two rows of gate contacts between the
+devices need the rest of the 3.78 um row, and a wider pair is refused with "no
+room for two rows of gate contacts". With the default NMOS sizes (widest
+0.55 um) the widest PMOS may be 0.895 um.
 
 Sign-off
 --------
@@ -139,21 +172,20 @@ signoff/ugmora.toml`` pass for it, and so do its logic, liberty and arcs
 checks at tt and ss on the libraries in lib/. The timing and power figures,
 and how they are measured, are in doc/latbit.rst.
 
-The drc, lvs and abutment checks of signoff were also run on seven more
-parameter sets, each drawn, given its LEF and checked in a folder of its own,
-and all passed:
+The drc, lvs and abutment checks of signoff were also run on parameter sets
+across the whole range of the table above, drawn by ``python -m ugmora.draw``
+and judged one run folder each on 2026-12-20 with the generators of commit
+8b9a685. The footer's page (doc/footer.rst, Parameter draws) describes the
+tool.
 
-===============================================  ============
-Change from params/ugm_latbit_1.toml             Cell width
-===============================================  ============
-keeper of one device on each side                3.84 um
-keeper of four devices in series                 4.80 um
-keeper of two devices at L = 0.25 um             4.32 um
-write gate NMOS and PMOS at 0.15 um              4.32 um
-output NMOS at 0.63 um                           4.32 um
-output PMOS at 0.895 um                          4.32 um
-every device at W = 0.15 um                      4.32 um
-===============================================  ============
+* The draw with the seed 20261220, made before these limits were written,
+  holds 9 latch sets in tests/fixtures/draw_20261220/. Eight now pass.
+  latch-00 (widest NMOS 0.585 um, widest PMOS 0.865 um) is refused under the
+  joint limit of 1.445 um.
+* The draw with the seed 15 holds 10 latch sets drawn inside the limits, 9 at
+  a limit and 24 one step past a limit (two for each of 12 limits) in
+  tests/cases/draw_15/. All 19 inside the limits pass, and all 24 past a limit
+  are refused with a message naming it.
 
 lclayout
 --------
