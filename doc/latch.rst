@@ -157,8 +157,8 @@ Keeper stack       1           4
 Every device is an sg13_lv_nmos or sg13_lv_pmos, because the cell has no thick
 oxide.
 
-The widest NMOS of the four stages, counted as at least 0.37 um, plus the
-widest PMOS may be at most 1.445 um. The two rows of gate contacts between the
+The widest NMOS of the four stages plus the widest PMOS may be at most
+1.445 um. The two rows of gate contacts between the
 devices need the rest of the 3.78 um row, and a wider pair is refused with "no
 room for two rows of gate contacts". With the default NMOS sizes (widest
 0.55 um) the widest PMOS may be 0.895 um.
@@ -185,7 +185,10 @@ tool.
 * The draw with the seed 15 holds 10 latch sets drawn inside the limits, 9 at
   a limit and 24 one step past a limit (two for each of 12 limits) in
   tests/cases/draw_15/. All 19 inside the limits pass, and all 24 past a limit
-  are refused with a message naming it.
+  are refused with a message naming it. latch-wp_um-greatest-at was written
+  again when the joint limit lost a floor of 0.37 um on the NMOS, which no set
+  inside the PMOS limit could reach. It was judged again on its own, with the
+  joint set beside it, and both passed.
 
 lclayout
 --------

@@ -140,7 +140,8 @@ LATCH_FAILING = [
     ("latch_nmos_over_max", "output.wn_um", "0.635 um is over the greatest W of 0.63 um"),
     ("latch_pmos_over_max", "write.wp_um", "0.98 um is over the greatest W of 0.975 um"),
     ("latch_length_over_max", "keeper.ln_um", "1.005 um is over the greatest L of 1.0 um"),
-    ("latch_joint_over", "wn_um", "the widest NMOS (0.55 um, counted as at least 0.37 um) plus the widest PMOS (0.9 um) is over 1.445 um"),
+    ("latch_joint_over", "wn_um", "the widest NMOS (0.55 um) plus the widest PMOS (0.9 um) is over 1.445 um"),
+    ("latch_joint_over_swapped", "wn_um", "the widest NMOS (0.6 um) plus the widest PMOS (0.85 um) is over 1.445 um"),
 ]
 
 

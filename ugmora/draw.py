@@ -99,10 +99,10 @@ def footer_set(rng):
 
 
 def latch_joint(data):
-    """Widest NMOS, counted as at least the floor, plus widest PMOS, in grid steps."""
+    """Widest NMOS plus widest PMOS, in grid steps."""
     widest_n = max(data[stage]["wn_um"] for stage in parameters.LATCH_STAGES)
     widest_p = max(data[stage]["wp_um"] for stage in parameters.LATCH_STAGES)
-    return max(steps(widest_n), steps(parameters.LATCH_NMOS_FLOOR)) + steps(widest_p)
+    return steps(widest_n) + steps(widest_p)
 
 
 def latch_set(rng):
@@ -169,8 +169,13 @@ def past(data, limit):
     elif limit.bound == "equal to md.w_um":
         data["inverter"]["wn_um"] = um(steps(data["md"]["w_um"]) + 1)
     elif limit.bound == "joint width":
+        # widen the write PMOS one step past the room, or the write NMOS where the PMOS would pass its own limit
         widest_n = max(data[stage]["wn_um"] for stage in parameters.LATCH_STAGES)
-        room = steps(parameters.LATCH_JOINT) - max(steps(widest_n), steps(parameters.LATCH_NMOS_FLOOR))
+        room = steps(parameters.LATCH_JOINT) - steps(widest_n)
+        greatest = steps(LATCH_SIZES["wp_um"][1])
+        if room + 1 > greatest:
+            data["write"]["wn_um"] = um(steps(parameters.LATCH_JOINT) - greatest + 1)
+            room = greatest - 1
         data["write"]["wp_um"] = um(room + 1)
     elif limit.bound == "equal to ln_um":
         data["forward"]["lp_um"] = um(steps(data["forward"]["ln_um"]) + 1)
@@ -210,10 +215,11 @@ def at_limit(data, limit):
         value = um(steps(limit.value) + inside)
     data = past(data, Limit(limit.name, limit.key, limit.bound, value, limit.named))
 
-    # narrow the latch's NMOS to the floor where the widest PMOS would cross the joint limit
+    # narrow the latch's NMOS where the widest PMOS would cross the joint limit
     if "write" in data and latch_joint(data) > steps(parameters.LATCH_JOINT):
+        widest_p = max(data[stage]["wp_um"] for stage in parameters.LATCH_STAGES)
         for stage in parameters.LATCH_STAGES:
-            data[stage]["wn_um"] = min(data[stage]["wn_um"], parameters.LATCH_NMOS_FLOOR)
+            data[stage]["wn_um"] = min(data[stage]["wn_um"], um(steps(parameters.LATCH_JOINT) - steps(widest_p)))
     return data
 
 

@@ -103,8 +103,7 @@ LATCH_GREATEST = {
     "wp_um": (0.975, "a third row of PMOS contacts leaves no room for the gate contacts"),
     "l_um": (1.0, "the longest gate drawn clean"),
 }
-# widest NMOS (counted as at least LATCH_NMOS_FLOOR) plus widest PMOS, the room for two rows of gate contacts
-LATCH_NMOS_FLOOR = 0.37
+# widest NMOS plus widest PMOS, the room for two rows of gate contacts between them
 LATCH_JOINT = 1.445
 
 SPLIT_MD = (
@@ -274,9 +273,9 @@ class _Reader:
         # room for two rows of gate contacts between the widest NMOS and the widest PMOS
         widest_n = max(stage.wn_um for stage in stages.values())
         widest_p = max(stage.wp_um for stage in stages.values())
-        steps = round(max(widest_n, LATCH_NMOS_FLOOR) / kit.GRID_UM) + round(widest_p / kit.GRID_UM)
+        steps = round(widest_n / kit.GRID_UM) + round(widest_p / kit.GRID_UM)
         if steps > round(LATCH_JOINT / kit.GRID_UM):
-            self.fail("wn_um", f"the widest NMOS ({widest_n} um, counted as at least {LATCH_NMOS_FLOOR} um) "
+            self.fail("wn_um", f"the widest NMOS ({widest_n} um) "
                                f"plus the widest PMOS ({widest_p} um) is over {LATCH_JOINT} um, "
                                "which leaves no room for two rows of gate contacts")
 

@@ -6,7 +6,7 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.37
+wn_um = 0.4
 wp_um = 0.8
 ln_um = 0.13
 lp_um = 0.13
@@ -14,7 +14,7 @@ lp_um = 0.13
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.37
+wn_um = 0.4
 wp_um = 0.55
 ln_um = 0.13
 lp_um = 0.13
@@ -31,7 +31,7 @@ stack = 2
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.37
+wn_um = 0.47
 wp_um = 0.975
 ln_um = 0.13
 lp_um = 0.13

@@ -1,4 +1,4 @@
-# write PMOS at the greatest PMOS W, every NMOS at the joint floor
+# write PMOS at the greatest PMOS W, every NMOS at 0.37 um
 
 cell = "ugm_latbit_1"
 kit = "ihp-sg13g2"

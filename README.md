@@ -103,6 +103,17 @@ lclayout did with the latch bit, and
 `python -m ugmora.lclayout_trial` repeats that run in an environment of its
 own (`.venv-lclayout`).
 
+## Parameter limits
+
+Each generator draws every parameter set inside the limits that doc/footer.rst
+and doc/latch.rst give (Sizes the generator draws), with every coordinate on
+the kit's 5 nm grid. The parameter reader refuses a size past a limit and the
+generator a model it does not draw, each naming the key and the limit.
+`python -m ugmora.draw random --seed N --out DIR` writes sets drawn across the
+limits and just past each one, and `python -m ugmora.draw judge DIR/*.toml`
+draws each in a run folder of its own and runs signoff's drc, lvs and
+abutment checks on it (doc/footer.rst, Parameter draws).
+
 ## LEF
 
 The LEF view is written by Magic's `lef write` from the built GDS
