@@ -29,6 +29,9 @@ LAYERS = {
     "prBoundary": (189, 4),
 }
 
+# drawing grid of the kit, nm
+GRID = round(kit.GRID_UM * 1000)
+
 # contact of a narrow device's square source and drain pad, nm
 CUT = 160
 CUT_INSIDE_PAD = 70
@@ -157,7 +160,12 @@ def write_gds(layout, gds):
     return gds
 
 
-def off_grid(layout, cell, grid_nm=round(kit.GRID_UM * 1000)):
+def snap(value):
+    """The grid step at or below a coordinate, nm, so that shapes centred on it keep to the grid."""
+    return value - value % GRID
+
+
+def off_grid(layout, cell, grid_nm=GRID):
     """Vertices of a cell's shapes that fall between steps of the grid, as (layer, x, y) in nm."""
     found = []
     names = {value: name for name, value in LAYERS.items()}

@@ -45,23 +45,20 @@ class Limit:
     named: str        # text that the refusal must contain
 
 
+def least(model, key):
+    """The kit's least L or W of a model, by the key's name."""
+    return kit.MODELS[model]["min_l_um" if key.split(".")[-1].startswith("l") else "min_w_um"]
+
+
+# least and greatest of each size, um
 FOOTER_SIZES = {
-    # key: least, greatest, um
-    "ms.l_um": (kit.MODELS["sg13_hv_nmos"]["min_l_um"], parameters.FOOTER_GREATEST["ms.l_um"][0]),
-    "ms.finger_w_um": (kit.MODELS["sg13_hv_nmos"]["min_w_um"], parameters.FOOTER_GREATEST["ms.finger_w_um"][0]),
-    "ms1.w_um": (kit.MODELS["sg13_lv_pmos"]["min_w_um"], parameters.FOOTER_GREATEST["ms1.w_um"][0]),
-    "ms1.l_um": (kit.MODELS["sg13_lv_pmos"]["min_l_um"], parameters.FOOTER_GREATEST["ms1.l_um"][0]),
-    "ms2.w_um": (kit.MODELS["sg13_lv_nmos"]["min_w_um"], parameters.FOOTER_GREATEST["ms2.w_um"][0]),
-    "ms2.l_um": (kit.MODELS["sg13_lv_nmos"]["min_l_um"], parameters.FOOTER_GREATEST["ms2.l_um"][0]),
-    "md.w_um": (kit.MODELS["sg13_hv_nmos"]["min_w_um"], parameters.FOOTER_GREATEST["md.w_um"][0]),
-    "md.l_um": (kit.MODELS["sg13_hv_nmos"]["min_l_um"], parameters.FOOTER_GREATEST["md.l_um"][0]),
-    "inverter.wp_um": (kit.MODELS["sg13_hv_pmos"]["min_w_um"], parameters.FOOTER_GREATEST["inverter.wp_um"][0]),
-    "inverter.lp_um": (kit.MODELS["sg13_hv_pmos"]["min_l_um"], parameters.FOOTER_GREATEST["inverter.lp_um"][0]),
+    key: (least(footer_layout.DRAWN_MODELS["inverter PMOS" if key.startswith("inverter") else key.split(".")[0]], key),
+          greatest)
+    for key, (greatest, _) in parameters.FOOTER_GREATEST.items()
 }
 LATCH_SIZES = {
-    "wn_um": (kit.MODELS["sg13_lv_nmos"]["min_w_um"], parameters.LATCH_GREATEST["wn_um"][0]),
-    "wp_um": (kit.MODELS["sg13_lv_pmos"]["min_w_um"], parameters.LATCH_GREATEST["wp_um"][0]),
-    "l_um": (kit.MODELS["sg13_lv_nmos"]["min_l_um"], parameters.LATCH_GREATEST["l_um"][0]),
+    key: (least(latch_layout.DRAWN_MODELS[key.startswith("wp")], key), greatest)
+    for key, (greatest, _) in parameters.LATCH_GREATEST.items()
 }
 STEP = kit.GRID_UM
 

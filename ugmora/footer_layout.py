@@ -6,10 +6,7 @@ import sys
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS, place, run_folder, shape_of, write_gds
-
-# drawing grid of the kit, nm
-GRID = 5
+from ugmora.devices import LAYERS, place, run_folder, shape_of, snap, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -99,11 +96,6 @@ def box(left, bottom, right, top):
 def mirror(shape):
     """Reflect a box about the middle rail into the upper row."""
     return box(shape.left, HEIGHT - shape.bottom, shape.right, HEIGHT - shape.top)
-
-
-def snap(value):
-    """The grid step at or below a coordinate, nm."""
-    return value - value % GRID
 
 
 def mid(low, high):

@@ -7,10 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS, run_folder, write_gds
-
-# drawing grid of the kit, nm
-GRID = 5
+from ugmora.devices import LAYERS, run_folder, snap, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -67,11 +64,6 @@ class LayoutError(ValueError):
 
 def box(left, bottom, right, top):
     return db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-
-
-def snap(value):
-    """The grid step at or below a coordinate, so that shapes centred on it keep to the grid."""
-    return value - value % GRID
 
 
 def nm(value_um):
