@@ -1,6 +1,7 @@
 """Parameter draws judged by signoff"""
 
 import argparse
+import dataclasses
 import json
 import os
 import random
@@ -8,7 +9,6 @@ import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from ugmora import footer_layout, kit, latch_layout
@@ -25,7 +25,7 @@ class DrawError(RuntimeError):
     pass
 
 
-@dataclass
+@dataclasses.dataclass
 class Verdict:
     name: str
     result: str       # clean, refused, fail or error
@@ -35,14 +35,15 @@ class Verdict:
         return f"{self.name}  {self.result}  {self.detail}"
 
 
-@dataclass(frozen=True)
+@dataclasses.dataclass(frozen=True)
 class Limit:
     """One written limit of a parameter set: a key's least or greatest value, or a rule between keys."""
     name: str
     key: str          # the key that a set past this limit changes, section.key
     bound: str        # least, greatest, or the rule's name
-    value: object     # the value just past the limit
+    value: object     # the value just past the limit (for the joint width, steps past it)
     named: str        # text that the refusal must contain
+    at: object = None  # the value at the limit, where a set may stand on it
 
 
 def least(model, key):
@@ -119,12 +120,13 @@ def latch_set(rng):
 def footer_limits():
     found = []
     for key, (least, greatest) in FOOTER_SIZES.items():
-        found.append(Limit(f"{key}-least", key, "least", um(steps(least) - 1), key.replace("finger_w_um", "w_um")))
-        found.append(Limit(f"{key}-greatest", key, "greatest", um(steps(greatest) + 1), key.replace("finger_w_um", "w_um")))
+        named = key.replace("finger_w_um", "w_um")
+        found.append(Limit(f"{key}-least", key, "least", um(steps(least) - 1), named, least))
+        found.append(Limit(f"{key}-greatest", key, "greatest", um(steps(greatest) + 1), named, greatest))
     least, greatest = parameters.MS_FINGERS
     found += [
-        Limit("ms.fingers-least", "ms.fingers", "least", least - 2, "ms.fingers"),
-        Limit("ms.fingers-greatest", "ms.fingers", "greatest", greatest + 4, "ms.fingers"),
+        Limit("ms.fingers-least", "ms.fingers", "least", least - 2, "ms.fingers", least),
+        Limit("ms.fingers-greatest", "ms.fingers", "greatest", greatest + 4, "ms.fingers", greatest),
         Limit("ms.fingers-multiple", "ms.fingers", "multiple of 4", least + 2, "ms.fingers"),
         Limit("inverter.wn_um-shared", "inverter.wn_um", "equal to md.w_um", None, "same model, width and length"),
     ]
@@ -140,12 +142,13 @@ def latch_limits():
     found = []
     for name, (least, greatest) in LATCH_SIZES.items():
         key = f"output.{name.replace('l_um', 'ln_um')}"
-        found.append(Limit(f"{name}-least", key, "least", um(steps(least) - 1), key))
-        found.append(Limit(f"{name}-greatest", key, "greatest", um(steps(greatest) + 1), key))
+        found.append(Limit(f"{name}-least", key, "least", um(steps(least) - 1), key, least))
+        found.append(Limit(f"{name}-greatest", key, "greatest", um(steps(greatest) + 1), key, greatest))
     found += [
-        Limit("keeper.stack-least", "keeper.stack", "least", 0, "keeper.stack"),
-        Limit("keeper.stack-greatest", "keeper.stack", "greatest", parameters.MAX_STACK + 1, "keeper.stack"),
-        Limit("wp_um-joint", "write.wp_um", "joint width", None, "no room for two rows of gate contacts"),
+        Limit("keeper.stack-least", "keeper.stack", "least", 0, "keeper.stack", 1),
+        Limit("keeper.stack-greatest", "keeper.stack", "greatest", parameters.MAX_STACK + 1, "keeper.stack",
+              parameters.MAX_STACK),
+        Limit("wp_um-joint", "write.wp_um", "joint width", 1, "no room for two rows of gate contacts", 0),
         Limit("lp_um-equal", "forward.lp_um", "equal to ln_um", None, "need the same L"),
         Limit("nmos_model-drawn", "write.nmos_model", "drawn model", "sg13_hv_nmos", "cell has no thick oxide"),
         Limit("pmos_model-drawn", "write.pmos_model", "drawn model", "sg13_hv_pmos", "cell has no thick oxide"),
@@ -158,7 +161,7 @@ def past(data, limit):
     data = {name: dict(value) if isinstance(value, dict) else value for name, value in data.items()}
     section, name = limit.key.split(".")
     if limit.key == "ms.finger_w_um":
-        data["ms"]["w_um"] = um(round(limit.value / STEP) * data["ms"]["fingers"])
+        data["ms"]["w_um"] = um(steps(limit.value) * data["ms"]["fingers"])
     elif limit.key == "ms.fingers":
         # keep the finger width, so that only the count is past its limit
         finger = steps(data["ms"]["w_um"]) // data["ms"]["fingers"]
@@ -166,14 +169,14 @@ def past(data, limit):
     elif limit.bound == "equal to md.w_um":
         data["inverter"]["wn_um"] = um(steps(data["md"]["w_um"]) + 1)
     elif limit.bound == "joint width":
-        # widen the write PMOS one step past the room, or the write NMOS where the PMOS would pass its own limit
+        # widen the write PMOS to the room and the steps past it, or the write NMOS where the PMOS would pass its own limit
         widest_n = max(data[stage]["wn_um"] for stage in parameters.LATCH_STAGES)
         room = steps(parameters.LATCH_JOINT) - steps(widest_n)
         greatest = steps(LATCH_SIZES["wp_um"][1])
-        if room + 1 > greatest:
-            data["write"]["wn_um"] = um(steps(parameters.LATCH_JOINT) - greatest + 1)
-            room = greatest - 1
-        data["write"]["wp_um"] = um(room + 1)
+        if room + limit.value > greatest:
+            data["write"]["wn_um"] = um(steps(parameters.LATCH_JOINT) - greatest + limit.value)
+            room = greatest - limit.value
+        data["write"]["wp_um"] = um(room + limit.value)
     elif limit.bound == "equal to ln_um":
         data["forward"]["lp_um"] = um(steps(data["forward"]["ln_um"]) + 1)
     elif limit.bound == "drawn model":
@@ -202,15 +205,8 @@ def past(data, limit):
 
 
 def at_limit(data, limit):
-    """A copy of a set with one key at its least or greatest value."""
-    inside = -1 if limit.bound == "greatest" else 1
-    if limit.key == "ms.fingers":
-        value = limit.value + 2 * inside if limit.bound == "least" else limit.value - 4
-    elif limit.key == "keeper.stack":
-        value = limit.value + inside
-    else:
-        value = um(steps(limit.value) + inside)
-    data = past(data, Limit(limit.name, limit.key, limit.bound, value, limit.named))
+    """A copy of a set standing on one limit."""
+    data = past(data, dataclasses.replace(limit, value=limit.at))
 
     # narrow the latch's NMOS where the widest PMOS would cross the joint limit
     if "write" in data and latch_joint(data) > steps(parameters.LATCH_JOINT):
@@ -251,14 +247,7 @@ def random_draw(seed, count, out):
             write_set(out / f"{name}.toml", drawer(rng), [f"Written by {command}: inside the limits."])
             rows.append((name, "inside", ""))
         for limit in limits:
-            if limit.bound == "joint width":
-                data = past(default_set(kind), limit)
-                data["write"]["wp_um"] = um(steps(data["write"]["wp_um"]) - 1)
-                header = [f"Written by {command}: the default set with the widest NMOS and PMOS at the joint limit."]
-                name = f"{kind}-{limit.name.replace('.', '-')}-at"
-                write_set(out / f"{name}.toml", data, header)
-                rows.append((name, "inside", ""))
-            if limit.bound not in ("least", "greatest"):
+            if limit.at is None:
                 continue
             name = f"{kind}-{limit.name.replace('.', '-')}-at"
             header = [f"Written by {command}: the default set with {limit.key} at its {limit.bound} limit."]

@@ -138,8 +138,8 @@ class Latch:
     def pin(self, name, shape):
         self.add("Metal1", shape)
         self.add("Metal1.pin", shape)
-        center = db.Point(snap(shape.center().x), snap(shape.center().y))
-        self.layer("Metal1.text").insert(db.Text(name, db.Trans(center.x, center.y)))
+        center = shape.center()
+        self.layer("Metal1.text").insert(db.Text(name, db.Trans(snap(center.x), snap(center.y))))
 
     # columns left to right
     def place_columns(self):
@@ -209,40 +209,34 @@ class Latch:
         return PMOS_TOP - height, PMOS_TOP
 
     def draw_diffusion(self):
-        runs = [
-            [("Q", None, self.output), ("OS", self.output, None)],
-            [("SN", None, self.forward), ("FS", self.forward, self.keeper),
-             ("S", self.keeper, self.write), ("D", self.write, None)],
-        ]
         self.contact_rows = {}
         for polarity in ("n", "p"):
-            for run in runs:
-                for name, left, right in run:
-                    x = self.columns[name]
-                    height = self.region_height(left, right, polarity)
-                    low, high = self.span(polarity, height)
+            for name, (left, right) in self.neighbours.items():
+                x = self.columns[name]
+                height = self.region_height(left, right, polarity)
+                low, high = self.span(polarity, height)
 
-                    # region between the gates, stepped back from a narrower gate
-                    start = x - CONT // 2 - ACTIV_OVER_CONT if left is None else left.right
-                    stop = x + CONT // 2 + ACTIV_OVER_CONT if right is None else right.left
-                    if left is not None and (left.width_n if polarity == "n" else left.width_p) < height:
-                        start = left.right + POLY_TO_ACTIV
-                    if right is not None and (right.width_n if polarity == "n" else right.width_p) < height:
-                        stop = right.left - POLY_TO_ACTIV
-                    self.add("Activ", box(start, low, stop, high))
+                # region between the gates, stepped back from a narrower gate
+                start = x - CONT // 2 - ACTIV_OVER_CONT if left is None else left.right
+                stop = x + CONT // 2 + ACTIV_OVER_CONT if right is None else right.left
+                if left is not None and (left.width_n if polarity == "n" else left.width_p) < height:
+                    start = left.right + POLY_TO_ACTIV
+                if right is not None and (right.width_n if polarity == "n" else right.width_p) < height:
+                    stop = right.left - POLY_TO_ACTIV
+                self.add("Activ", box(start, low, stop, high))
 
-                    # contacts from the rail side inwards
-                    count = contact_rows(height)
-                    cuts = []
-                    for index in range(count):
-                        if polarity == "n":
-                            bottom = low + ACTIV_OVER_CONT + index * (CONT + CONT_SPACE)
-                        else:
-                            bottom = high - ACTIV_OVER_CONT - CONT - index * (CONT + CONT_SPACE)
-                        cut = box(x - CONT // 2, bottom, x + CONT // 2, bottom + CONT)
-                        self.add("Cont", cut)
-                        cuts.append(cut)
-                    self.contact_rows[name, polarity] = (min(cut.bottom for cut in cuts), max(cut.top for cut in cuts))
+                # contacts from the rail side inwards
+                count = contact_rows(height)
+                cuts = []
+                for index in range(count):
+                    if polarity == "n":
+                        bottom = low + ACTIV_OVER_CONT + index * (CONT + CONT_SPACE)
+                    else:
+                        bottom = high - ACTIV_OVER_CONT - CONT - index * (CONT + CONT_SPACE)
+                    cut = box(x - CONT // 2, bottom, x + CONT // 2, bottom + CONT)
+                    self.add("Cont", cut)
+                    cuts.append(cut)
+                self.contact_rows[name, polarity] = (min(cut.bottom for cut in cuts), max(cut.top for cut in cuts))
 
             # channels
             for gate in self.gates:

@@ -1,4 +1,4 @@
-# Written by python -m ugmora.draw random --seed 15 --count 10: the default set with the widest NMOS and PMOS at the joint limit.
+# Written by python -m ugmora.draw random --seed 15 --count 10: the default set with write.wp_um at its joint width limit.
 
 cell = "ugm_latbit_1"
 kit = "ihp-sg13g2"
