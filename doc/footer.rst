@@ -279,9 +279,9 @@ spec        open    theorem1, drowsy_leakage, wakeup and ready_before_wake
 The footer's logic is judged by its modes bench (next section), and
 signoff's arcs check does not compare a cell with a stated bench. Its
 Liberty cell has the area, the capacitance of SLEEP and
-DROWSY and of VVSS with the footer off, and no timing arc. Those figures are
-checked against hand calculations (doc/latbit.rst and
-tests/test_hand_figures.py). Its leakage is left out of the Liberty, because
+DROWSY and of VVSS with the footer off, and no timing arc. VVSS is checked
+against a hand calculation, and SLEEP and DROWSY against the charge of their
+lone gates and their wiring (doc/latbit.rst and tests/test_hand_figures.py). Its leakage is left out of the Liberty, because
 it depends on the section on VVSS.
 
 Benches

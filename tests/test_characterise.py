@@ -6,6 +6,7 @@ import pytest
 
 from ugmora.characterise import CharacteriseError, latch
 from ugmora.characterise.cells import area_um2, worst
+from ugmora.characterise.grid import Grid, ramp_ns
 from ugmora.characterise.netlist import check_netlist
 from ugmora.characterise.spice import Corner, load_corners, model_lines, ngspice, read_figures, run_deck
 
@@ -15,11 +16,8 @@ EXTRACTED = REPO / "build" / "extracted" / "ugm_latbit_1.spice"
 TT = Corner("tt", "tt", 1.2, 25)
 
 
-def one_point(monkeypatch):
-    """Shrink the latch's grids to one point so that a bench runs in a second."""
-    monkeypatch.setattr(latch, "SLEWS", (0.0966,))
-    monkeypatch.setattr(latch, "LOADS", (0.0234,))
-    monkeypatch.setattr(latch, "CONSTRAINT_SLEWS", (0.0186,))
+# one point of each table, so that a bench runs in a second
+ONE = Grid((0.0966,), (0.0234,), (0.0186,))
 
 
 # netlists
@@ -82,20 +80,18 @@ def test_failing_simulation_fails(tmp_path):
         run_deck(deck, tmp_path, ["x"])
 
 
-def test_no_crossing_fails(monkeypatch, tmp_path):
+def test_no_crossing_fails(tmp_path):
     print("characterise: D to Q with the latch held closed")
-    one_point(monkeypatch)
-    deck, keys = latch.d_to_q(TT, EXTRACTED)
+    deck, keys = latch.d_to_q(TT, latch.own(EXTRACTED), ONE)
     text = deck.text().replace("VG GATE 0 {vdd}", "VG GATE 0 0").replace("VGN GATE_N 0 0", "VGN GATE_N 0 {vdd}")
     assert text != deck.text()
     with pytest.raises(CharacteriseError, match="out of interval|no figure"):
         run_deck(text, tmp_path, keys)
 
 
-def test_one_delay_point(monkeypatch, tmp_path):
+def test_one_delay_point(tmp_path):
     print("characterise: D to Q at one point")
-    one_point(monkeypatch)
-    deck, keys = latch.d_to_q(TT, EXTRACTED)
+    deck, keys = latch.d_to_q(TT, latch.own(EXTRACTED), ONE)
     figures = run_deck(deck.text(), tmp_path, keys)
     assert 10e-12 < figures["dq_0_0_delay_rise"] < 1e-9
     assert 10e-12 < figures["dq_0_0_slew_fall"] < 1e-9
@@ -103,33 +99,61 @@ def test_one_delay_point(monkeypatch, tmp_path):
 
 def test_unbracketed_search_fails(monkeypatch, tmp_path):
     print("characterise: a setup search whose window is too narrow to hold the answer")
-    one_point(monkeypatch)
     monkeypatch.setattr(latch, "WINDOW", 1e-12)
-    deck, keys = latch.constraint(TT, EXTRACTED, "setup_rise")
+    monkeypatch.setattr(latch, "EARLY", -0.5e-9)
+    deck, keys = latch.constraint(TT, latch.own(EXTRACTED), "setup_rise", ONE)
     with pytest.raises(CharacteriseError, match="no figure for setup_rise_0_0"):
         run_deck(deck.text(), tmp_path, keys)
 
 
-def test_search_finds_a_setup_just_past_the_failing_one(monkeypatch, tmp_path):
-    print("characterise: setup at one point, then single runs at it and one search step short of it")
-    one_point(monkeypatch)
-    deck, keys = latch.constraint(TT, EXTRACTED, "setup_rise")
+def _single_runs(deck, offsets, folder):
+    """Q's end level and its 50% crossing after single runs of a constraint deck at fixed offsets."""
+    head, control = deck.text().split(".control\n")
+    setup = control.split("set low")[0]
+    lines = control.splitlines()
+    tran = next(line for line in lines if line.startswith("tran "))
+    find = next(line for line in lines if line.startswith("meas tran qend"))
+    cross = next(line for line in lines if line.startswith("meas tran qcross"))
+    results = []
+    for number, offset in enumerate(offsets):
+        text = (head + ".control\n" + setup + f"alterparam offset = {-offset}\nreset\n{tran}\n{find}\n{cross}\n"
+                + 'echo "ugm: qend = $&qend"\necho "ugm: qcross = $&qcross"\n.endc\n.end\n')
+        figures = run_deck(text, folder / f"at_{number}", ["qend", "qcross"])
+        results.append((figures["qend"], figures["qcross"]))
+    return results
+
+
+def test_search_finds_a_setup_just_past_the_failing_one(tmp_path):
+    print("characterise: setup at one point, then single runs with early data, at it and two steps short of it")
+    deck, keys = latch.constraint(TT, latch.own(EXTRACTED), "setup_rise", ONE)
     least = run_deck(deck.text(), tmp_path / "search", keys)["setup_rise_0_0"]
-    step = 2 * latch.WINDOW / 2 ** latch.STEPS
+    ramp = ramp_ns(ONE.constraint_slews[0]) * 1e-9
+    early = ramp + latch.EARLY
+    step = (early + latch.WINDOW) / 2 ** latch.STEPS
     assert 0 < least < 1e-9
     assert latch.constraint_value(least) > least
 
-    # the deck's own set-up lines, then one run at a fixed setup
-    head, control = deck.text().split(".control\n")
-    setup = control.split("set low")[0]
-    tran = next(line for line in control.splitlines() if line.startswith("tran "))
-    find = next(line for line in control.splitlines() if line.startswith("meas tran qend"))
-    for offset, works in ((least, True), (least - 2 * step, False)):
-        text = (head + ".control\n" + setup + f"alterparam offset = {-offset}\nreset\n{tran}\n{find}\n"
-                + 'echo "ugm: qend = $&qend"\n.endc\n.end\n')
-        qend = run_deck(text, tmp_path / f"at_{offset:.4g}", ["qend"])["qend"]
-        print(f"characterise: setup {offset * 1e12:.1f} ps leaves Q at {qend:.3f} V")
-        assert (qend > TT.vdd / 2) == works
+    # D's 50% point is the closing time less the offset
+    closing = float(next(line.split("=")[1] for line in deck.text().splitlines() if line.startswith("alterparam tc")))
+    runs = _single_runs(deck, (early, least, least - 2 * step), tmp_path)
+    delays = [cross - (closing - offset) for (_, cross), offset in zip(runs, (early, least, least - 2 * step))]
+    for (qend, _), delay, offset in zip(runs, delays, (early, least, least - 2 * step)):
+        print(f"characterise: setup {offset * 1e12:.1f} ps leaves Q at {qend:.3f} V, D to Q {delay * 1e12:.1f} ps")
+    assert all(qend > TT.vdd / 2 for qend, _ in runs[:2])
+    assert delays[1] <= delays[0] * (1 + latch.PUSH_OUT)
+    short_qend, _ = runs[2]
+    assert short_qend < TT.vdd / 2 or delays[2] > delays[0] * (1 + latch.PUSH_OUT)
+
+
+def test_push_out_lengthens_setup_under_a_slow_enable(tmp_path):
+    print("characterise: setup under a slow GATE with the push-out rule and with capture alone")
+    grid = Grid((0.0966,), (0.0234,), (0.0186, 2.5074))
+    setups = {}
+    for share in (latch.PUSH_OUT, 100.0):
+        deck, keys = latch.constraint(TT, latch.own(EXTRACTED), "setup_rise", grid, push_out=share)
+        setups[share] = run_deck(deck.text(), tmp_path / f"share_{share}", keys)["setup_rise_0_1"]
+        print(f"characterise: push-out share {share}: setup {setups[share] * 1e12:.0f} ps")
+    assert setups[latch.PUSH_OUT] > setups[100.0] + 100e-12
 
 
 def test_unparsed_line_fails(tmp_path):
@@ -231,3 +255,26 @@ def test_missing_extraction_fails(tmp_path, capsys):
     assert main(["--extracted", str(tmp_path), "--out", str(tmp_path / "lib")]) == 1
     assert "no extracted netlist" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+# pulse width
+def test_pulse_width_is_at_least_the_ramp(tmp_path):
+    print("characterise: enable pulse width at the fastest and slowest slew")
+    grid = Grid((0.0966,), (0.0234,), (0.0186, 2.5074))
+    deck, keys = latch.pulse_width(TT, latch.own(EXTRACTED), grid)
+    figures = run_deck(deck.text(), tmp_path, keys)
+    for level in latch.PULSE_LEVELS:
+        fast, slow = (latch.pulse_value(figures[f"pulse_{level}_{i}"], slew) for i, slew in enumerate(grid.constraint_slews))
+        print(f"characterise: {level}: {fast * 1e12:.1f} ps at 18.6 ps, {slow * 1e12:.0f} ps at 2.5074 ns")
+        # a slow pulse that reaches the rail writes already, so its width is the ramp, slew / 0.6
+        assert slow == pytest.approx(2.5074e-9 / 0.6, rel=1e-6)
+        assert ramp_ns(0.0186) * 1e-9 < fast < 0.2e-9
+    assert max(figures[f"pulse_{level}_0"] for level in latch.PULSE_LEVELS) > 0
+
+
+def test_unbracketed_pulse_search_fails(monkeypatch, tmp_path):
+    print("characterise: a pulse search whose widest pulse is too narrow to write")
+    monkeypatch.setattr(latch, "PULSE_WINDOW", 1e-15)
+    deck, keys = latch.pulse_width(TT, latch.own(EXTRACTED), Grid((0.0966,), (0.0234,), (0.0186,)))
+    with pytest.raises(CharacteriseError, match="no figure for pulse_write_one_0"):
+        run_deck(deck.text(), tmp_path, keys)

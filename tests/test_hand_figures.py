@@ -2,10 +2,13 @@
 
 import os
 import re
+import tempfile
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
+
+from ugmora.characterise.spice import Corner, model_lines, run_deck
 
 REPO = Path(__file__).resolve().parents[1]
 LIBRARY = REPO / "lib" / "ugmora_tt_1p20V_25C.lib"
@@ -117,16 +120,44 @@ def vvss_ratio():
     return table / hand
 
 
-# Every gate's whole channel bounds the charge over a swing from above. The thin
-# oxide's inversion layer and poly depletion take up to half of it, so 0.45 is the floor.
-FOOTER_BAND = (0.45, 1.0)
+# The footer's inputs are judged against the charge that their gates take over a full swing,
+# from lone devices of the kit's models at the levels their other terminals hold before the
+# rising edge, plus the pin's extracted wiring. The Liberty figure is the mean of the charge up
+# to the 50% point on each edge, which covers the lower half of the swing on the rise and the
+# upper half on the fall, so it matches the full-swing mean.
+FOOTER_LEVELS = {"VDD": 1, "VSS": 0, "VVSS": 0, "gs": 1, "x": 0, "drowsy_n": 1}
+FOOTER_BAND = (0.8, 1.2)
+
+
+def gate_charges(pin, devices, corner=Corner("tt", "tt", 1.2, 25), folder=None):
+    """Charge over swing of every gate on the pin, each alone, in a deck of its own."""
+    lines = [f"lone gates of {pin}", *model_lines(corner), f".temp {corner.temp:g}",
+             f"VG G 0 PWL(0 0 1n 0 2n {corner.vdd:g})"]
+    gated = [device for device in devices if device["g"] == pin]
+    assert gated, f"no gate on {pin}"
+    for number, device in enumerate(gated):
+        for terminal in ("d", "s"):
+            net = device[terminal]
+            assert net in FOOTER_LEVELS, f"no held level for {net}"
+            lines.append(f"V{terminal}{number} {terminal}{number} 0 {FOOTER_LEVELS[net] * corner.vdd:g}")
+        body = "VDD" if device["model"].endswith("pmos") else "VSS"
+        lines.append(f"VB{number} b{number} 0 {FOOTER_LEVELS[body] * corner.vdd:g}")
+        lines.append(f"XG{number} d{number} G s{number} b{number} {device['model']} "
+                     f"w={device['w']:g} l={device['l']:g} pre_layout=0")
+    measures = ["meas tran charge integ i(vg) from=1n to=2n", 'echo "ugm: charge = $&charge"']
+    deck = "\n".join([*lines, ".control", "set num_threads=1", "tran 1p 2.5n", *measures, ".endc", ".end", ""])
+    figures = run_deck(deck, folder or Path(tempfile.mkdtemp(prefix="hand_gates_")), ["charge"])
+    return -figures["charge"] / corner.vdd
 
 
 def footer_ratio(pin):
     devices, wires = read_netlist("ugm_tmfooter_hv_1")
-    hand = (gates(pin, devices) + wiring(pin, wires, {pin})) * 1e12
+    gate = gate_charges(pin, devices)
+    wire = wiring(pin, wires, {pin})
+    hand = (gate + wire) * 1e12
     table = float(liberty_pin("ugm_tmfooter_hv_1", pin)["capacitance"])
-    print(f"hand: {pin} at most {hand * 1e3:.2f} fF; Liberty {table * 1e3:.2f} fF")
+    print(f"hand: {pin} gates {gate * 1e15:.2f} fF and wiring {wire * 1e15:.2f} fF, {hand * 1e3:.2f} fF; "
+          f"Liberty {table * 1e3:.2f} fF")
     return table / hand
 
 
@@ -134,21 +165,43 @@ def inside(ratio, band):
     return band[0] <= ratio <= band[1]
 
 
+@pytest.fixture(scope="module")
+def footer_ratios():
+    return {pin: footer_ratio(pin) for pin in ("SLEEP", "DROWSY")}
+
+
 @pytest.mark.parametrize("pin", ["SLEEP", "DROWSY"])
-def test_footer_input_capacitance(pin):
-    print(f"hand: {pin} of ugm_tmfooter_hv_1 from gate area and oxide capacitance")
-    assert inside(footer_ratio(pin), FOOTER_BAND)
+def test_footer_input_capacitance(footer_ratios, pin):
+    print(f"hand: {pin} of ugm_tmfooter_hv_1 against its lone gates and wiring: {footer_ratios[pin]:.3f}")
+    assert inside(footer_ratios[pin], FOOTER_BAND)
 
 
-@pytest.mark.parametrize("pin, factor", [
-    ("SLEEP", 2.0), ("SLEEP", 0.5), ("DROWSY", 2.0),
-    pytest.param("DROWSY", 0.5, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: DROWSY sits at 0.93 of its bound, so half of it (0.47) "
-                            "still lies inside the band; the bound alone cannot catch a halving")),
-])
-def test_footer_hand_check_catches_a_factor_of_two(pin, factor):
+@pytest.mark.parametrize("pin", ["SLEEP", "DROWSY"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_footer_hand_check_catches_a_factor_of_two(footer_ratios, pin, factor):
     print(f"hand: {pin} capacitance scaled by {factor}")
-    assert not inside(footer_ratio(pin) * factor, FOOTER_BAND)
+    assert not inside(footer_ratios[pin] * factor, FOOTER_BAND)
+
+
+def test_gate_with_no_held_level_fails(tmp_path):
+    devices = [{"d": "nokit_net", "g": "SLEEP", "s": "VSS", "model": "sg13_lv_nmos", "w": 0.15e-6, "l": 0.13e-6}]
+    with pytest.raises(AssertionError, match="no held level for nokit_net"):
+        gate_charges("SLEEP", devices, folder=tmp_path)
+
+
+def test_pin_with_no_gate_fails(tmp_path):
+    with pytest.raises(AssertionError, match="no gate on DROWSY"):
+        gate_charges("DROWSY", [], folder=tmp_path)
+
+
+def test_lone_gate_against_oxide_capacitance(tmp_path):
+    print("hand: a lone hv NMOS gate over a full swing against its oxide and overlap capacitance")
+    device = {"d": "VSS", "g": "DROWSY", "s": "VSS", "model": "sg13_hv_nmos", "w": 10e-6, "l": 1e-6}
+    charge = gate_charges("DROWSY", [device], folder=tmp_path)
+    model = device["model"]
+    oxide = oxide_capacitance(model) * device["w"] * (device["l"] + 2 * overlap_length(model))
+    print(f"hand: {charge * 1e15:.2f} fF against {oxide * 1e15:.2f} fF of oxide")
+    assert 0.4 < charge / oxide < 1.0
 
 
 def footer_vvss_ratio():

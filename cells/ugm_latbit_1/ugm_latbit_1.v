@@ -27,10 +27,10 @@ module ugm_latbit_1 (D, GATE, GATE_N, Q, VVSS);
   assign Q = IQ;
 
   specify
-    $setuphold(negedge GATE, D, 0.615, -0.532);
-    $setuphold(posedge GATE_N, D, 0.615, -0.532);
-    $width(posedge GATE, 0.413);
-    $width(negedge GATE_N, 0.413);
+    $setuphold(negedge GATE, D, 0.631, -0.532);
+    $setuphold(posedge GATE_N, D, 0.631, -0.532);
+    $width(posedge GATE, 0.861);
+    $width(negedge GATE_N, 0.861);
     (D => Q) = (0.515, 0.446);
     (posedge GATE => (Q +: D)) = (0.491, 0.422);
     (negedge GATE_N => (Q +: D)) = (0.491, 0.422);

@@ -23,9 +23,7 @@ LATCH_BENCHES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "gate_to_
 def make_deck(cell, bench, corner, netlist):
     if cell == footer.CELL:
         return footer.capacitance(corner, netlist)
-    if bench in latch.CONSTRAINTS:
-        return latch.constraint(corner, netlist, bench)
-    return getattr(latch, bench)(corner, netlist)
+    return latch.bench(bench, corner, latch.own(netlist))
 
 
 def run_bench(task):

@@ -6,7 +6,7 @@ import klayout.db as db
 from liberty.types import Attribute, EscapedString, Group
 
 from ugmora.characterise import CharacteriseError, footer, latch
-from ugmora.characterise.grid import CONSTRAINT_SLEWS, LOADS, SLEWS
+from ugmora.characterise.grid import KIT
 from ugmora.characterise.liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, PASSIVE_TEMPLATE,
                                          POWER_TEMPLATE, PULSE_TEMPLATE, attributes, figure, pin, table)
 from ugmora.devices import LAYERS
@@ -38,35 +38,46 @@ def area_um2(gds, cell):
     return round(box.width() * box.height() * layout.dbu ** 2, 6)
 
 
-def _grid(figures, arc, name, edge, scale):
-    return [[figures[f"{arc}_{i}_{j}_{name}_{edge}"] * scale for j in range(len(LOADS))]
-            for i in range(len(SLEWS))]
+def _grid(figures, arc, name, edge, scale, grid):
+    return [[figures[f"{arc}_{i}_{j}_{name}_{edge}"] * scale for j in range(len(grid.loads))]
+            for i in range(len(grid.slews))]
 
 
-def _delay_timing(figures, arc, related, timing_type, sense):
+def _delay_timing(figures, arc, related, timing_type, sense, grid):
     timing = Group("timing", [])
     attributes(timing, related_pin=EscapedString(related), timing_sense=sense, timing_type=timing_type)
     for name, kind in (("cell_rise", ("delay", "rise")), ("rise_transition", ("slew", "rise")),
                        ("cell_fall", ("delay", "fall")), ("fall_transition", ("slew", "fall"))):
-        timing.groups.append(table(name, DELAY_TEMPLATE, _grid(figures, arc, *kind, NS), [SLEWS, LOADS]))
+        timing.groups.append(table(name, DELAY_TEMPLATE, _grid(figures, arc, *kind, NS, grid),
+                                   [grid.slews, grid.loads]))
     return timing
 
 
-def _output_power(figures, arc, related):
+def _output_power(figures, arc, related, own, grid):
+    """Energy of the arc's output edges, less the energy that the related input's own stage draws on
+    that input's edge (own: Q's edge to the input's edge), which its pin carries."""
     power = Group("internal_power", [])
     attributes(power, related_pin=EscapedString(related))
     for name, edge in (("rise_power", "rise"), ("fall_power", "fall")):
-        power.groups.append(table(name, POWER_TEMPLATE, _grid(figures, arc, "energy", edge, PJ), [SLEWS, LOADS]))
+        input_edge = OUTPUT_TO_INPUT_EDGE[arc][edge]
+        values = [[figures[f"{arc}_{i}_{j}_energy_{edge}"] * PJ - own[input_edge][i] for j in range(len(grid.loads))]
+                  for i in range(len(grid.slews))]
+        power.groups.append(table(name, POWER_TEMPLATE, values, [grid.slews, grid.loads]))
     return power
 
 
-def _constraints(figures, related, timing_type, kind):
+# the input edge that drives each output edge of an arc
+OUTPUT_TO_INPUT_EDGE = {"dq": {"rise": "rise", "fall": "fall"}, "gq": {"rise": "rise", "fall": "rise"}}
+
+
+def _constraints(figures, related, timing_type, kind, grid):
     timing = Group("timing", [])
     attributes(timing, related_pin=EscapedString(related), timing_type=timing_type)
+    slews = grid.constraint_slews
     for name, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
         values = [[latch.constraint_value(figures[f"{kind}_{edge}_{i}_{j}"]) * NS
-                   for j in range(len(CONSTRAINT_SLEWS))] for i in range(len(CONSTRAINT_SLEWS))]
-        timing.groups.append(table(name, CONSTRAINT_TEMPLATE, values, [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]))
+                   for j in range(len(slews))] for i in range(len(slews))]
+        timing.groups.append(table(name, CONSTRAINT_TEMPLATE, values, [slews, slews]))
     return timing
 
 
@@ -78,26 +89,40 @@ def worst(values):
     return max(values)
 
 
-def _pulse(figures, related, edge):
+def _pulse(figures, related, edge, grid):
     timing = Group("timing", [])
     attributes(timing, related_pin=EscapedString(related), timing_type="min_pulse_width")
-    widths = [worst(figures[f"pulse_{level}_{i}"] for level in latch.PULSE_LEVELS) * NS
-              for i in range(len(CONSTRAINT_SLEWS))]
-    timing.groups.append(table(f"{edge}_constraint", PULSE_TEMPLATE, [widths], [CONSTRAINT_SLEWS]))
+    slews = grid.constraint_slews
+    widths = [worst(latch.pulse_value(figures[f"pulse_{level}_{i}"], slew) for level in latch.PULSE_LEVELS) * NS
+              for i, slew in enumerate(slews)]
+    timing.groups.append(table(f"{edge}_constraint", PULSE_TEMPLATE, [widths], [slews]))
     return timing
 
 
-def _passive_power(figures, prefix, when, first, second):
-    """Mean over both stored levels of the VDD energy of an input's edges; first and second name
-    the measured windows that become rise_power and fall_power."""
-    power = Group("internal_power", [])
-    if when:
-        attributes(power, when=EscapedString(when))
-    for name, edge in (("rise_power", first), ("fall_power", second)):
-        values = [sum(figures[f"{prefix}_{stored}_{i}_{edge}_energy"] for stored in (0, 1)) / 2 * PJ
-                  for i in range(len(SLEWS))]
-        power.groups.append(table(name, PASSIVE_TEMPLATE, [values], [SLEWS]))
-    return power
+def input_energies(figures, prefix, grid):
+    """pJ of an input's own edges at each grid slew, for each stored level and as the greater of the two:
+    {stored or "any": {edge: [values]}}."""
+    count = len(grid.slews)
+    energies = {stored: {edge: [figures[f"{prefix}_{stored}_{i}_{edge}_energy"] * PJ for i in range(count)]
+                         for edge in ("rise", "fall")} for stored in (0, 1)}
+    energies["any"] = {edge: [worst(energies[stored][edge][i] for stored in (0, 1)) for i in range(count)]
+                       for edge in ("rise", "fall")}
+    return energies
+
+
+def _input_power(energies, conditions, edges, grid):
+    """internal_power groups of an input pin: one for each stored level under its when condition,
+    then one with no condition holding the greater. edges maps rise_power and fall_power to the
+    measured edges."""
+    groups = []
+    for stored, when in [*conditions.items(), ("any", None)]:
+        power = Group("internal_power", [])
+        if when:
+            attributes(power, when=EscapedString(when))
+        for name, edge in edges.items():
+            power.groups.append(table(name, PASSIVE_TEMPLATE, [energies[stored][edge]], [grid.slews]))
+        groups.append(power)
+    return groups
 
 
 def _capacitances(figures, prefix, swing, index=None):
@@ -108,8 +133,30 @@ def _capacitances(figures, prefix, swing, index=None):
     return (rise + fall) / 2, rise, fall
 
 
-def latch_cell(figures, corner, area):
-    cell = Group("cell", [latch.CELL])
+def least(values):
+    """The least of the measured values."""
+    values = list(values)
+    if not values:
+        raise CharacteriseError("no values to take the least of")
+    return min(values)
+
+
+def input_pin(name, figures, prefix, vdd, grid, extra=None, **extra_attributes):
+    """An input pin with the kit's capacitance figures: at the middle slew, with ranges over every slew.
+    extra: (rise, fall) of another state that widens the ranges upward."""
+    slews = latch.passive_slews(grid)
+    each = [_capacitances(figures, prefix, vdd / 2, index) for index in range(len(slews))]
+    mean, rise, fall = each[slews.index(latch.CAPACITANCE_SLEW)]
+    group = pin(name, "input", mean, rise, fall, max_transition=grid.slews[-1], **extra_attributes)
+    for name, position in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
+        low = least(values[position] for values in each)
+        high = worst([*(values[position] for values in each), *([extra[position - 1]] if extra else [])])
+        group.attributes.append(Attribute(name, [figure(low), figure(high)]))
+    return group
+
+
+def latch_cell(figures, corner, area, grid=KIT, name=latch.CELL):
+    cell = Group("cell", [name])
     attributes(cell, area=area, dont_touch="true", dont_use="true")
 
     # leakage of each state and their mean
@@ -121,36 +168,39 @@ def latch_cell(figures, corner, area):
         attributes(group, value=value, when=EscapedString(when))
         cell.groups.append(group)
 
-    index = latch.SLEWS.index(latch.CAPACITANCE_SLEW)
     vdd = corner.vdd
 
-    # output
-    output = pin("Q", "output", function=EscapedString("IQ"), min_capacitance=LOADS[0], max_capacitance=LOADS[-1])
-    output.groups += [_delay_timing(figures, "dq", "D", "combinational", "positive_unate"),
-                      _delay_timing(figures, "gq", "GATE", "rising_edge", "non_unate"),
-                      _delay_timing(figures, "gq", "GATE_N", "falling_edge", "non_unate"),
-                      _output_power(figures, "dq", "D"), _output_power(figures, "gq", "GATE"),
-                      _output_power(figures, "gq", "GATE_N")]
+    # energy of the inputs' own edges: D while the latch holds, the enable pair while D equals Q
+    data_energy = input_energies(figures, "d_closed", grid)
+    gate_energy = input_energies(figures, "gate", grid)
+
+    # output; each arc leaves out what its input's pin carries
+    output = pin("Q", "output", function=EscapedString("IQ"), min_capacitance=grid.loads[0],
+                 max_capacitance=grid.loads[-1])
+    output.groups += [_delay_timing(figures, "dq", "D", "combinational", "positive_unate", grid),
+                      _delay_timing(figures, "gq", "GATE", "rising_edge", "non_unate", grid),
+                      _delay_timing(figures, "gq", "GATE_N", "falling_edge", "non_unate", grid),
+                      _output_power(figures, "dq", "D", data_energy["any"], grid),
+                      _output_power(figures, "gq", "GATE", gate_energy["any"], grid),
+                      _output_power(figures, "gq", "GATE_N", gate_energy["any"], grid)]
 
     # data input; while transparent D also charges S and overrides the keeper
-    mean, rise, fall = _capacitances(figures, "d_closed", vdd, index)
-    _, open_rise, open_fall = _capacitances(figures, "d_open", vdd)
-    data = pin("D", "input", mean, rise, fall, max_transition=SLEWS[-1])
-    data.attributes.append(Attribute("rise_capacitance_range", [figure(rise), figure(max(rise, open_rise))]))
-    data.attributes.append(Attribute("fall_capacitance_range", [figure(fall), figure(max(fall, open_fall))]))
-    data.groups += [_constraints(figures, "GATE", "setup_falling", "setup"),
-                    _constraints(figures, "GATE", "hold_falling", "hold"),
-                    _constraints(figures, "GATE_N", "setup_rising", "setup"),
-                    _constraints(figures, "GATE_N", "hold_rising", "hold"),
-                    _passive_power(figures, "d_closed", "!GATE & GATE_N", "rise", "fall")]
+    _, open_rise, open_fall = _capacitances(figures, "d_open", vdd / 2)
+    data = input_pin("D", figures, "d_closed", vdd, grid, extra=(open_rise, open_fall))
+    data.groups += [_constraints(figures, "GATE", "setup_falling", "setup", grid),
+                    _constraints(figures, "GATE", "hold_falling", "hold", grid),
+                    _constraints(figures, "GATE_N", "setup_rising", "setup", grid),
+                    _constraints(figures, "GATE_N", "hold_rising", "hold", grid),
+                    *_input_power(data_energy, {1: "!GATE & GATE_N & Q", 0: "!GATE & GATE_N & !Q"},
+                                  {"rise_power": "rise", "fall_power": "fall"}, grid)]
 
-    # enable pair
-    mean, rise, fall = _capacitances(figures, "gate", vdd, index)
-    gate = pin("GATE", "input", mean, rise, fall, clock="true", max_transition=SLEWS[-1])
-    gate.groups += [_pulse(figures, "GATE", "rise"), _passive_power(figures, "gate", "", "rise", "fall")]
-    mean, rise, fall = _capacitances(figures, "gate_n", vdd, index)
-    gate_n = pin("GATE_N", "input", mean, rise, fall, clock="true", max_transition=SLEWS[-1])
-    gate_n.groups += [_pulse(figures, "GATE_N", "fall"), _passive_power(figures, "gate", "", "fall", "rise")]
+    # enable pair; GATE carries the pair's energy, so that a report toggling both counts it once
+    gate = input_pin("GATE", figures, "gate", vdd, grid, clock="true")
+    gate.groups += [_pulse(figures, "GATE", "rise", grid),
+                    *_input_power(gate_energy, {1: "D & Q", 0: "!D & !Q"},
+                                  {"rise_power": "rise", "fall_power": "fall"}, grid)]
+    gate_n = input_pin("GATE_N", figures, "gate_n", vdd, grid, clock="true")
+    gate_n.groups += [_pulse(figures, "GATE_N", "fall", grid)]
 
     # switched ground, held at 0 V here
     mean, rise, fall = _capacitances(figures, "vvss", latch.VVSS_SWING)
@@ -167,9 +217,9 @@ def footer_cell(figures, corner, area):
     attributes(cell, area=area, dont_touch="true", dont_use="true")
     for name in footer.PINS:
         prefix = name.lower()
-        rise = worst(figures[f"{prefix}_{other}_rise"] for other in (0, 1)) / corner.vdd * PF
-        fall = worst(figures[f"{prefix}_{other}_fall"] for other in (0, 1)) / corner.vdd * PF
-        cell.groups.append(pin(name, "input", (rise + fall) / 2, rise, fall, max_transition=SLEWS[-1]))
+        rise = worst(figures[f"{prefix}_{other}_rise"] for other in (0, 1)) / (corner.vdd / 2) * PF
+        fall = worst(figures[f"{prefix}_{other}_fall"] for other in (0, 1)) / (corner.vdd / 2) * PF
+        cell.groups.append(pin(name, "input", (rise + fall) / 2, rise, fall, max_transition=KIT.slews[-1]))
 
     # switched ground with the footer off
     rise = figures["vvss_off_rise"] / footer.VVSS_SWING * PF

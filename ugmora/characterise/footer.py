@@ -15,8 +15,8 @@ def capacitance_keys():
 
 
 def capacitance(corner, netlist):
-    """Charge over swing of SLEEP and DROWSY, each with the other pin low and high and VVSS held at
-    0 V, and of VVSS lifted in deep sleep, where the footer drives it no more."""
+    """Charge of SLEEP and DROWSY up to their 50% point, each with the other pin low and high and VVSS
+    held at 0 V, and charge of VVSS lifted in deep sleep, where the footer drives it no more."""
     vdd = corner.vdd
     ramp = ramp_ns(CAPACITANCE_SLEW) * 1e-9
     t1 = START + 0.7e-9
@@ -31,13 +31,15 @@ def capacitance(corner, netlist):
              "VDR DROWSY 0 PWL(0 {drowsy0} {t1} {drowsy0} {t1+ramp} {drowsy1} {t2} {drowsy1} {t2+ramp} {drowsy0})",
              f"X1 SLEEP DROWSY VVSS VDD VSS {CELL}")
 
-    def charges(prefix, source):
-        """Charge that the source gives on its rise and takes back on its fall, less its settled current."""
+    def charges(prefix, source, to_middle=True):
+        """Charge that the source gives on its rise and takes back on its fall, less its settled
+        current; an input's up to its 50% point, VVSS's over the whole window."""
         lines = []
         for edge, (start, end), sign in (("rise", (t1, t2), -1), ("fall", (t2, stop), 1)):
-            lines += [*measure("integ", "charge", f"i({source}) from={number(start)} to={number(end)}"),
+            charge_end = start + ramp / 2 if to_middle else end
+            lines += [*measure("integ", "charge", f"i({source}) from={number(start)} to={number(charge_end)}"),
                       *measure("find", "rest", f"i({source}) at={number(end - 10e-12)}"),
-                      f"let pin_charge = {sign} * (charge - rest * {number(end - start)})",
+                      f"let pin_charge = {sign} * (charge - rest * {number(charge_end - start)})",
                       echo(f"{prefix}_{edge}", "pin_charge")]
         return lines
 
@@ -52,7 +54,7 @@ def capacitance(corner, netlist):
                        f"tran {number(_step(ramp))} {number(stop)}", measures)
 
     # deep sleep: SLEEP high, DROWSY low, neither moves
-    measures = charges("vvss_off", "vvss")
+    measures = charges("vvss_off", "vvss", to_middle=False)
     deck.point({"sleep0": vdd, "sleep1": vdd, "drowsy0": 0, "drowsy1": 0, "lift": VVSS_SWING},
                f"tran {number(_step(ramp))} {number(stop)}", measures)
     return deck, capacitance_keys()

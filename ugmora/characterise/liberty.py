@@ -4,8 +4,7 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from ugmora.characterise.grid import (CONSTRAINT_SLEWS, DELAY_THRESHOLD, LOADS, SLEW_HIGH, SLEW_LOW,
-                                      SLEWS)
+from ugmora.characterise.grid import DELAY_THRESHOLD, KIT, SLEW_HIGH, SLEW_LOW
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
@@ -39,7 +38,7 @@ def attributes(group, **values):
     return group
 
 
-def library(corner, comment):
+def library(corner, comment, grid=KIT):
     """Library header in the units, thresholds and index grids of the kit's libraries."""
     lib = Group("library", [corner.library])
     attributes(lib, comment=EscapedString(comment), delay_model="table_lookup")
@@ -48,8 +47,8 @@ def library(corner, comment):
                pulling_resistance_unit=EscapedString("1kohm"), time_unit=EscapedString("1ns"),
                voltage_unit=EscapedString("1V"), default_cell_leakage_power=0.0, default_fanout_load=1.0,
                default_inout_pin_cap=0.006, default_input_pin_cap=0.006, default_output_pin_cap=0.0,
-               default_leakage_power_density=0.0, default_max_capacitance=LOADS[-1],
-               default_max_transition=SLEWS[-1], in_place_swap_mode="match_footprint")
+               default_leakage_power_density=0.0, default_max_capacitance=grid.loads[-1],
+               default_max_transition=grid.slews[-1], in_place_swap_mode="match_footprint")
     for edge in ("rise", "fall"):
         lib.attributes.append(Attribute(f"input_threshold_pct_{edge}", figure(DELAY_THRESHOLD * 100)))
         lib.attributes.append(Attribute(f"output_threshold_pct_{edge}", figure(DELAY_THRESHOLD * 100)))
@@ -66,13 +65,13 @@ def library(corner, comment):
 
     templates = [
         ("lu_table_template", CONSTRAINT_TEMPLATE, ["constrained_pin_transition", "related_pin_transition"],
-         [CONSTRAINT_SLEWS, CONSTRAINT_SLEWS]),
+         [grid.constraint_slews, grid.constraint_slews]),
         ("power_lut_template", POWER_TEMPLATE, ["input_transition_time", "total_output_net_capacitance"],
-         [SLEWS, LOADS]),
+         [grid.slews, grid.loads]),
         ("lu_table_template", DELAY_TEMPLATE, ["input_net_transition", "total_output_net_capacitance"],
-         [SLEWS, LOADS]),
-        ("lu_table_template", PULSE_TEMPLATE, ["constrained_pin_transition"], [CONSTRAINT_SLEWS]),
-        ("power_lut_template", PASSIVE_TEMPLATE, ["input_transition_time"], [SLEWS]),
+         [grid.slews, grid.loads]),
+        ("lu_table_template", PULSE_TEMPLATE, ["constrained_pin_transition"], [grid.constraint_slews]),
+        ("power_lut_template", PASSIVE_TEMPLATE, ["input_transition_time"], [grid.slews]),
     ]
     for kind, name, variables, indices in templates:
         group = Group(kind, [name])

@@ -1,0 +1,3 @@
+library (garbled) {
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448

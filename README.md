@@ -139,11 +139,20 @@ ngspice on the netlists of `signoff extract` at every corner of the
 specification and writes `build/lib/ugmora_tt_1p20V_25C.lib` and
 `build/lib/ugmora_ss_1p08V_125C.lib`. It takes about 4 minutes on 2 cores
 (`JOBS=N` sets the number of ngspice runs at once) and prints each bench as
-it finishes. The libraries follow the kit's units, thresholds and index
-grids. signoff's logic, liberty and arcs checks judge them against fresh
-ngspice runs, and its rebuilt check compares the committed libraries with
-the rebuilt ones. After a change to a cell, run `make views` and commit
-`lib/` and `cells/`.
+it finishes. The libraries take the kit's units, thresholds and index
+grids, and measure setup, pulse width, input capacitance, input energy and
+leakage by the kit's conventions: setup by a 27% push-out of the D to Q
+delay, a least pulse width that reaches the rail, input capacitance as the
+charge up to the input's 50% point, an input's own energy booked on its pin
+and left out of the output arcs, and leakage from every source.
+doc/latbit.rst (Characterisation) gives each rule.
+`python -m ugmora.characterise.calibrate` runs the same benches on the kit's
+`sg13g2_dlhq_1` and compares them with the kit's typical library, figure
+kind by figure kind, each within a stated band (doc/latbit.rst, Calibration
+on the kit's latch). signoff's logic, liberty and arcs checks judge the
+libraries against fresh ngspice runs, and its rebuilt check compares the
+committed libraries with the rebuilt ones. After a change to a cell, run
+`make views` and commit `lib/` and `cells/`.
 
 The characteriser is the project's own. LibreCell's lctime was tried first,
 but PyPI refused the package here, and lctime's source stops on a latch
