@@ -549,3 +549,102 @@ A10 was found by the block's first flow run.
        (``-clk_nets CLK``), so it never reaches the word enables.
      - The block build; a 2-core run at density 0.80 with this setting
        finished its clock tree.
+
+Review of the characteriser's conventions
+-----------------------------------------
+
+The characteriser was changed to measure setup by push-out, the pulse width
+as a full-swing pulse, input capacitance up to the input's 50% point, input
+energy on the input pin and leakage from every source, with a calibration on
+the kit's ``sg13g2_dlhq_1`` (doc/latbit.rst). One reviewer who had no part in
+the change got the requirement and the change and ran its own decks and
+scripts on the extracted cells and on the kit's netlist: dense sweeps of D's
+lead at four slew pairs on both latches, the calibration run, the planted
+changes of the calibration test applied to the measured figures, OpenSTA
+power reports with its power debug output, and split power by source in each
+leakage state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The planted changes of the calibration test ran on the kit's own
+       figures only. On the measured figures a swap of the rise and fall
+       capacitances stays inside its band (worst -10.7%), because the kit's
+       D rise and fall differ by 3% and the schematic's GATE rise and fall
+       are equal.
+     - moderate
+     - Every planted change runs on the measured figures as well. The
+       capacitance swap on them is a listed miss that fails if it is ever
+       caught, so the listing cannot go stale.
+     - tests/test_calibrate.py (source kit and measured, NOT_SEPARABLE).
+   * - K2
+     - The power report test never made Q switch, so a GATE_N to Q arc ten
+       times too large passed it.
+     - moderate
+     - The report toggles Q as well, and the pair's own energy is read with
+       Q still. A copy with GATE_N's arc energy ten times GATE's must show.
+     - tests/test_power_report.py (inflated_gate_n_arc).
+   * - K3
+     - OpenSTA adds an input pin's group with no ``when`` to its conditioned
+       groups, so it counts an input's own energy about twice, against the
+       page's claim that each is counted once.
+     - moderate
+     - The layout of the groups stays the kit's, and doc/latbit.rst says
+       what OpenSTA counts, for the kit's latch as for this one.
+     - doc/latbit.rst (Pins and the enable pair).
+   * - K4
+     - The per-edge input energy is a listed miss, so an input energy twice
+       or half as large passed the calibration test.
+     - moderate
+     - D's rise plus fall energy is a kind of its own with a 15% band
+       (-7.8% median, -11.5% worst), with its own planted cases.
+     - tests/test_calibrate.py (D energy, rise plus fall).
+   * - K5
+     - Over an enable cycle with D and Q at 1 the booked energy of the pair
+       is negative (-0.135 fJ), because charge from D's driver passes the
+       write gate into VDD and only VDD is counted.
+     - minor
+     - Kept, and stated. Counting the held inputs' drivers brings the cycle
+       to -0.0006 fJ but books up to 1.3 fJ of displaced charge on each of
+       D's edges, which the output arcs, measured from VDD as the kit's are,
+       do not carry.
+     - doc/latbit.rst (Characterisation); a run of the passive bench with
+       the held drivers counted, not kept.
+   * - K6
+     - Three figures in the page and the test disagreed with the run: GATE's
+       energy error, the kit's GATE energy above the schematic's, and the
+       sense of the GATE fall capacitance error.
+     - minor
+     - Corrected from the calibration run.
+     - doc/latbit.rst, tests/test_calibrate.py (MISSES).
+   * - K7
+     - The lone-gate check of the footer left a folder in /tmp on every run.
+     - minor
+     - Each deck runs in pytest's own temporary folder.
+     - tests/test_hand_figures.py.
+   * - K8
+     - The plan gives a push-out of about 10 to 20% and a hold agreement of
+       3 to 5 ps; the calibration takes 27% and finds hold within 9 ps on
+       its grid.
+     - minor
+     - The plan's share came from a reference delay taken before D had
+       settled. doc/latbit.rst gives the share sweep from early data, and
+       the plan's paragraph is left for the plan's owner to reword.
+     - ``python -m ugmora.characterise.calibrate --shares``; the closing
+       note of this change.
+
+Found to hold: the early reference of the setup search is early at every
+slew pair, and pass and fail change once along D's lead at each swept pair;
+a negative setup comes out within 3 ps of the kit's; the control-language
+tests and nesting of the search behave; a pulse with no flat top returns
+the ramp time; each output arc subtracts its own input's edge at the same
+slew; a grid without the capacitance slew gives the same D figure; and the
+lone-gate check fails at half and at twice the footer's figures, and also
+when its deck measures nothing.

@@ -75,8 +75,9 @@ Pulse width          least 50% width of a pulse that reaches the rail and
                      writes, so never less than the ramp time (slew / 0.6)
 Input capacitance    charge up to the input's 50% point over half the swing,
                      at slew 0.3294 ns; the range spans every slew
-Input energy         supply energy of an input's edge that leaves Q as it is,
-                     booked on that input pin and left out of its output arcs
+Input energy         energy from VDD for an input's edge that leaves Q as it
+                     is, booked on that input pin and left out of its output
+                     arcs
 Leakage              power of every source (supply and inputs) at the
                      operating point of each of the six states
 ===================  ======================================================
@@ -123,12 +124,21 @@ that reads ranges uses it for a write.
 
 An input's own energy is the energy from VDD, less leakage, while the input
 switches and Q stays: D with the latch closed, and the enable pair with D
-equal to Q. D's pin carries it for each stored level under a ``when``
-condition and, with no condition, the greater of the two. The enable pair's
-energy is booked on GATE alone (next section). Each output arc carries the
-energy of its edge less its input's own energy at the same slew, so that a
-power report adds the two and counts each once. A rising Q takes its load's
-CV2 from VDD as well, and that is left out of the arc too.
+equal to Q. As in the kit's Liberty, only the supply counts, and the inputs'
+drivers are left to the pins' capacitance. D's pin carries the energy for
+each stored level under a ``when`` condition and, with no condition, the
+greater of the two, as the kit's pins do. The enable pair's energy is booked
+on GATE alone (next section). Each output arc carries the energy of its edge
+less its input's own energy at the same slew. A rising Q takes its load's CV2
+from VDD as well, and that is left out of the arc too.
+
+The latch bit has no input stage, so its inputs' own energy is small and can
+be negative. Charge that D's driver pushes through the write gate returns to
+VDD, so an enable cycle with D and Q at 1 books -0.135 fJ at tt, and each of
+D's edges books 0.4 to 0.8 fJ of displaced charge, one edge positive and the
+other negative. Counting the held inputs' drivers too would bring the enable
+cycle to zero, but would book displaced charge in the inputs' energies that
+the output arcs, measured from VDD as the kit measures them, leave out.
 
 Leakage comes from an operating point of each of the six states, with the
 stored level seeded by ``.nodeset``. It counts the power of every source, VDD
@@ -155,7 +165,7 @@ cell behind a wrapper with the latch bit's seven ports (GATE_N and VVSS stay
 open, and the storage nodes are the kit's qint and qint_b). The grid keeps the
 corners of every table and the middle point of the delay tables: slews 0.0186,
 0.3294 and 2.5074 ns, loads 0.001, 0.0648 and 0.3 pF, and constraint slews
-0.0186 and 2.5074 ns. A run takes about 40 s on 4 cores, and
+0.0186 and 2.5074 ns. A run takes about 40 s on 8 cores, and
 tests/test_calibrate.py repeats it.
 
 Each kind of figure has a band that every point must meet: a share of the
@@ -163,39 +173,49 @@ kit's figure, or a difference in ps for setup and hold. The bands are tight
 enough that doubling or halving any kind, exchanging its rise and fall
 tables, or taking it from the other side of the closing edge, from the other
 arc or from the other pin fails, and tests/test_calibrate.py plants each of
-these in the kit's own figures. The table was printed by the calibration run
+these in the kit's own figures and in the measured ones. The table was printed by the calibration run
 on the kit's netlist with the characteriser of this page.
 
-=====================  ======  ======  ======  =====  ======
-Figure                 Points  Median  Worst   Band   Result
-=====================  ======  ======  ======  =====  ======
-delay                  36      -2.0%   -8.1%   10%    pass
-transition             36      -0.8%   -9.8%   12%    pass
-setup                  8       -3 ps   -18 ps  30 ps  pass
-hold                   8       +3 ps   +9 ps   20 ps  pass
-pulse width            2       -3.8%   -8.5%   10%    pass
-capacitance            10      -7.0%   -9.0%   12%    pass
-GATE fall capacitance  2       +37.7%  +43.0%  12%    miss
-leakage                6       -5.9%   -6.6%   10%    pass
-arc energy             36      -4.8%   -9.6%   10%    pass
-input energy           12      -26.7%  -56.8%  15%    miss
-=====================  ======  ======  ======  =====  ======
+========================  ======  ======  ======  =====  ======
+Figure                    Points  Median  Worst   Band   Result
+========================  ======  ======  ======  =====  ======
+delay                     36      -2.0%   -8.1%   10%    pass
+transition                36      -0.8%   -9.8%   12%    pass
+setup                     8       -3 ps   -18 ps  30 ps  pass
+hold                      8       +3 ps   +9 ps   20 ps  pass
+pulse width               2       -3.8%   -8.5%   10%    pass
+capacitance               10      -7.0%   -9.0%   12%    pass
+GATE fall capacitance     2       +37.7%  +43.0%  12%    miss
+leakage                   6       -5.9%   -6.6%   10%    pass
+arc energy                36      -4.8%   -9.6%   10%    pass
+input energy              12      -26.7%  -56.8%  15%    miss
+D energy, rise plus fall  3       -7.8%   -11.5%  15%    pass
+========================  ======  ======  ======  =====  ======
 
 The kit's netlist has no wiring, while the kit's tables were characterised on
 an extracted cell, so delays, capacitances and leakage come out a few percent
-low. The fit of the capacitance statistic implies about 0.16 fF of input
-wiring on each input. The two misses are listed in tests/test_calibrate.py:
+low. A fit of a constant wiring capacitance to the kit's input figures, run
+once on the kit's netlist and not kept in the repository, gave about 0.16 fF
+on each input. The two misses are listed in tests/test_calibrate.py:
 
 - The kit's GATE fall capacitance (1.69 fF) equals the low end of its own
-  range and lies 33 to 43% below the charge of the pin up to its 50% point. No
+  range and lies 25 to 30% below the charge of the pin up to its 50% point. No
   window of the pin's charge, no stored state and no driver edge shape that
   was tried reproduces it. Its top end (2.72 fF) is met within 6%.
 - The kit books D's edge energy nearly evenly on its rise and fall
   (3.73 and 3.75 fJ), while the supply gives 1.6 fJ on the rising edge and
-  5.0 fJ on the falling one, when D's inverter charges its output. The sum is
-  11% under the kit's. GATE's energy is 31 to 37% under the kit's, the most of
-  any figure, because its two inverters drive the clock nets, which carry the
-  most wiring in the kit's layout.
+  5.0 fJ on the falling one, when D's inverter charges its output. The sum of
+  the two edges lies within 12% of the kit's, and is judged as a kind of its
+  own. GATE's energy is 12 to 36% under the kit's, the most at the fast slews,
+  because its two inverters drive the clock nets, which carry the most wiring
+  in the kit's layout.
+
+Two planted cases cannot be told apart and are listed in the same test. A
+swap of the rise and fall capacitances of the measured figures stays inside
+the band, because the kit's D rise and fall differ by 3% and the schematic's
+GATE rise and fall are equal. The sum of D's edge energies cannot tell its
+edges apart by construction, so its swap is judged only in the per-edge kind,
+which is a miss.
 
 Pins and the enable pair
 ------------------------
@@ -205,10 +225,19 @@ GATE and GATE_N switch together. The latch group's enable is
 pulse width of the pair, so OpenSTA times either edge. The pair's own energy
 is booked on GATE alone, and GATE_N carries none. OpenSTA splits an output's
 internal energy among the related pins that toggle, so a power report that
-toggles GATE and GATE_N together counts the pair's energy once, and a report
-that toggles GATE_N alone counts none of it. tests/test_power_report.py runs
-OpenSTA on the typical library to show both, and on a planted copy with the
-energy on both pins, which counts it twice.
+toggles GATE and GATE_N together counts the pair's energy and Q's arc energy
+once each, and a report that toggles GATE_N alone counts Q's arc energy but
+none of the pair's. tests/test_power_report.py runs OpenSTA on the typical
+library to show this, and on planted copies with the pair's energy on both
+pins (counted twice) and with GATE_N's arc energy inflated (seen in the
+report).
+
+Within one input pin, OpenSTA adds the group with no ``when`` condition to
+the conditioned groups, each weighted by how often its condition holds. It
+therefore counts an input's own energy about twice, once through the
+unconditioned group and about once through the conditioned ones. The kit's D
+and GATE pins have the same layout of groups, so a report of the kit's latch
+counts its input energy the same way.
 
 VVSS is an inout pin of signal class on both cells, in the Liberty, the LEF
 view (``DIRECTION INOUT``, ``USE SIGNAL``) and the Verilog models. A block

@@ -15,11 +15,11 @@ CASES = REPO / "tests" / "cases" / "calibrate"
 # figure kinds that cannot meet their band on the kit's schematic netlist (doc/latbit.rst, Calibration)
 MISSES = {
     "GATE fall capacitance": "listed miss: the kit's GATE fall capacitance and the low end of its range "
-                             "lie 33 to 43% below the charge of the pin up to its 50% point, and below "
+                             "lie 25 to 30% below the charge of the pin up to its 50% point, and below "
                              "any other window of it",
     "input energy": "listed miss: the kit books D's edge energy nearly evenly on rise and fall, while "
-                    "the supply gives most of it on the falling edge, and its GATE energy is 34% above "
-                    "the schematic's, whose clock nets carry no wiring",
+                    "the supply gives most of it on the falling edge, and the kit's GATE energy is "
+                    "14 to 57% above the schematic's, whose clock nets carry no wiring",
 }
 
 
@@ -30,26 +30,29 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def verdicts(tmp_path_factory):
+def measured(tmp_path_factory):
     print("calibrate: characterising the kit latch on the calibration grid")
     jobs = min(4, os.cpu_count() or 1)
-    return calibrate.calibrate(tmp_path_factory.mktemp("calibrate"), jobs)
+    return calibrate.compare(tmp_path_factory.mktemp("calibrate"), jobs)
 
 
 @pytest.mark.parametrize("kind", [
     pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[name]))
     if name in MISSES else name for name in KINDS])
-def test_kit_latch_within_band(verdicts, kind):
-    verdict = verdicts[kind]
+def test_kit_latch_within_band(measured, kind):
+    verdict = judge(measured)[kind]
     print(f"calibrate: {kind}: median {verdict.median:+.4g}, worst {verdict.worst:+.4g} at "
           f"{verdict.worst_label}, band {verdict.kind.band:g}")
     assert verdict.passed
 
 
-# planted figures: the kit's own, changed
-def planted(kit, change):
+# planted figures: the kit's own or the measured ones, changed
+def kit_against_itself(kit):
     cell, templates = kit
-    found = collect(cell, cell, templates, templates)
+    return collect(cell, cell, templates, templates)
+
+
+def planted(found, change):
     return {kind: change(kind, points, found) for kind, points in found.items()}
 
 
@@ -58,7 +61,7 @@ def scaled(factor):
 
 
 def swapped(first, second):
-    """Each figure takes the kit's value of its counterpart, with first and second exchanged in its label."""
+    """Each figure takes the value of its counterpart, with first and second exchanged in its label."""
     def change(kind, points, found):
         values = {label: value for entries in found.values() for label, _, value in entries}
         result = []
@@ -69,29 +72,54 @@ def swapped(first, second):
     return change
 
 
+@pytest.fixture(scope="module", params=["kit", "measured"])
+def source(request):
+    """The figures that the planted changes start from."""
+    if request.param == "kit":
+        return "kit", kit_against_itself(request.getfixturevalue("kit"))
+    return "measured", request.getfixturevalue("measured")
+
+
 def test_kit_against_itself_passes(kit):
-    verdicts = judge(planted(kit, lambda kind, points, found: points))
+    verdicts = judge(kit_against_itself(kit))
     for name, verdict in verdicts.items():
         print(f"calibrate: {name}: {verdict.count} points")
         assert verdict.passed and verdict.worst == 0
 
 
+def judged(source, change, kind):
+    """The verdict of a kind after a planted change; a kind that misses already cannot show a catch."""
+    origin, found = source
+    if not judge(found)[kind].passed:
+        pytest.xfail(f"listed miss: {kind} misses on the {origin} figures already, so a planted change shows nothing")
+    return judge(planted(found, change))[kind]
+
+
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 @pytest.mark.parametrize("kind", list(KINDS))
-def test_factor_of_two_fails(kit, kind, factor):
-    print(f"calibrate: {kind} scaled by {factor}")
-    assert not judge(planted(kit, scaled(factor)))[kind].passed
+def test_factor_of_two_fails(source, kind, factor):
+    print(f"calibrate: {source[0]} {kind} scaled by {factor}")
+    assert not judged(source, scaled(factor), kind).passed
 
 
 RISE_FALL = ["delay", "transition", "setup", "hold", "capacitance", "GATE fall capacitance", "arc energy",
              "input energy"]
 
+# planted cases that a kind cannot tell apart (doc/latbit.rst, Calibration)
+NOT_SEPARABLE = {
+    ("measured", "capacitance"): "listed miss: the kit's D rise and fall capacitances differ by 3%, and the "
+                                 "schematic's GATE rise and fall are equal, so a swap stays inside the band",
+}
+
 
 @pytest.mark.parametrize("kind", RISE_FALL)
-def test_swapped_rise_and_fall_fails(kit, kind):
-    print(f"calibrate: {kind} with rise and fall exchanged")
-    verdict = judge(planted(kit, swapped("rise", "fall")))[kind]
+def test_swapped_rise_and_fall_fails(source, kind):
+    print(f"calibrate: {source[0]} {kind} with rise and fall exchanged")
+    verdict = judged(source, swapped("rise", "fall"), kind)
     print(f"calibrate: worst {verdict.worst:+.4g} at {verdict.worst_label}")
+    if (source[0], kind) in NOT_SEPARABLE:
+        assert verdict.passed, "caught although listed as not separable: drop it from NOT_SEPARABLE"
+        pytest.xfail(NOT_SEPARABLE[(source[0], kind)])
     assert not verdict.passed
 
 
@@ -100,9 +128,9 @@ def test_swapped_rise_and_fall_fails(kit, kind):
     ("delay", "D to Q", "GATE to Q"), ("arc energy", "D to Q", "GATE to Q"),
     ("input energy", "D ", "GATE "), ("capacitance", "D ", "GATE "),
 ])
-def test_swapped_edge_fails(kit, kind, first, second):
-    print(f"calibrate: {kind} with {first.strip()} and {second.strip()} exchanged")
-    assert not judge(planted(kit, swapped(first, second)))[kind].passed
+def test_swapped_edge_fails(source, kind, first, second):
+    print(f"calibrate: {source[0]} {kind} with {first.strip()} and {second.strip()} exchanged")
+    assert not judged(source, swapped(first, second), kind).passed
 
 
 # the judge
@@ -190,3 +218,13 @@ def test_share_report_of_nothing_fails():
 def test_no_workers_fails(capsys):
     assert calibrate.main(["--jobs", "0"]) == 1
     assert "--jobs must be at least 1" in capsys.readouterr().err
+
+
+def test_leakage_state_without_a_pin_fails():
+    from liberty.types import Attribute, EscapedString, Group
+    cell = Group("cell", ["nokit_latch_1"])
+    state = Group("leakage_power", [])
+    state.attributes += [Attribute("value", 1.0), Attribute("when", EscapedString("!D & GATE"))]
+    cell.groups.append(state)
+    with pytest.raises(CharacteriseError, match="does not name D, GATE and Q"):
+        calibrate._leakage_states(cell)

@@ -2,7 +2,6 @@
 
 import os
 import re
-import tempfile
 from pathlib import Path
 
 import pytest
@@ -129,7 +128,7 @@ FOOTER_LEVELS = {"VDD": 1, "VSS": 0, "VVSS": 0, "gs": 1, "x": 0, "drowsy_n": 1}
 FOOTER_BAND = (0.8, 1.2)
 
 
-def gate_charges(pin, devices, corner=Corner("tt", "tt", 1.2, 25), folder=None):
+def gate_charges(pin, devices, folder, corner=Corner("tt", "tt", 1.2, 25)):
     """Charge over swing of every gate on the pin, each alone, in a deck of its own."""
     lines = [f"lone gates of {pin}", *model_lines(corner), f".temp {corner.temp:g}",
              f"VG G 0 PWL(0 0 1n 0 2n {corner.vdd:g})"]
@@ -146,13 +145,13 @@ def gate_charges(pin, devices, corner=Corner("tt", "tt", 1.2, 25), folder=None):
                      f"w={device['w']:g} l={device['l']:g} pre_layout=0")
     measures = ["meas tran charge integ i(vg) from=1n to=2n", 'echo "ugm: charge = $&charge"']
     deck = "\n".join([*lines, ".control", "set num_threads=1", "tran 1p 2.5n", *measures, ".endc", ".end", ""])
-    figures = run_deck(deck, folder or Path(tempfile.mkdtemp(prefix="hand_gates_")), ["charge"])
+    figures = run_deck(deck, folder, ["charge"])
     return -figures["charge"] / corner.vdd
 
 
-def footer_ratio(pin):
+def footer_ratio(pin, folder):
     devices, wires = read_netlist("ugm_tmfooter_hv_1")
-    gate = gate_charges(pin, devices)
+    gate = gate_charges(pin, devices, folder)
     wire = wiring(pin, wires, {pin})
     hand = (gate + wire) * 1e12
     table = float(liberty_pin("ugm_tmfooter_hv_1", pin)["capacitance"])
@@ -166,8 +165,8 @@ def inside(ratio, band):
 
 
 @pytest.fixture(scope="module")
-def footer_ratios():
-    return {pin: footer_ratio(pin) for pin in ("SLEEP", "DROWSY")}
+def footer_ratios(tmp_path_factory):
+    return {pin: footer_ratio(pin, tmp_path_factory.mktemp(f"gates_{pin}")) for pin in ("SLEEP", "DROWSY")}
 
 
 @pytest.mark.parametrize("pin", ["SLEEP", "DROWSY"])
@@ -186,18 +185,18 @@ def test_footer_hand_check_catches_a_factor_of_two(footer_ratios, pin, factor):
 def test_gate_with_no_held_level_fails(tmp_path):
     devices = [{"d": "nokit_net", "g": "SLEEP", "s": "VSS", "model": "sg13_lv_nmos", "w": 0.15e-6, "l": 0.13e-6}]
     with pytest.raises(AssertionError, match="no held level for nokit_net"):
-        gate_charges("SLEEP", devices, folder=tmp_path)
+        gate_charges("SLEEP", devices, tmp_path)
 
 
 def test_pin_with_no_gate_fails(tmp_path):
     with pytest.raises(AssertionError, match="no gate on DROWSY"):
-        gate_charges("DROWSY", [], folder=tmp_path)
+        gate_charges("DROWSY", [], tmp_path)
 
 
 def test_lone_gate_against_oxide_capacitance(tmp_path):
     print("hand: a lone hv NMOS gate over a full swing against its oxide and overlap capacitance")
     device = {"d": "VSS", "g": "DROWSY", "s": "VSS", "model": "sg13_hv_nmos", "w": 10e-6, "l": 1e-6}
-    charge = gate_charges("DROWSY", [device], folder=tmp_path)
+    charge = gate_charges("DROWSY", [device], tmp_path)
     model = device["model"]
     oxide = oxide_capacitance(model) * device["w"] * (device["l"] + 2 * overlap_length(model))
     print(f"hand: {charge * 1e15:.2f} fF against {oxide * 1e15:.2f} fF of oxide")

@@ -35,25 +35,25 @@ X0 Q D GATE VDD VSS {cell}
 
 @dataclass(frozen=True)
 class Kind:
-    """A kind of figure and its band: relative error, or absolute error in the table's unit."""
+    """A kind of figure and its band: a share of the kit's figure, or a difference in ns."""
     name: str
     band: float
     relative: bool
-    unit: str = ""
 
 
 # bands, each the worst error allowed at any point
 KINDS = {
     "delay": Kind("delay", 0.10, True),
     "transition": Kind("transition", 0.12, True),
-    "setup": Kind("setup", 0.030, False, "ns"),
-    "hold": Kind("hold", 0.020, False, "ns"),
+    "setup": Kind("setup", 0.030, False),
+    "hold": Kind("hold", 0.020, False),
     "pulse width": Kind("pulse width", 0.10, True),
     "capacitance": Kind("capacitance", 0.12, True),
     "GATE fall capacitance": Kind("GATE fall capacitance", 0.12, True),
     "leakage": Kind("leakage", 0.10, True),
     "arc energy": Kind("arc energy", 0.10, True),
     "input energy": Kind("input energy", 0.15, True),
+    "D energy, rise plus fall": Kind("D energy, rise plus fall", 0.15, True),
 }
 
 
@@ -165,6 +165,13 @@ def _point(kit, point):
     raise CharacteriseError(f"the kit's table has no point {point}")
 
 
+def _edge_sum(pin, templates):
+    """{index point: rise plus fall energy} of an input's group with no condition."""
+    power = _power(pin)
+    rise, fall = (entries(power.get_group(table), templates) for table in ("rise_power", "fall_power"))
+    return {point: value + _point(fall, point) for point, value in rise.items()}
+
+
 def _range(pin, name):
     """The two ends of a capacitance range."""
     value = pin[name] if name in pin else None
@@ -181,6 +188,8 @@ def _leakage_states(cell):
         for term in re.split(r"[&*]", text(group["when"]).replace("(", "").replace(")", "")):
             term = term.strip()
             levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
+        if not {"D", "GATE", "Q"} <= set(levels):
+            raise CharacteriseError(f"leakage state '{text(group['when'])}' does not name D, GATE and Q")
         states[(levels["D"], levels["GATE"], levels["Q"])] = float(group["value"])
     return states
 
@@ -221,6 +230,11 @@ def collect(ours, kit, templates_ours, templates_kit):
         for table in ("rise_power", "fall_power"):
             add("input energy", f"{name} {table}", _power(our_pin).get_group(table),
                 _power(kit_pin).get_group(table))
+        if name == "D":
+            sums = [_edge_sum(pin, templates) for pin, templates in ((our_pin, templates_ours), (kit_pin, templates_kit))]
+            for point, value in sums[0].items():
+                where = ", ".join(f"{index:g}" for index in point)
+                found["D energy, rise plus fall"].append((f"D at {where}", _point(sums[1], point), value))
         for edge in ("rise", "fall"):
             attribute = f"{edge}_capacitance"
             ours_range, kit_range = _range(our_pin, f"{attribute}_range"), _range(kit_pin, f"{attribute}_range")
@@ -240,7 +254,7 @@ def collect(ours, kit, templates_ours, templates_kit):
 
 
 def error(kind, kit_value, value):
-    """Error of one point: a share of the kit's figure, or a difference in the table's unit."""
+    """Error of one point: a share of the kit's figure, or a difference in ns."""
     if kind.relative:
         if kit_value == 0:
             raise CharacteriseError(f"{kind.name}: the kit's figure is 0, so no share can be taken")
@@ -312,14 +326,15 @@ def kit_cell(path=None):
     raise CharacteriseError(f"{path} has no cell {KIT_CELL}")
 
 
-def calibrate(folder, jobs):
+def compare(folder, jobs):
+    """The kit latch's figures beside the kit's own, by kind (collect)."""
     corner = load_corners()[CORNER]
     start = time.monotonic()
     figures = measure(corner, folder, jobs)
     print(f"calibrate: benches in {time.monotonic() - start:.1f} s", flush=True)
     ours = latch_cell(figures, corner, 0.0, GRID, name=KIT_CELL)
     kit, kit_templates = kit_cell()
-    return judge(collect(ours, kit, {}, kit_templates))
+    return collect(ours, kit, {}, kit_templates)
 
 
 def _setup_run(task):
@@ -380,7 +395,7 @@ def main(argv=None):
         if args.shares:
             print(share_report(sweep_shares(args.shares, args.runs, args.jobs)))
             return 0
-        verdicts = calibrate(args.runs, args.jobs)
+        verdicts = judge(compare(args.runs, args.jobs))
     except CharacteriseError as error:
         print(f"calibrate: error: {error}", file=sys.stderr)
         return 1

@@ -298,18 +298,17 @@ def pulse_value(flat, slew_ns):
 
 # input capacitance and the energy of input edges that leave Q as it is
 def _window_charges(key, source, window, vdd, sign, to_middle):
-    """Charge that the source delivers less its settled current, and VDD's energy over the window.
-    The charge is taken up to to_middle, the input's 50% point, where that is given, else over
-    the whole window."""
+    """Charge that the source delivers less its settled current, taken up to to_middle (the input's
+    50% point) where that is given, else over the whole window; and VDD's energy over the window less
+    its settled power."""
     start, end = window
-    length = number(end - start)
     charge_end = to_middle if to_middle is not None else end
     return [*measure("integ", "charge", f"i({source}) from={number(start)} to={number(charge_end)}"),
             *measure("find", "rest", f"i({source}) at={number(end - 10e-12)}"),
             *measure("integ", "supply", f"i(vdd) from={number(start)} to={number(end)}"),
             *measure("find", "leak", f"i(vdd) at={number(end - 10e-12)}"),
             f"let pin_charge = {sign} * (charge - rest * {number(charge_end - start)})",
-            f"let energy = -{number(vdd)} * (supply - leak * {length})",
+            f"let energy = -{number(vdd)} * (supply - leak * {number(end - start)})",
             echo(f"{key}_charge", "pin_charge"), echo(f"{key}_energy", "energy")]
 
 
