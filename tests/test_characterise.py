@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ugmora.characterise import CharacteriseError, latch
-from ugmora.characterise.cells import area_um2, worst
+from ugmora.characterise.cells import area_um2, least, worst
 from ugmora.characterise.grid import Grid, ramp_ns
 from ugmora.characterise.netlist import check_netlist
 from ugmora.characterise.spice import Corner, load_corners, model_lines, ngspice, read_figures, run_deck
@@ -221,6 +221,16 @@ def test_worst_is_the_greatest_in_either_order(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(CharacteriseError, match="no values"):
         worst([])
+
+
+@pytest.mark.parametrize("values", [(1.0, 2.0), (2.0, 1.0)])
+def test_least_is_the_smallest_in_either_order(values):
+    assert least(values) == 1.0
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(CharacteriseError, match="no values"):
+        least([])
 
 
 def test_constraint_margin_is_toward_the_safe_side():

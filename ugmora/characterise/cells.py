@@ -148,10 +148,10 @@ def input_pin(name, figures, prefix, vdd, grid, extra=None, **extra_attributes):
     each = [_capacitances(figures, prefix, vdd / 2, index) for index in range(len(slews))]
     mean, rise, fall = each[slews.index(latch.CAPACITANCE_SLEW)]
     group = pin(name, "input", mean, rise, fall, max_transition=grid.slews[-1], **extra_attributes)
-    for name, position in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
+    for attribute, position in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
         low = least(values[position] for values in each)
         high = worst([*(values[position] for values in each), *([extra[position - 1]] if extra else [])])
-        group.attributes.append(Attribute(name, [figure(low), figure(high)]))
+        group.attributes.append(Attribute(attribute, [figure(low), figure(high)]))
     return group
 
 
