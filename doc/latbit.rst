@@ -101,11 +101,11 @@ Share  Points  Median of size (ps)  Worst (ps)
 0.3    32      4.7                  -25
 =====  ======  ===================  ==========
 
-Hold is searched the same way in a window of plus
-or minus 3 ns, and passes when Q keeps its old level. The closing edge moves
-no output, so hold has no delay to push out, and the capture rule fits the
-kit's hold tables within 9 ps. Each least passing offset gets a margin of
-2 ps plus 2% toward the safe side.
+Hold is searched the same way in a window of plus or minus 3 ns, and passes
+when Q keeps its old level. The closing edge moves no output, so hold has no
+delay to push out, and the capture rule fits the kit's hold tables within
+9 ps. Each least passing offset gets a margin of 2 ps plus 2% toward the safe
+side.
 
 The least pulse width of the enable is found over both written levels. The
 pulse ramps to the rail and back at its slew with a flat top between, and the
@@ -124,8 +124,8 @@ that reads ranges uses it for a write.
 
 An input's own energy is the energy from VDD, less leakage, while the input
 switches and Q stays: D with the latch closed, and the enable pair with D
-equal to Q. As in the kit's Liberty, only the supply counts, and the inputs'
-drivers are left to the pins' capacitance. D's pin carries the energy for
+equal to Q. Only the supply counts, as in Liberty's internal power, and the
+inputs' drivers are left to the pins' capacitance. D's pin carries the energy for
 each stored level under a ``when`` condition and, with no condition, the
 greater of the two, as the kit's pins do. The enable pair's energy is booked
 on GATE alone (next section). Each output arc carries the energy of its edge
