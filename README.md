@@ -141,7 +141,7 @@ specification and writes `build/lib/ugmora_tt_1p20V_25C.lib` and
 (`JOBS=N` sets the number of ngspice runs at once) and prints each bench as
 it finishes. The libraries take the kit's units, thresholds and index
 grids, and measure setup, pulse width, input capacitance, input energy and
-leakage by the kit's conventions: setup by a 27% push-out of the D to Q
+leakage by the kit's conventions: setup by the push-out of the D to Q
 delay, a least pulse width that reaches the rail, input capacitance as the
 charge up to the input's 50% point, an input's own energy booked on its pin
 and left out of the output arcs, and leakage from every source.
