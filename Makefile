@@ -8,6 +8,10 @@ FOOTER := ugm_tmfooter_hv_1
 LATCH := ugm_latbit_1
 CELLS := $(FOOTER) $(LATCH)
 
+# parameter sets the cells are built from: the footer's is the sizing loop's resolved set
+PARAMS_$(FOOTER) := params/resolved/$(FOOTER).toml
+PARAMS_$(LATCH) := params/$(LATCH).toml
+
 SPICE := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef)
@@ -21,7 +25,7 @@ COMMON := ugmora/kit.py ugmora/params.py
 JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all
-.PHONY: all venv schematic layout extract lib verilog views pictures bench block signoff unit test
+.PHONY: all venv schematic layout extract lib verilog views pictures size bench block signoff unit test
 
 all: schematic layout extract lib verilog
 
@@ -37,7 +41,7 @@ $(VENV_STAMP): requirements.txt
 schematic: $(SPICE)
 
 define schematic_rule
-cells/$(1)/$(1).spice: params/$(1).toml $(COMMON) ugmora/schematic.py | $(VENV_STAMP)
+cells/$(1)/$(1).spice: $(PARAMS_$(1)) $(COMMON) ugmora/schematic.py | $(VENV_STAMP)
 	$(RUN) -m ugmora.schematic $$< $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call schematic_rule,$(cell))))
@@ -45,10 +49,10 @@ $(foreach cell,$(CELLS),$(eval $(call schematic_rule,$(cell))))
 # layout and LEF, with no extraction (a fault's build uses this alone)
 layout: $(GDS) $(LEF)
 
-build/gds/$(FOOTER).gds: params/$(FOOTER).toml $(COMMON) ugmora/devices.py ugmora/footer_layout.py | $(VENV_STAMP)
+build/gds/$(FOOTER).gds: $(PARAMS_$(FOOTER)) $(COMMON) ugmora/devices.py ugmora/footer_layout.py | $(VENV_STAMP)
 	$(RUN) -m ugmora.footer_layout $< $@
 
-build/gds/$(LATCH).gds: params/$(LATCH).toml $(COMMON) ugmora/devices.py ugmora/latch_layout.py | $(VENV_STAMP)
+build/gds/$(LATCH).gds: $(PARAMS_$(LATCH)) $(COMMON) ugmora/devices.py ugmora/latch_layout.py | $(VENV_STAMP)
 	$(RUN) -m ugmora.latch_layout $< $@
 
 build/lef/%.lef: build/gds/%.gds ugmora/lef.py scripts/lef.tcl | $(VENV_STAMP)
@@ -66,8 +70,8 @@ $(foreach cell,$(CELLS),$(eval $(call extract_rule,$(cell))))
 # Liberty of every corner, characterised on the extracted netlists
 lib: $(LIBS)
 
-$(LIBS) &: $(EXTRACTED) $(GDS) $(wildcard ugmora/characterise/*.py) signoff/ugmora.limits.toml | $(VENV_STAMP)
-	$(RUN) -m ugmora.characterise --jobs $(JOBS) --out build/lib
+$(LIBS) &: $(EXTRACTED) $(GDS) $(wildcard ugmora/characterise/*.py) signoff/ugmora.limits.toml $(PARAMS_$(FOOTER)) | $(VENV_STAMP)
+	$(RUN) -m ugmora.characterise --jobs $(JOBS) --out build/lib --footer-params $(PARAMS_$(FOOTER))
 
 # Verilog models, generated from the committed typical library
 verilog: $(VERILOG)
@@ -86,11 +90,16 @@ pictures: $(GDS) scripts/cell_picture.py | $(VENV_STAMP)
 	$(RUN) scripts/cell_picture.py build/gds/$(FOOTER).gds doc/footer.png --width 560
 	$(RUN) scripts/cell_picture.py build/gds/$(LATCH).gds doc/latch.png --width 560
 
+# the sizing loop: MS's finger count, Q's load limit and the largest K, into the resolved set and
+# doc/sizing_steps.rst; not part of the build, which takes the committed resolved set
+size: build/extracted/$(LATCH).spice build/gds/$(LATCH).gds | $(VENV_STAMP)
+	$(RUN) -m ugmora.size params/$(FOOTER).toml
+
 # section benches of the footer at each corner, on their own; signoff runs them too
 BENCH_CORNERS := tt ss
 
 bench: $(EXTRACTED) | $(VENV_STAMP)
-	for corner in $(BENCH_CORNERS); do for bench in modes wakeup; do \
+	for corner in $(BENCH_CORNERS); do for bench in modes wakeup delay_loss; do \
 		$(RUN) -m ugmora.bench $$bench --corner $$corner || exit 1; done; done
 
 # routed latch array: netlist and footer places, the flow, then its standby, slow-corner and VVSS reports
@@ -104,8 +113,8 @@ SS_LIBS := $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(CURDIR)/lib/ugmora_ss
 
 block: $(BLOCK)/src/ugm_latch_array.v $(BLOCK)/standby.txt $(BLOCK)/timing_ss.rpt $(BLOCK)/vvss.txt
 
-$(BLOCK)/src/ugm_latch_array.v: params/ugm_latch_array.toml ugmora/block.py | $(VENV_STAMP)
-	$(RUN) -m ugmora.block $< --out $(BLOCK)/src
+$(BLOCK)/src/ugm_latch_array.v: params/ugm_latch_array.toml ugmora/block.py $(PARAMS_$(FOOTER)) | $(VENV_STAMP)
+	$(RUN) -m ugmora.block $< --footer-params $(PARAMS_$(FOOTER)) --out $(BLOCK)/src
 
 $(BLOCK_FINAL) &: $(BLOCK_GENERATED) $(BLOCK_FLOW) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).lef) $(GDS) lib/ugmora_tt_1p20V_25C.lib lib/ugmora_ss_1p08V_125C.lib
 	block/flow.sh $(BLOCK) $(JOBS)

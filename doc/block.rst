@@ -89,6 +89,9 @@ The generator refuses, with a message that names the limit:
 - a footer on an odd row, or on a row that leaves too few rows above or below
   it for its section,
 - a section of more bit cells than the footer serves (32),
+- a section of more bit slices than the cells that may switch at once on its
+  footer, the largest K in the footer's resolved set
+  (params/resolved/ugm_tmfooter_hv_1.toml, ``--footer-params``),
 - a column that is not a whole number of sites, or a section that reaches out
   of the core, or two sections that overlap,
 - a bit-slice pitch narrower than the bit cell.
@@ -219,8 +222,9 @@ and give Metal2 to Metal5 0.44 ohm/um at any width, which is right at the
 least width of 0.2 um but twice too high at the VVSS rule's 0.4 um. Most of
 each net's resistance is in its vias. This disagreement stands as a listed
 miss in tests/test_block.py and on the open list
-(brief:loop:sizing:vvss_wire_r), and the delay-loss bench must state which
-figure it takes for the section's VVSS wire.
+(brief:loop:sizing:vvss_wire_r). The delay-loss bench takes the extraction's
+greatest resistance to a far bit, 274.1 ohm, the greater figure
+(doc/sizing.rst).
 
 Sign-off
 --------

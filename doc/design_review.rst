@@ -44,8 +44,10 @@ inverter pairs on an hv footer), not from the project's cells.
      - serious
      - MS is sized on each cell's own footer-loaded operation: the latch
        bit's D-to-Q write, the register-file bit's RBL discharge.
-     - delay_loss bench and row. Brought by the sizing loop
-       (brief:loop:sizing).
+     - The delay_loss bench (doc/sizing.rst) runs the latch bit's D-to-Q
+       write, and signoff judges its row at tt and ss. With the sized footer
+       the loss is 3.62% at ss and 3.30% at tt. tests/test_delay_loss.py
+       compares its Q fall loss at ss with a hand model.
    * - P3
      - A signal that reaches every cell of a section switches all N cells on
        one footer. A CAM search with 32 compare stacks on VVSS takes 452 ps
@@ -54,9 +56,11 @@ inverter pairs on an hv footer), not from the project's cells.
      - No column line switches a stage whose sources are on VVSS. The latch
        bit has no input inverter on D, the CAM compare stack has its sources
        on VSS, and sections are sized for the K cells that switch together.
-     - delay_loss bench with K from the block, CAM bench. Brought by the
-       latch bit, sizing loop and CAM bit (brief:cell:ugm_latbit_1,
-       brief:loop:sizing, brief:cell:ugm_cambit_1).
+     - The latch bit has no input inverter (cells/ugm_latbit_1). The
+       delay_loss bench switches K = 2 cells, the block's, and
+       ``python -m ugmora.size`` finds the largest K (2 at ss), which the
+       block generator enforces (tests/test_block.py). The CAM bench comes
+       with brief:cell:ugm_cambit_1.
    * - P4
      - Critical charge over every node, value, mode, cell and corner is
        3,840 transients and 70 to 270 min with full sections, against a
@@ -87,7 +91,11 @@ inverter pairs on an hv footer), not from the project's cells.
      - serious
      - The footer sits in the middle of its section, and the section's VVSS
        wire with its vias is in every delay-loss bench.
-     - delay_loss bench. Brought by the sizing loop (brief:loop:sizing).
+     - The delay_loss bench puts the section's VVSS wire between the footer
+       and the written cells: the routed block's greatest resistance to a
+       far bit (274.1 ohm) as 8 RC sections, and the 26 ohm poly link
+       (doc/sizing.rst). tests/test_delay_loss.py fails a bench run without
+       the wire against the hand model.
    * - P7
      - The fault's build redraws and then extracts, and extraction refuses a
        layout that does not match its schematic, so a crash counts as no
@@ -150,7 +158,11 @@ under that part.
      - The default parameter set and the delay_loss bench use K = 2. Each
        footer's datasheet states the largest K it is sized for, and the
        block build fails when a section exceeds it.
-     - brief:loop:sizing:k_of_block
+     - None. The default set and the delay_loss bench use K = 2, the
+       resolved set holds the largest K (2), doc/footer.rst (Sections it
+       serves) states it, and ``python -m ugmora.block`` refuses a section
+       with more bit slices (tests/test_block.py,
+       test_section_within_the_footers_k).
    * - S4
      - The bit cells' Verilog, generated from Liberty alone, keeps its data
        through deep sleep, so a controller that lowers DROWSY by mistake or
@@ -457,7 +469,8 @@ A10 was found by the block's first flow run.
        A routed spine over each slice, or double-cut vias in the rule, and a
        delay-loss bench that takes the worst net, belong to the sizing loop.
      - brief:loop:sizing:vvss_wire_r; the "Narrow um" column of
-       ``python -m ugmora.vvss``.
+       ``python -m ugmora.vvss``. The delay_loss bench takes the worst net's
+       resistance to its farthest bit, by OpenRCX (doc/sizing.rst).
    * - A2
      - ``block/fastroute.tcl`` was never read by the flow, so the page's
        reason for it (a 30% capacity reduction) was false.
@@ -648,3 +661,42 @@ the ramp time; each output arc subtracts its own input's edge at the same
 slew; a grid without the capacitance slew gives the same D figure; and the
 lone-gate check fails at half and at twice the footer's figures, and also
 when its deck measures nothing.
+
+Review of the standby inputs, MS1 and the sizing loop
+-----------------------------------------------------
+
+After the latch bit and its Liberty landed, the plan was changed for the
+standby inputs, MS1 and the sizing loop, and one reviewer who had no part in
+the change ran decks of its own on the extracted footer and latch bit
+("Design review of the plan", Review of the standby inputs, MS1 and the
+sizing loop). The sizing loop's first step brings the cover of its first
+finding. The other three (PDP on MS1, word lines held high
+in deep sleep, wording) belong to the loop's second step and are added here
+when it lands (brief:loop:sizing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The delay-loss bench at the kit's middle grid load (64.8 fF on each
+       of two written Q, ss, first-cut footer) loses 12.2%, because the
+       output inverter discharges Q through VVSS. With one NAND2 input it
+       loses 0.8 to 2.6%. Sized at 64.8 fF MS would grow to 55 to 60 um;
+       sized at the small load with no load limit, the block's 5% late
+       derate is unsafe for loads that the Liberty still covers.
+     - serious
+     - MS is sized at the block's Q load (its read stage and wire), and Q's
+       max_capacitance in both libraries is the load at which the sized
+       footer loses 5%.
+     - ``python -m ugmora.size`` finds that load at ss and tt and keeps the
+       lesser (11.67 fF), the characteriser writes it as Q's
+       max_capacitance (tests/test_characterise.py checks both committed
+       libraries), and the block's slow-corner report fails on any
+       capacitance violation (doc/sizing.rst).
+

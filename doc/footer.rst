@@ -47,7 +47,7 @@ through MD2 in deep sleep, which turns MS fully off. The drowsy inverter makes
 DROWSY_N for MD2 and is always on.
 
 ======  ==============  ========  ========  ======  =================================
-Device  Model           Drain     Gate      Source  First-cut size (W / L, um)
+Device  Model           Drain     Gate      Source  Size (W / L, um)
 ======  ==============  ========  ========  ======  =================================
 MS      sg13_hv_nmos    VVSS      GS        VSS     16 / 0.45, 8 fingers of 2 um
 MS1     sg13_lv_pmos    GS        SLEEP     VDD     1 / 0.13
@@ -60,8 +60,25 @@ INVP    sg13_hv_pmos    DROWSY_N  DROWSY    VDD     0.3 / 0.40
 
 All NMOS bodies are on VSS and all PMOS bodies on VDD. MD1 and MD2 take one
 width, because Theorem 1 of the paper (Section 2.2) assumes W(MD1) = W(MD2).
-The sizes are first-cut values from params/ugm_tmfooter_hv_1.toml, which the
-sizing loop will replace.
+The sizes are those of the resolved set params/resolved/ugm_tmfooter_hv_1.toml,
+which the sizing loop writes from params/ugm_tmfooter_hv_1.toml (doc/sizing.rst).
+Its first step sized MS and kept 8 fingers of 2 um. MS1, MS2, MD1, MD2 and the
+inverter keep the input set's first-cut sizes until the loop's second step
+chooses MS1.
+
+Sections it serves
+------------------
+
+The footer is sized for a section of N = 32 ``ugm_latbit_1`` with its VVSS
+wire, of which at most 2 cells switch at once (K), each driving at most
+11.67 fF on Q. Within these, the footer slows the bit's write by at most 5% at
+tt and ss, the specification's delay_loss limit, and the block's 5% late
+derate on the bit cells holds. Three cells switching at once lose 5.48% at ss.
+The figures come from the resolved set params/resolved/ugm_tmfooter_hv_1.toml
+(``[sized]``), and doc/sizing.rst gives how the loop found them. The bit's
+Liberty gives Q the load limit as its ``max_capacitance``, and
+``python -m ugmora.block`` refuses a block whose sections have more bit
+slices than K.
 
 Placing the footer
 ------------------
@@ -294,7 +311,9 @@ the ``[[bench]]`` entries of signoff/ugmora.toml, on the netlists of
 ``python -m ugmora.bench modes --corner tt`` (or ``wakeup``, or ``ss``),
 which works on build/extracted and keeps its run folders under build/bench,
 and ``make bench`` runs both at both corners. Each takes about 6 s (modes) or
-11 s (wakeup) a corner on one core.
+11 s (wakeup) a corner on one core. A third bench, ``delay_loss``, measures
+how much the footer slows the bit's write; doc/sizing.rst describes it, and
+``make bench`` runs it too.
 
 The section is simulated as the measured bit and one instance that stands for
 the other 31, in which each device's m and each capacitor are multiplied by

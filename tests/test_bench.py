@@ -338,7 +338,7 @@ def test_wakeup_needs_every_start():
 # hand calculation
 def test_hand_calculation_paths():
     print("bench: deep-sleep paths of the default section by hand calculation")
-    footer = load(REPO / "params" / "ugm_tmfooter_hv_1.toml")
+    footer = load(REPO / "params" / "resolved" / "ugm_tmfooter_hv_1.toml")
     latch = load_latch(REPO / "params" / "ugm_latbit_1.toml")
     paths = deep_sleep(footer, latch, 32)
     assert paths["MS1 off"] == pytest.approx(42e-12)

@@ -50,7 +50,7 @@ def test_explicit_section_matches_the_m_form(tt, section, tt_modes):
 
 def test_deep_sleep_leakage_by_hand(tt_modes):
     print("bench: deep-sleep leakage at tt against the hand calculation over the section")
-    paths = deep_sleep(load(PARAMS / "ugm_tmfooter_hv_1.toml"), load_latch(PARAMS / "ugm_latbit_1.toml"), 32)
+    paths = deep_sleep(load(PARAMS / "resolved" / "ugm_tmfooter_hv_1.toml"), load_latch(PARAMS / "ugm_latbit_1.toml"), 32)
     for name, current in paths.items():
         print(f"bench: {name}: {current * 1e12:.2f} pA")
     hand = sum(paths.values()) * 1e9

@@ -93,6 +93,47 @@ def test_netlist_sections(array):
         assert len(re.findall(rf"\.VVSS\(vvss_{section}\)", text)) == 33
 
 
+RESOLVED = REPO / "params" / "resolved" / "ugm_tmfooter_hv_1.toml"
+
+
+def sized_footer(tmp_path, k_max, cell="ugm_tmfooter_hv_1", sized=True):
+    """A copy of the resolved footer set with another largest K, cell name or no [sized] table."""
+    text = RESOLVED.read_text()
+    text = re.sub(r"^k_max = \d+$", f"k_max = {k_max}", text, flags=re.M)
+    text = text.replace('cell = "ugm_tmfooter_hv_1"', f'cell = "{cell}"')
+    if not sized:
+        text = text.split("[sized]")[0]
+    path = tmp_path / "footer.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("k_max, passes", [(2, True), (3, True), (1, False)])
+def test_section_within_the_footers_k(tmp_path, k_max, passes):
+    print(f"block: 2 bit slices a section on a footer sized for at most {k_max} switching at once")
+    footer = sized_footer(tmp_path, k_max)
+    if passes:
+        assert block.read(PARAMS, footer).section_bits == 2
+    else:
+        with pytest.raises(block.BlockError, match="switches 2 cells on one footer at once, over the 1"):
+            block.read(PARAMS, footer)
+
+
+def test_footer_set_without_sizes_fails(tmp_path):
+    print("block: a footer set with no [sized] table, of another cell, or absent")
+    with pytest.raises(block.BlockError, match="has no \\[sized\\] table"):
+        block.read(PARAMS, sized_footer(tmp_path, 2, sized=False))
+    with pytest.raises(block.BlockError, match="sizes ugm_other_1, not the block's footer"):
+        block.read(PARAMS, sized_footer(tmp_path, 2, cell="ugm_other_1"))
+    with pytest.raises(block.BlockError, match="no such parameter file"):
+        block.read(PARAMS, tmp_path / "absent.toml")
+
+
+def test_committed_footer_set_allows_the_blocks_k(array):
+    print("block: the committed resolved set allows the block's two bit slices a section")
+    assert block.read(PARAMS, RESOLVED).section_bits == array.section_bits
+
+
 def test_committed_files_are_generated(array, tmp_path):
     print("block: block/ holds what the generator writes")
     for path in block.write(array, tmp_path):

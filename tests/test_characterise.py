@@ -1,5 +1,6 @@
 """Characteriser tests"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -288,3 +289,39 @@ def test_unbracketed_pulse_search_fails(monkeypatch, tmp_path):
     deck, keys = latch.pulse_width(TT, latch.own(EXTRACTED), Grid((0.0966,), (0.0234,), (0.0186,)))
     with pytest.raises(CharacteriseError, match="no figure for pulse_write_one_0"):
         run_deck(deck.text(), tmp_path, keys)
+
+
+# Q's load limit from the sizing loop
+def test_q_load_limit_from_the_resolved_set(tmp_path):
+    from ugmora.characterise.__main__ import RESOLVED, q_max_capacitance
+    limit = q_max_capacitance()
+    print(f"characterise: Q's max_capacitance {limit} pF from {RESOLVED.name}")
+    assert 0.001 < limit < 0.3
+    print("characterise: a footer set with no [sized] table, and none at all")
+    plain = tmp_path / "plain.toml"
+    plain.write_text(RESOLVED.read_text().split("[sized]")[0])
+    with pytest.raises(CharacteriseError, match="has no \\[sized\\] table"):
+        q_max_capacitance(plain)
+    with pytest.raises(CharacteriseError, match="no such parameter file"):
+        q_max_capacitance(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("limit", [0.001, 0.0005, 0.30001])
+def test_q_load_limit_outside_the_grid_fails(limit):
+    from ugmora.characterise.cells import latch_cell
+    print(f"characterise: Q's load limit {limit} pF against the grid's 0.001 to 0.3 pF")
+    with pytest.raises(CharacteriseError, match="is not above the grid's least load"):
+        latch_cell({latch.leakage_key(state): 1e-12 for state in latch.LEAKAGE_STATES},
+                   load_corners()["tt"], 16.33, q_max_capacitance=limit)
+
+
+def test_q_load_limit_in_the_committed_libraries():
+    from ugmora.characterise.__main__ import q_max_capacitance
+    limit = q_max_capacitance()
+    for path in sorted((REPO / "lib").glob("ugmora_*.lib")):
+        text = path.read_text()
+        start = text.index("cell (ugm_latbit_1)")
+        q = text.index("pin (Q)", start)
+        found = re.search(r"max_capacitance : ([\d.e-]+);", text[q:q + 400])
+        print(f"characterise: {path.name}: Q max_capacitance {found.group(1)} pF")
+        assert float(found.group(1)) == pytest.approx(limit)

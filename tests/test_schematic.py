@@ -11,6 +11,7 @@ from ugmora.schematic import footer_netlist, write_footer
 
 REPO = Path(__file__).resolve().parents[1]
 FOOTER = REPO / "params" / "ugm_tmfooter_hv_1.toml"
+RESOLVED = REPO / "params" / "resolved" / "ugm_tmfooter_hv_1.toml"
 NETLIST = REPO / "cells" / "ugm_tmfooter_hv_1" / "ugm_tmfooter_hv_1.spice"
 
 PORTS = ["SLEEP", "DROWSY", "VVSS", "VDD", "VSS"]
@@ -145,9 +146,9 @@ def test_footer_netlist():
 
 
 def test_committed_netlist_is_current():
-    print(f"schematic: {NETLIST.relative_to(REPO)} matches its parameters")
+    print(f"schematic: {NETLIST.relative_to(REPO)} matches the resolved set it is built from")
     assert NETLIST.is_file(), f"{NETLIST} is missing, run make schematic"
-    assert NETLIST.read_text() == footer_netlist(load(FOOTER))
+    assert NETLIST.read_text() == footer_netlist(load(RESOLVED))
 
 
 def test_netlist_follows_params(tmp_path):

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugmora import kit
+from ugmora import params as parameters
 from ugmora.verilog import source_name
 
 KEYS = ("design", "kit", "bit_cell", "footer", "read_stage", "words", "bits", "section_bits",
@@ -111,7 +112,22 @@ def _box(reader, key, value):
     return tuple(float(one) for one in value)
 
 
-def read(path):
+def footer_k_max(path, footer):
+    """The most cells that may switch at once on the footer, from the sizing loop's resolved set."""
+    try:
+        params = parameters.load(path)
+    except parameters.ParamError as error:
+        raise BlockError(str(error)) from None
+    if params.cell != footer:
+        raise BlockError(f"{path} sizes {params.cell}, not the block's footer {footer}")
+    if params.sized is None:
+        raise BlockError(f"{path} has no [sized] table; it is not a resolved set of python -m ugmora.size")
+    return params.sized.k_max
+
+
+def read(path, footer_params=None):
+    """The block's parameter set; with footer_params, the footer's resolved set, whose largest K
+    bounds the bit slices of a section."""
     path = Path(path)
 
     def fail(key, text):
@@ -150,6 +166,11 @@ def read(path):
     if words * section_bits > most:
         fail("section_bits", f"a section of {section_bits} bit slices of {words} words holds "
                              f"{words * section_bits} bit cells, over the {most} its footer serves")
+    if footer_params is not None:
+        k_max = footer_k_max(footer_params, data["footer"])
+        if section_bits > k_max:
+            fail("section_bits", f"a word write switches {section_bits} cells on one footer at once, over the "
+                                 f"{k_max} that the sized footer holds within the delay-loss limit ({footer_params})")
 
     # core on whole sites and rows
     floorplan = data["floorplan"]
@@ -320,9 +341,11 @@ def main():
     parser = argparse.ArgumentParser(description="write the latch array's netlist and footer places")
     parser.add_argument("params")
     parser.add_argument("--out", default="block")
+    parser.add_argument("--footer-params", default="params/resolved/ugm_tmfooter_hv_1.toml",
+                        help="the footer's resolved set, whose largest K bounds a section's bit slices")
     args = parser.parse_args()
     try:
-        block = read(args.params)
+        block = read(args.params, args.footer_params)
     except BlockError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

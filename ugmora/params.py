@@ -43,6 +43,15 @@ class Inverter:
 
 
 @dataclass(frozen=True)
+class Sized:
+    """What the sizing loop found for the footer, with its section of bit cells."""
+    k_max: int                   # most cells switching at once within the delay-loss limit at ss
+    q_max_capacitance_pf: float  # the bit's Q load at which the delay loss reaches the limit at ss
+    loss_ss_pct: float           # delay loss at ss with the block's K and Q load
+    loss_tt_pct: float
+
+
+@dataclass(frozen=True)
 class FooterParams:
     cell: str
     kit: str
@@ -52,6 +61,7 @@ class FooterParams:
     md: Device
     inverter: Inverter
     source: Path
+    sized: Sized = None
 
 
 @dataclass(frozen=True)
@@ -83,6 +93,9 @@ SECTION_KEYS = {
     "md": DEVICE_KEYS,
     "inverter": ("nmos_model", "pmos_model", "wn_um", "wp_um", "ln_um", "lp_um"),
 }
+# the table that a resolved set from the sizing loop adds
+SIZED = "sized"
+SIZED_KEYS = ("k_max", "q_max_capacitance_pf", "loss_ss_pct", "loss_tt_pct")
 
 # greatest sizes that the generators draw, um, with the reason; the least are the kit's
 FOOTER_GREATEST = {
@@ -230,10 +243,29 @@ class _Reader:
             self.fail("kit", f"{data['kit']!r} is not the kit of this project ({kit.KIT})")
         return cell
 
+    def sized(self, table):
+        if not isinstance(table, dict):
+            self.fail(SIZED, "must be a [section]")
+        self.check_names(table, SIZED_KEYS, f"{SIZED}.")
+        k_max = table["k_max"]
+        if isinstance(k_max, bool) or not isinstance(k_max, int) or k_max < 1:
+            self.fail(f"{SIZED}.k_max", f"{k_max!r} is not a whole number of at least 1")
+        figures = {}
+        for key in SIZED_KEYS[1:]:
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                self.fail(f"{SIZED}.{key}", f"{value!r} is not a number")
+            figures[key] = float(value)
+        if figures["q_max_capacitance_pf"] <= 0:
+            self.fail(f"{SIZED}.q_max_capacitance_pf", f"{figures['q_max_capacitance_pf']} pF is not positive")
+        return Sized(k_max=k_max, **figures)
+
     def read(self, data=None):
         data = self.load_toml() if data is None else data
 
-        # check names before values
+        # check names before values; a resolved set adds [sized]
+        sized = self.sized(data[SIZED]) if SIZED in data else None
+        data = {key: value for key, value in data.items() if key != SIZED}
         self.check_names(data, TOP_KEYS + SECTIONS, "")
         for section in SECTIONS:
             if not isinstance(data[section], dict):
@@ -253,6 +285,7 @@ class _Reader:
             md=Device(*self.device("md", data["md"], "nmos")),
             inverter=self.inverter(data["inverter"], "inverter", greatest),
             source=self.path,
+            sized=sized,
         )
 
     def read_latch(self, data=None):

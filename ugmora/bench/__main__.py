@@ -6,12 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-from ugmora.bench import BenchError, modes, wakeup
+from ugmora.bench import BenchError, delay, modes, wakeup
 from ugmora.bench.section import SECTION, read_section
 from ugmora.bench.spice import Setup
 
 REPO = Path(__file__).resolve().parents[2]
-BENCHES = {"modes": modes, "wakeup": wakeup}
+BENCHES = {"delay_loss": delay, "modes": modes, "wakeup": wakeup}
 
 
 def progress(text):

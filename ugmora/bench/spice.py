@@ -37,8 +37,9 @@ class Setup:
             raise BenchError(f"a corner figure from signoff is not a number ({error})") from None
 
     @classmethod
-    def standalone(cls, corner_name, folder, extracted=EXTRACTED):
-        """A setup of its own: the models of a corner of the specification and the extracted cells."""
+    def standalone(cls, corner_name, folder, extracted=EXTRACTED, footer=None):
+        """A setup of its own: the models of a corner of the specification and the extracted cells;
+        footer is another extracted footer netlist, as a step of the sizing loop draws."""
         try:
             corners = load_corners()
             if corner_name not in corners:
@@ -56,7 +57,7 @@ class Setup:
         netlist = folder / "cells.spice"
         parts = []
         for cell in (FOOTER, BIT):
-            path = Path(extracted) / f"{cell}.spice"
+            path = Path(footer) if cell == FOOTER and footer else Path(extracted) / f"{cell}.spice"
             if not path.is_file():
                 raise BenchError(f"no extracted netlist {path}; run `make extract`")
             parts.append(path.read_text())

@@ -155,7 +155,12 @@ def input_pin(name, figures, prefix, vdd, grid, extra=None, **extra_attributes):
     return group
 
 
-def latch_cell(figures, corner, area, grid=KIT, name=latch.CELL):
+def latch_cell(figures, corner, area, grid=KIT, name=latch.CELL, q_max_capacitance=None):
+    """The bit cell's group. q_max_capacitance (pF) bounds Q where the footer's delay loss reaches
+    its limit; the tables keep the kit's whole grid, so that they compare with the kit's cells."""
+    if q_max_capacitance is not None and not grid.loads[0] < q_max_capacitance <= grid.loads[-1]:
+        raise CharacteriseError(f"Q's load limit {q_max_capacitance} pF is not above the grid's least load "
+                                f"{grid.loads[0]} pF and within its greatest {grid.loads[-1]} pF")
     cell = Group("cell", [name])
     attributes(cell, area=area, dont_touch="true", dont_use="true")
 
@@ -176,7 +181,7 @@ def latch_cell(figures, corner, area, grid=KIT, name=latch.CELL):
 
     # output; each arc leaves out what its input's pin carries
     output = pin("Q", "output", function=EscapedString("IQ"), min_capacitance=grid.loads[0],
-                 max_capacitance=grid.loads[-1])
+                 max_capacitance=q_max_capacitance if q_max_capacitance is not None else grid.loads[-1])
     output.groups += [_delay_timing(figures, "dq", "D", "combinational", "positive_unate", grid),
                       _delay_timing(figures, "gq", "GATE", "rising_edge", "non_unate", grid),
                       _delay_timing(figures, "gq", "GATE_N", "falling_edge", "non_unate", grid),

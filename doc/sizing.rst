@@ -1,0 +1,181 @@
+Sizing the footer
+=================
+
+The sizing loop turns a footer's parameter set into a resolved set that the
+build uses. Its first step, described here, sizes the main switch MS against
+the delay that the footer adds to a bit cell's own operation. It also finds
+the greatest load that the bit cell's Q may drive and the most cells that may
+switch at once on one footer within the same limit. The second step, which
+chooses MS1's device and width for wakeup and deep-sleep leakage, is not built
+yet (brief:loop:sizing on the open list).
+
+Running the loop
+----------------
+
+You run the loop on a parameter set::
+
+    make size
+    # or
+    .venv/bin/python -m ugmora.size params/ugm_tmfooter_hv_1.toml
+
+It needs the extracted bit cell (``make extract``). The loop writes:
+
+* ``params/resolved/ugm_tmfooter_hv_1.toml``, the resolved set. Its header
+  names the generator and the input set. It holds the input set's tables with
+  the chosen MS, and a ``[sized]`` table with what the loop found.
+* ``doc/sizing_steps.rst``, the table of the steps below.
+
+The build takes the committed resolved set: ``make`` draws the footer from it,
+the characteriser reads Q's load limit from it, and the block generator reads
+its largest K. CI does not run the whole loop. It runs the delay_loss bench
+through signoff at tt and ss, and tests/test_size.py runs the loop on the two
+counts 4 and 8 and checks that it gives the committed set. After you change
+the resolved set, refresh the committed views with ``make views``.
+
+How it chooses
+--------------
+
+MS's finger count is bisected over the counts that the generator draws (4 to
+32, a multiple of 4). The finger width stays that of the input set (2 um), so
+MS's width is the count times 2 um. The loop tries the least count first, then
+the greatest, then halves the interval between a failing and a passing count,
+at most 5 steps for the 8 counts. Each step draws the footer in a run folder of
+its own under build/size/, extracts it with ``signoff extract`` (the
+configuration's ``views`` entry points it at that folder), and runs the
+delay_loss bench at ss and tt. A count passes when the loss at both corners is
+at most the specification's delay_loss limit of 5%, because the row binds at
+both. The least passing count is chosen. If no count passes, the loop stops
+with an error that gives the losses at both ends; it never falls back to the
+greatest count.
+
+With MS chosen, the loop finds two limits at each corner and keeps the lesser:
+
+* Q's load limit: the bare capacitance on each written Q (no read stage) at
+  which the loss reaches 5%. It doubles the load from the block's Q wire
+  capacitance until the loss is over the limit (at most 8 doublings), then
+  bisects to 2% (at most 8 halvings), and keeps the last passing load, rounded
+  down to 0.01 fF. Both libraries give it as ``max_capacitance`` on Q, so the
+  block's 5% late derate on the bit cells holds for every load that the timer
+  accepts (design review E1).
+* The largest K: counting up from one cell switching, the last count whose
+  loss at the block's Q load is within 5%. The block generator refuses a
+  section whose bit slices (K) exceed it (design review S3).
+
+The delay_loss bench
+--------------------
+
+``python -m ugmora.bench delay_loss`` runs on the extracted footer and bit
+cell, at the corner that signoff sets, or on its own with ``--corner``.
+signoff runs it at tt and ss as the ``[[bench]]`` entry ``delay_loss``, and
+the spec row delay_loss holds loss_pct to 5%.
+
+The operation is the latch bit's own write: D to Q while the latch is
+transparent (GATE high, GATE_N low). K = 2 cells switch at once, as a word
+write does in the block, where each section holds two bit slices. They stand
+at the far end of the section's VVSS wire. The other 30 cells hold a stored 1
+with the enable closed, as one instance with m = 30 in the middle of the wire.
+D falls and then rises as a ramp of the kit's middle grid slew, 0.3294 ns
+from 20 to 80%. A falling D discharges Q through the output NMOS, and a rising
+D discharges SN through the storage inverter's NMOS; both sources are on
+VVSS. The bench measures the delay from D at 50% to Q at 50% for each edge,
+once through the footer and the wire, and once with the cells' VVSS tied to
+VSS by a source (the reference, with no footer and no wire). loss_pct is the
+greater of the two edges' 100 x (delay through the footer / reference delay
+- 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part of the bench
+     - Value
+     - Where it comes from
+   * - Load on each written Q
+     - kit ``sg13g2_nand2_1`` input and 5.49 fF
+     - The block's first read stage on every Q, as the kit's transistor
+       netlist, and the greatest wire capacitance of the block's 128 Q nets
+       in its OpenRCX parasitics (6_final.spef, net q_3[9]).
+   * - VVSS wire to the far cells
+     - 274.1 ohm over 69.12 um, 8 RC sections
+     - The greatest resistance from a footer to its farthest bit cell in the
+       routed block (doc/block.rst, VVSS nets, vvss_0), spread over N/2 = 16
+       bit widths of 4.32 um. This is OpenRCX's figure, about 2.2 times the
+       typical hand calculation of that table, which the bench does not take
+       (brief:loop:sizing:vvss_wire_r).
+   * - Wire capacitance
+     - 0.1260 fF/um
+     - The greatest capacitance per routed um of the four VVSS nets (the same
+       table).
+   * - Poly link between the MS halves
+     - 26 ohm, in series with the whole switch
+     - The hand calculation of doc/footer.rst (Layout). The capacitance-only
+       extraction leaves it out. In series with the whole switch it stands
+       for a block that joins VVSS to one half only.
+
+Each transient ends with every Q back at VDD, and the bench fails if a Q
+ends more than 10% below it, if a delay is not positive, or if ngspice
+reports an error or leaves out a figure.
+
+Besides loss_pct the bench prints each edge's loss, the reference delays, the
+peak of VVSS at the far cells and the wire's resistance.
+
+The steps
+---------
+
+The steps below are from ``python -m ugmora.size
+params/ugm_tmfooter_hv_1.toml`` on the commit that added this page. Loss is
+at the block's Q load, K = 2. footer_share is the footer's area over that of
+32 latch bits (16.33 um2 each).
+
+.. include:: sizing_steps.rst
+
+The loop took 4 finger steps and chose 8 fingers (MS 16 um, as the first-cut
+set had), the least count within 5% at both corners: 3.62% at ss and 3.30% at
+tt. Four fingers lose 5.19% at ss. With 8 fingers:
+
+=================================  ========  ========  =====================
+Figure                             ss        tt        Kept
+=================================  ========  ========  =====================
+Q load at which the loss is 5%     11.67 fF  12.52 fF  11.67 fF, Q's
+                                                       max_capacitance
+Most cells switching at once       2         3         2 (K = 3 loses 5.48%
+                                                       at ss)
+=================================  ========  ========  =====================
+
+The block's Q nets stay well inside the load limit: the greatest carries
+5.49 fF of wire and a NAND2 input of 2.72 fF (the kit's slow library), 8.21 fF
+in all.
+
+The footer's area stays 61.69 um2, so footer_share is 0.118 and misses its
+goal of 0.1, which 4 fingers (0.090) would meet. The section's VVSS wire is the
+cause: with 32 fingers the loss is still 2.75% at ss, so the wire and the link
+alone (300 ohm) give about half of what 4 fingers lose. The bench takes
+OpenRCX's resistance, the greater; the typical hand calculation puts the wire
+at about 0.46 of it. The goal stands on the open list with this cause
+(ugmora:goals:footer_share, brief:loop:sizing:vvss_wire_r).
+
+The loop ran in about 10 minutes on 8 cores, the two corners of each step at
+once.
+
+A second method
+---------------
+
+tests/test_delay_loss.py compares the bench's loss on the Q fall at ss, on
+the built footer, with a hand model. The written cells' peak ground current
+in the reference run, through the footer's on-resistance (an operating point
+with 100 uA forced into VVSS) and the wire, lifts their ground at once. Q falls
+at 0.6 VDD over its 80 to 20% time, so it crosses 50% later by that lift over
+the slope. The model leaves out the VVSS capacitance, which takes part of the
+current, so it is an upper bound. The test requires the hand figure to be 1.0
+to 1.9 times the bench's. It also checks that the band fails the bench's
+figure doubled or halved, a bench run with no wire, and a hand model with no
+wire.
+
+On the built footer at ss (tests/test_delay_loss.py on the commit that added
+this page) the on-resistance is 642.9 ohm, the wire and link 300.1 ohm, the
+peak ground current of the two written cells 174.3 uA and Q's fall time
+74.0 ps. The hand model gives 5.38% against the bench's 3.37%, 1.60 times.
+The bench's figure doubled gives 0.80 and halved 3.19, and the bench run with
+no wire (2.07%) gives 2.60, all outside the band. A hand model that leaves out
+the wire gives 1.09, inside the band, because the upper bound's excess is as
+large as the wire's share; the test of it stands as a listed miss.

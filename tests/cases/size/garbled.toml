@@ -1,0 +1,3 @@
+# a limits file that is not TOML
+[[spec]
+name = "delay_loss"

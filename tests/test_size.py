@@ -1,0 +1,222 @@
+"""Sizing loop tests: the bisection, the load and K searches, the resolved set, and a short run"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ugmora import params as parameters
+from ugmora.size import (FINGER_STEPS, SizeError, largest_k, largest_passing_load, least_of, least_passing,
+                         legal_counts, loss_limit, toml_text)
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "size"
+RESOLVED = REPO / "params" / "resolved" / "ugm_tmfooter_hv_1.toml"
+COUNTS = legal_counts()
+
+
+class Counting:
+    """A loss function from a table that counts its calls."""
+
+    def __init__(self, table):
+        self.table = table
+        self.calls = []
+
+    def __call__(self, key):
+        self.calls.append(key)
+        return self.table(key) if callable(self.table) else self.table[key]
+
+
+# the finger bisection
+def test_legal_counts_are_the_generators():
+    print(f"size: legal counts {COUNTS}")
+    assert COUNTS == (4, 8, 12, 16, 20, 24, 28, 32)
+
+
+@pytest.mark.parametrize("limit_loss, chosen", [(4.9999, 12), (5.0, 12), (5.0001, 16)])
+def test_loss_at_the_limit(limit_loss, chosen):
+    print(f"size: 12 fingers lose {limit_loss}% against a 5% limit, so {chosen} is chosen")
+    table = {4: 9.0, 8: 7.0, 12: limit_loss, 16: 4.0, 20: 3.5, 24: 3.0, 28: 2.8, 32: 2.6}
+    loss = Counting(table)
+    assert least_passing(COUNTS, loss, 5.0)[0] == chosen
+    assert len(loss.calls) <= FINGER_STEPS
+
+
+@pytest.mark.parametrize("passing_from", COUNTS)
+def test_falling_losses_give_the_least_passing_count(passing_from):
+    print(f"size: losses falling with the count, the first passing at {passing_from}")
+    loss = Counting(lambda count: 4.0 + (passing_from - count) / 100)
+    chosen, losses = least_passing(COUNTS, loss, 4.0)
+    assert chosen == passing_from
+    assert len(loss.calls) <= FINGER_STEPS
+    assert len(set(loss.calls)) == len(loss.calls)
+    assert losses[chosen] <= 4.0
+
+
+def test_rising_losses_give_the_least_passing_count():
+    print("size: losses rising with the count: the least count passes and is chosen")
+    loss = Counting(lambda count: 1.0 + count / 10)
+    assert least_passing(COUNTS, loss, 5.0)[0] == 4
+    print("size: losses rising with the count: none passes, an error names both ends")
+    with pytest.raises(SizeError, match="no finger count from 4 to 32 holds the delay loss to 5%: 5.40% at 4 "
+                                        "and 8.20% at 32"):
+        least_passing(COUNTS, Counting(lambda count: 5.0 + count / 10), 5.0)
+
+
+def test_no_passing_count_is_an_error_not_the_largest():
+    print("size: no count passes: a clear error, not the largest count")
+    with pytest.raises(SizeError, match="no finger count from 4 to 32"):
+        least_passing(COUNTS, Counting(lambda count: 6.0 - count / 100), 5.0)
+
+
+def test_bisection_bounds():
+    print("size: an empty count list, too many counts for the step bound, a loss that is no number")
+    with pytest.raises(SizeError, match="no finger count to try"):
+        least_passing((), Counting({}), 5.0)
+    with pytest.raises(SizeError, match="need more than the 5 steps"):
+        least_passing(range(4, 44, 4), Counting(lambda count: 1.0), 5.0)
+    with pytest.raises(SizeError, match="the loss at 4 fingers is nan"):
+        least_passing(COUNTS, Counting(lambda count: math.nan), 5.0)
+
+
+# the load and K searches
+@pytest.mark.parametrize("slope", [0.5, 0.25])
+def test_load_search_stays_on_the_passing_side(slope):
+    print(f"size: loss {slope} % per fF against a 5% limit from 5.49 fF")
+    loss = Counting(lambda load: slope * load)
+    found = largest_passing_load(loss, 5.0, 5.49)
+    limit = 5.0 / slope
+    print(f"size: found {found:.4f} fF against {limit:g}")
+    assert limit / 1.02 <= found <= limit
+
+
+def test_load_search_errors():
+    print("size: a start over the limit, a loss that never reaches it, a search that cannot close")
+    with pytest.raises(SizeError, match="starting load 5.49 is over 5%"):
+        largest_passing_load(lambda load: 6.0, 5.0, 5.49)
+    with pytest.raises(SizeError, match="no load limit found in 8 doublings"):
+        largest_passing_load(lambda load: 1.0, 5.0, 5.49)
+    with pytest.raises(SizeError, match="did not close to 2% in 2 halvings"):
+        largest_passing_load(lambda load: load / 2, 5.0, 5.49, halvings=2)
+    with pytest.raises(SizeError, match="must be positive"):
+        largest_passing_load(lambda load: 1.0, 5.0, 0.0)
+
+
+def test_largest_k():
+    print("size: loss 2% a switching cell: at most 2 under 5%; just past and just under the limit")
+    assert largest_k(lambda k: 2.0 * k, 5.0, 31) == 2
+    assert largest_k(lambda k: {1: 2.0, 2: 4.9999, 3: 7.0}[k], 5.0, 31) == 2
+    assert largest_k(lambda k: {1: 2.0, 2: 5.0001}[k], 5.0, 31) == 1
+    assert largest_k(lambda k: 0.1, 5.0, 31) == 31
+    with pytest.raises(SizeError, match="one cell switching alone loses more than 5%"):
+        largest_k(lambda k: 5.5, 5.0, 31)
+
+
+@pytest.mark.parametrize("found, least", [({"ss": 9.4, "tt": 9.9}, 9.4), ({"ss": 9.9, "tt": 9.4}, 9.4),
+                                          ({"ss": 3, "tt": 2}, 2), ({"ss": 2, "tt": 3}, 2)])
+def test_least_over_the_corners(found, least):
+    print(f"size: least of {found}")
+    assert least_of(found) == least
+    with pytest.raises(SizeError, match="no corner"):
+        least_of({})
+
+
+# the limit and the resolved set
+def test_loss_limit_is_the_specifications():
+    print("size: the delay_loss limit of the limits file, and broken limits files")
+    assert loss_limit() == 5.0
+    with pytest.raises(SizeError, match="no limits file"):
+        loss_limit(CASES / "absent.toml")
+    with pytest.raises(SizeError, match="not valid TOML"):
+        loss_limit(CASES / "garbled.toml")
+    with pytest.raises(SizeError, match="one spec row delay_loss"):
+        loss_limit(CASES / "no_delay_loss.toml")
+
+
+def test_resolved_set_is_read(tmp_path):
+    print("size: the committed resolved set reads as a footer set with its [sized] table")
+    params = parameters.load(RESOLVED)
+    assert params.sized is not None
+    assert params.ms.fingers in COUNTS
+    assert params.sized.loss_ss_pct <= 5.0 and params.sized.loss_tt_pct <= 5.0
+    assert RESOLVED.read_text().startswith("# Generated by python -m ugmora.size from params/ugm_tmfooter_hv_1.toml")
+    print("size: written again by toml_text, it reads the same")
+    table = parameters.read_table(RESOLVED)
+    again = tmp_path / "again.toml"
+    again.write_text(toml_text(table, ["again"]))
+    assert parameters.load(again).sized == params.sized
+    assert parameters.load(again).ms == params.ms
+
+
+@pytest.mark.parametrize("change, key, message", [
+    ({"k_max": 0}, "sized.k_max", "is not a whole number of at least 1"),
+    ({"k_max": 2.5}, "sized.k_max", "is not a whole number"),
+    ({"q_max_capacitance_pf": "small"}, "sized.q_max_capacitance_pf", "is not a number"),
+    ({"q_max_capacitance_pf": -0.001}, "sized.q_max_capacitance_pf", "is not positive"),
+    ({"loss_ss_pct": math.nan}, "sized.loss_ss_pct", "is not a number"),
+    ({"extra": 1}, "sized.extra", "unknown key"),
+])
+def test_bad_sized_table_fails(tmp_path, change, key, message):
+    print(f"size: a resolved set with {change}")
+    table = parameters.read_table(RESOLVED)
+    table["sized"].update(change)
+    path = tmp_path / "bad.toml"
+    path.write_text(toml_text(table, ["bad"]))
+    with pytest.raises(parameters.ParamError, match=f"{key}: .*{message}"):
+        parameters.load(path)
+
+
+def test_missing_sized_key_fails(tmp_path):
+    table = parameters.read_table(RESOLVED)
+    del table["sized"]["k_max"]
+    path = tmp_path / "bad.toml"
+    path.write_text(toml_text(table, ["bad"]))
+    with pytest.raises(parameters.ParamError, match="sized.k_max: missing"):
+        parameters.load(path)
+
+
+# a short run of the loop
+@pytest.fixture(scope="module")
+def short_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("size")
+    command = [sys.executable, "-m", "ugmora.size", str(REPO / "params" / "ugm_tmfooter_hv_1.toml"),
+               "--counts", "4", "8", "--out", str(folder / "resolved.toml"), "--doc", str(folder / "steps.rst"),
+               "--folder", str(folder / "run")]
+    print(f"size: {' '.join(command[1:4])} --counts 4 8")
+    done = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    print(done.stdout[-3000:], done.stderr[-3000:])
+    assert done.returncode == 0
+    return folder, done.stdout
+
+
+def test_short_run_reproduces_the_resolved_set(short_run):
+    folder, _ = short_run
+    ours, committed = parameters.load(folder / "resolved.toml"), parameters.load(RESOLVED)
+    print(f"size: short run {ours.ms.fingers} fingers, {ours.sized}; committed {committed.ms.fingers}, "
+          f"{committed.sized}")
+    assert ours.ms == committed.ms
+    assert ours.sized.k_max == committed.sized.k_max
+    assert ours.sized.q_max_capacitance_pf == pytest.approx(committed.sized.q_max_capacitance_pf, rel=0.03)
+    assert ours.sized.loss_ss_pct == pytest.approx(committed.sized.loss_ss_pct, abs=0.05)
+    assert ours.sized.loss_tt_pct == pytest.approx(committed.sized.loss_tt_pct, abs=0.05)
+
+
+def test_short_run_prints_each_step(short_run):
+    folder, out = short_run
+    steps = [line for line in out.splitlines() if line.startswith("size: step")]
+    print("\n".join(steps))
+    assert len(steps) == 2
+    assert all("fingers, MS" in line and "loss" in line and "area" in line for line in steps)
+    table = (folder / "steps.rst").read_text()
+    assert table.startswith(".. Generated by python -m ugmora.size")
+    assert "chosen" in table and "over" in table
+
+
+def test_illegal_count_is_refused(tmp_path):
+    print("size: a count the generator does not draw")
+    done = subprocess.run([sys.executable, "-m", "ugmora.size", str(REPO / "params" / "ugm_tmfooter_hv_1.toml"),
+                           "--counts", "6", "--folder", str(tmp_path)], cwd=REPO, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "the generator does not draw 6 fingers" in done.stderr

@@ -20,7 +20,7 @@ Python environment in `.venv` with the pinned packages of `requirements.txt`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library from the default parameter sets in `params/`: schematic, layout (GDS), LEF and the extracted netlist, all under `build/` |
+| `make` | builds the library from the default parameter sets in `params/` (the footer from the sizing loop's resolved set in `params/resolved/`): schematic, layout (GDS), LEF and the extracted netlist, all under `build/` |
 | `make test` | builds the library and the routed block, runs the unit tests, then runs `signoff run signoff/ugmora.toml` whole, and fails when sign-off fails |
 
 Other targets:
@@ -31,7 +31,8 @@ Other targets:
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract` |
 | `make lib` | characterises the extracted cells at tt and ss into `build/lib/` |
 | `make verilog` | writes the Verilog models from `lib/ugmora_tt_1p20V_25C.lib` into `build/verilog/` |
-| `make bench` | runs the footer's section benches `modes` and `wakeup` at tt and ss on the extracted netlists and prints their figures (doc/footer.rst, Benches) |
+| `make bench` | runs the footer's section benches `modes`, `wakeup` and `delay_loss` at tt and ss on the extracted netlists and prints their figures (doc/footer.rst, Benches; doc/sizing.rst) |
+| `make size` | runs the sizing loop on `params/ugm_tmfooter_hv_1.toml` and writes the resolved set `params/resolved/ugm_tmfooter_hv_1.toml` and `doc/sizing_steps.rst` (doc/sizing.rst) |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones and writes `cells/CELL/CELL.v` from them |
 | `make pictures` | draws `doc/footer.png` and `doc/latch.png` from the built GDS with `scripts/cell_picture.py` |
 | `make block` | places and routes the latch array `ugm_latch_array` with OpenROAD-flow-scripts under `build/block/`, then checks its standby levels and writes its slow-corner timing and VVSS reports (doc/block.rst) |
@@ -63,10 +64,10 @@ you may add only rows whose reason starts with `tool:`.
 
 | Path | Contents |
 |---|---|
-| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, section benches, Verilog writer, datasheet table |
+| `ugmora/` | the Python package: parameter reader, schematic writer, PCell placement, layout generators, LEF writer, characteriser, section benches, sizing loop, Verilog writer, datasheet table |
 | `tech/` | the lclayout technology file for SG13G2 |
 | `scripts/` | Magic Tcl scripts, and the KLayout scripts that draw the pictures of the cells and of the routed block |
-| `params/` | parameter sets of the cells and of the routed block |
+| `params/` | parameter sets of the cells and of the routed block; `params/resolved/` holds the sizing loop's resolved sets, which the build uses |
 | `block/` | the routed block: flow configuration, constraints, OpenROAD scripts, and the netlist and fixed places that `python -m ugmora.block` writes |
 | `cells/CELL/` | committed views: `CELL.spice` (generated from the parameters, never from the layout), `CELL.lef` and `CELL.v` |
 | `lib/` | committed Liberty, one library a corner |
@@ -170,6 +171,19 @@ both at tt and ss as `[[bench]]` commands, and its logic check passes the
 footer only when every binding row of `modes` is met. With `--corner tt`
 either runs on its own on `build/extracted`. doc/footer.rst gives the method
 and the figures.
+
+## Sizing loop
+
+`python -m ugmora.size params/ugm_tmfooter_hv_1.toml` sizes the footer's
+main switch MS: it bisects MS's finger count until the delay that the footer
+adds to the latch bit's write (`python -m ugmora.bench delay_loss`, with two
+cells switching at the far end of the section's VVSS wire) is within the
+specification's 5% at ss and tt. It then finds the load on Q and the number
+of cells switching at once at which the loss reaches 5%, and writes them with
+the chosen MS into the resolved set. The Liberty gives Q that load as its
+`max_capacitance`, and the block generator refuses a section with more cells
+switching at once. doc/sizing.rst gives the method, the steps and the
+figures.
 
 ## Routed block
 
