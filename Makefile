@@ -110,6 +110,8 @@ BLOCK_FLOW := block/config.mk block/constraint.sdc block/flow.sh $(wildcard bloc
 BLOCK_FINAL := $(foreach view,odb gds v def spef sdc,$(BLOCK_RESULTS)/6_final.$(view))
 KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
 SS_LIBS := $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(CURDIR)/lib/ugmora_ss_1p08V_125C.lib
+# the least D slew that the footer's sizing holds for, from its resolved set
+D_SLEW_MIN = $(shell sed -n 's/^d_slew_min_ns = //p' $(PARAMS_$(FOOTER)))
 
 block: $(BLOCK)/src/ugm_latch_array.v $(BLOCK)/standby.txt $(BLOCK)/timing_ss.rpt $(BLOCK)/vvss.txt
 
@@ -124,9 +126,9 @@ $(BLOCK)/standby.txt: $(BLOCK_RESULTS)/6_final.v ugmora/standby.py lib/ugmora_tt
 	mv $@.tmp $@
 	tail -n 1 $@
 
-$(BLOCK)/timing_ss.rpt: $(BLOCK_FINAL) block/timing_ss.tcl
+$(BLOCK)/timing_ss.rpt: $(BLOCK_FINAL) block/timing_ss.tcl $(PARAMS_$(FOOTER))
 	UGM_ODB=$(BLOCK_RESULTS)/6_final.odb UGM_SDC=$(BLOCK_RESULTS)/6_final.sdc UGM_SPEF=$(BLOCK_RESULTS)/6_final.spef \
-	UGM_LIBS="$(SS_LIBS)" openroad -exit -no_init block/timing_ss.tcl > $@.tmp 2>&1 || { tail -n 20 $@.tmp; exit 1; }
+	UGM_LIBS="$(SS_LIBS)" UGM_D_SLEW_MIN="$(D_SLEW_MIN)" openroad -exit -no_init block/timing_ss.tcl > $@.tmp 2>&1 || { tail -n 20 $@.tmp; exit 1; }
 	mv $@.tmp $@
 	grep '^timing_ss:' $@
 

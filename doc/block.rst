@@ -145,7 +145,10 @@ pins.
 ORFS times the block with the typical libraries. ``block/timing_ss.tcl``
 times the routed block again with the kit's and the project's ss libraries
 and the block's parasitics, and the build stops on a negative setup or hold
-slack, or on any slew, capacitance or fanout violation there. The check of
+slack, or on any slew, capacitance or fanout violation there. It also stops
+when a bit cell's D slew in the max analysis is under the floor that the
+footer is sized for (0.25 ns, ``d_slew_min_ns`` of the footer's resolved set,
+doc/sizing.rst). The check of
 the word line drivers' clock gating that OpenSTA infers pairs the launch
 with the previous cycle's clock edge, so it does not measure the race between
 the address and the driver's clock edge (design review A3).

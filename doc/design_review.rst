@@ -46,7 +46,7 @@ inverter pairs on an hv footer), not from the project's cells.
        bit's D-to-Q write, the register-file bit's RBL discharge.
      - The delay_loss bench (doc/sizing.rst) runs the latch bit's D-to-Q
        write, and signoff judges its row at tt and ss. With the sized footer
-       the loss is 3.62% at ss and 3.30% at tt. tests/test_delay_loss.py
+       the loss is 4.33% at ss and 4.05% at tt. tests/test_delay_loss.py
        compares its Q fall loss at ss with a hand model.
    * - P3
      - A signal that reaches every cell of a section switches all N cells on
@@ -58,7 +58,7 @@ inverter pairs on an hv footer), not from the project's cells.
        on VSS, and sections are sized for the K cells that switch together.
      - The latch bit has no input inverter (cells/ugm_latbit_1). The
        delay_loss bench switches K = 2 cells, the block's, and
-       ``python -m ugmora.size`` finds the largest K (2 at ss), which the
+       ``python -m ugmora.size`` finds the largest K (2 at ss and tt), which the
        block generator enforces (tests/test_block.py). The CAM bench comes
        with brief:cell:ugm_cambit_1.
    * - P4
@@ -695,8 +695,100 @@ when it lands (brief:loop:sizing).
        max_capacitance in both libraries is the load at which the sized
        footer loses 5%.
      - ``python -m ugmora.size`` finds that load at ss and tt and keeps the
-       lesser (11.67 fF), the characteriser writes it as Q's
+       lesser (9.09 fF), the characteriser writes it as Q's
        max_capacitance (tests/test_characterise.py checks both committed
        libraries), and the block's slow-corner report fails on any
        capacitance violation (doc/sizing.rst).
 
+
+Review of the sizing loop's first step
+--------------------------------------
+
+The delay_loss bench, the sizing loop and the load and K limits were reviewed
+by one reviewer who had no part in them and got the issue, the plan and the
+change at commit 5368779. The reviewer ran the bench with its figures varied,
+the routed block through OpenSTA, and the loop's tests on a copy with an
+edited input set. The change was then mended as below, and every figure on
+doc/sizing.rst comes from the mended loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 5% derate held only at the bench's D slew of 0.3294 ns. The
+       routed block's D slews at ss reach down to 0.288 ns, where the
+       largest load that the timer accepted lost 5.02% at ss, and the
+       Liberty bounds D's slew from above only (0.0966 ns lost 5.90%).
+     - serious
+     - The bench also runs a D slew floor of 0.25 ns and takes the worse,
+       the load and K searches run at the floor, and
+       ``block/timing_ss.tcl`` fails a bit cell's D faster than the floor
+       in the max analysis.
+     - delay_loss bench (loss_floor_slew_pct); tests/test_block.py,
+       test_slow_corner_report_fails_on_a_fast_d.
+   * - R2
+     - The hand model was called an upper bound, but its ratio to the bench
+       is 0.93 on 32 fingers and 2.92 on 4, and at ss it did not catch a
+       hand model without the wire (1.09, inside the band).
+     - moderate
+     - The claim is gone, and the comparison runs at tt as well as ss.
+     - tests/test_delay_loss.py at both corners (doc/sizing.rst, A second
+       method).
+   * - R3
+     - A change to the input set's MS1, MS2, MD or inverter never reached
+       the resolved set that the build uses, and the loop's test compared
+       only MS and [sized].
+     - moderate
+     - A test holds the resolved set equal to its input set but for MS's
+       fingers and width and [sized], and the short run compares every
+       table.
+     - tests/test_size.py, test_resolved_set_follows_its_input and
+       test_short_run_reproduces_the_resolved_set.
+   * - R4
+     - All 30 holding cells stood at the wire's middle, though half of the
+       section lies beyond the footer. Placed as 16 at the footer and 14
+       along the wire, the loss at tt rose from 3.30 to 3.66%.
+     - minor
+     - The bench places the holding cells so.
+     - ugmora/bench/delay.py (holders); tests/test_delay_loss.py,
+       test_holders_fill_the_section.
+   * - R5
+     - The poly link in series with the whole switch counts about 20 ohm
+       too much, because even a block that joins one half leaves the
+       other half's current alone to cross it.
+     - minor, safe side
+     - Kept as a bound, and called one.
+     - doc/sizing.rst (The delay_loss bench).
+   * - R6
+     - The documents gave Q's limit as 11.67 fF, the files 0.01166 pF.
+     - minor
+     - The documents quote the rounded figure of the resolved set.
+     - doc/sizing.rst, doc/footer.rst, doc/latbit.rst.
+   * - R7
+     - The steps table marked a count "over" from ss alone.
+     - minor
+     - Either corner over the limit marks it.
+     - tests/test_size.py, test_steps_table_marks_a_count_over_at_either_corner.
+   * - R8
+     - ``python -m ugmora.bench delay_loss --explicit`` ran the lumped deck.
+     - minor
+     - The option is refused for delay_loss.
+     - tests/test_delay_loss.py, test_explicit_section_is_refused.
+   * - R9
+     - The wire's length of 16 bit widths is not the routed section's
+       shape, which is two columns.
+     - minor
+     - The page says that the length only spreads the extracted resistance
+       and sets the wire's capacitance.
+     - doc/sizing.rst (The delay_loss bench).
+
+Also run by the reviewer and found to hold: the loss moves by under 0.01
+point with a 0.1 ps or a 5 ps time step and with 4 to 32 ladder sections; a
+stored 0 loses less than a stored 1; the Q wire figure matches the SPEF; and
+the block generator refuses a footer set whose largest K is 1.

@@ -52,15 +52,17 @@ for the same reason.
 Q's load limit
 --------------
 
-Q drives at most 0.01166 pF (``max_capacitance`` in both libraries), against
+Q drives at most 0.00909 pF (``max_capacitance`` in both libraries), against
 the kit latch's 0.3 pF. The limit is not the cell's own: it is the load at
 which the sized footer, with two cells switching at once at the far end of a
 32-bit section, slows the write by the specification's 5% (delay_loss), the
-derate that a block's constraints put on the bit cells (doc/sizing.rst). The
-block's read stage and its wire load Q with at most 8.21 fF. The timer refuses
-a greater load, so let Q drive one read stage close by. The delay and power
-tables keep the kit's whole grid of loads, so that they compare with the kit's
-cells point by point, as the table above does at 0.0648 pF, above the limit.
+derate that a block's constraints put on the bit cells (doc/sizing.rst). It
+holds for D slews of 0.25 ns or more, which the block's slow-corner report
+checks. The block's read stage and its wire load Q with at most 8.21 fF. The
+timer refuses a greater load, so let Q drive one read stage close by. The
+delay and power tables keep the kit's whole grid of loads, so that they
+compare with the kit's cells point by point, as the table above does at 0.0648
+pF, above the limit.
 
 Characterisation
 ----------------

@@ -44,22 +44,25 @@ its own under build/size/, extracts it with ``signoff extract`` (the
 configuration's ``views`` entry points it at that folder), and runs the
 delay_loss bench at ss and tt. A count passes when the loss at both corners is
 at most the specification's delay_loss limit of 5%, because the row binds at
-both. The least passing count is chosen. If no count passes, the loop stops
+both. The least passing count is chosen, and the steps table marks a count
+"over" when either corner is over the limit. If no count passes, the loop stops
 with an error that gives the losses at both ends; it never falls back to the
 greatest count.
 
 With MS chosen, the loop finds two limits at each corner and keeps the lesser:
 
 * Q's load limit: the bare capacitance on each written Q (no read stage) at
-  which the loss reaches 5%. It doubles the load from the block's Q wire
-  capacitance until the loss is over the limit (at most 8 doublings), then
-  bisects to 2% (at most 8 halvings), and keeps the last passing load, rounded
-  down to 0.01 fF. Both libraries give it as ``max_capacitance`` on Q, so the
-  block's 5% late derate on the bit cells holds for every load that the timer
-  accepts (design review E1).
+  which the loss at the D slew floor reaches 5%. It doubles the load from the
+  block's Q wire capacitance until the loss is over the limit (at most 8
+  doublings), then bisects to 2% (at most 8 halvings), and keeps the last
+  passing load, rounded down to 0.01 fF. Both libraries give it as
+  ``max_capacitance`` on Q, so the block's 5% late derate on the bit cells
+  holds for every load that the timer accepts, with D no faster than the
+  floor (design review E1).
 * The largest K: counting up from one cell switching, the last count whose
-  loss at the block's Q load is within 5%. The block generator refuses a
-  section whose bit slices (K) exceed it (design review S3).
+  loss at the block's Q load and the D slew floor is within 5%, at most the
+  16 cells on one side of the footer. The block generator refuses a section
+  whose bit slices (K) exceed it (design review S3).
 
 The delay_loss bench
 --------------------
@@ -72,16 +75,30 @@ the spec row delay_loss holds loss_pct to 5%.
 The operation is the latch bit's own write: D to Q while the latch is
 transparent (GATE high, GATE_N low). K = 2 cells switch at once, as a word
 write does in the block, where each section holds two bit slices. They stand
-at the far end of the section's VVSS wire. The other 30 cells hold a stored 1
-with the enable closed, as one instance with m = 30 in the middle of the wire.
-D falls and then rises as a ramp of the kit's middle grid slew, 0.3294 ns
-from 20 to 80%. A falling D discharges Q through the output NMOS, and a rising
-D discharges SN through the storage inverter's NMOS; both sources are on
-VVSS. The bench measures the delay from D at 50% to Q at 50% for each edge,
-once through the footer and the wire, and once with the cells' VVSS tied to
-VSS by a source (the reference, with no footer and no wire). loss_pct is the
-greater of the two edges' 100 x (delay through the footer / reference delay
-- 1).
+at the far end of the section's VVSS wire, on one side of the footer. The
+other 30 cells hold a stored 1 with the enable closed: the 16 on the far side
+of the footer at its VVSS pin, and the other 14 spread along the wire, two at
+each inner node of the ladder. Each group is one instance with its count as
+m. A stored 1 is the worse: with a stored 0 the loss at ss is about 1 point
+lower.
+
+D falls and then rises as a straight ramp. A falling D discharges Q through
+the output NMOS, and a rising D discharges SN through the storage inverter's
+NMOS; both sources are on VVSS. The bench measures the delay from D at 50% to
+Q at 50% for each edge, once through the footer and the wire, and once with
+the cells' VVSS tied to VSS by a source (the reference, with no footer and no
+wire). The loss of an edge is 100 x (delay through the footer / reference
+delay - 1).
+
+A faster D loses more, because the reference delay shrinks while the VVSS
+bump does not. So the bench runs two D slews (20 to 80%): the kit's middle
+grid point, 0.3294 ns, and a floor of 0.25 ns. loss_pct is the greatest loss
+over both edges and both slews. The floor stands below the least D slew of
+the routed block, 0.288 ns at ss in the max analysis, where the 5% late
+derate applies. ``block/timing_ss.tcl`` fails a block in which a bit cell's D
+is faster than the floor (the resolved set's ``d_slew_min_ns``). Note that
+the min analysis sees D slews of about 0.1 ns, from SLEEP edges through the D
+drivers while no word is written, and the derate does not apply to it.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +118,9 @@ greater of the two edges' 100 x (delay through the footer / reference delay
        routed block (doc/block.rst, VVSS nets, vvss_0), spread over N/2 = 16
        bit widths of 4.32 um. This is OpenRCX's figure, about 2.2 times the
        typical hand calculation of that table, which the bench does not take
-       (brief:loop:sizing:vvss_wire_r).
+       (brief:loop:sizing:vvss_wire_r). The routed section is two columns,
+       not a row, so the length serves only to spread this resistance and
+       to set the wire's capacitance.
    * - Wire capacitance
      - 0.1260 fF/um
      - The greatest capacitance per routed um of the four VVSS nets (the same
@@ -109,15 +128,17 @@ greater of the two edges' 100 x (delay through the footer / reference delay
    * - Poly link between the MS halves
      - 26 ohm, in series with the whole switch
      - The hand calculation of doc/footer.rst (Layout). The capacitance-only
-       extraction leaves it out. In series with the whole switch it stands
-       for a block that joins VVSS to one half only.
+       extraction leaves it out. In series with the whole switch it is a
+       bound: even where a block joins VVSS to one half, only the other
+       half's current crosses it, about 6.5 ohm in effect.
 
 Each transient ends with every Q back at VDD, and the bench fails if a Q
 ends more than 10% below it, if a delay is not positive, or if ngspice
 reports an error or leaves out a figure.
 
-Besides loss_pct the bench prints each edge's loss, the reference delays, the
-peak of VVSS at the far cells and the wire's resistance.
+Besides loss_pct the bench prints the loss at each slew, each edge's loss,
+the reference delays at the kit's slew, the peak of VVSS at the far cells and
+the wire's resistance.
 
 The steps
 ---------
@@ -130,52 +151,63 @@ at the block's Q load, K = 2. footer_share is the footer's area over that of
 .. include:: sizing_steps.rst
 
 The loop took 4 finger steps and chose 8 fingers (MS 16 um, as the first-cut
-set had), the least count within 5% at both corners: 3.62% at ss and 3.30% at
-tt. Four fingers lose 5.19% at ss. With 8 fingers:
+set had), the least count within 5% at both corners: 4.33% at ss and 4.05% at
+tt, both at the D slew floor (3.72% and 3.66% at the kit's slew). Four
+fingers lose 6.04% at ss. With 8 fingers:
 
-=================================  ========  ========  =====================
-Figure                             ss        tt        Kept
-=================================  ========  ========  =====================
-Q load at which the loss is 5%     11.67 fF  12.52 fF  11.67 fF, Q's
-                                                       max_capacitance
-Most cells switching at once       2         3         2 (K = 3 loses 5.48%
-                                                       at ss)
-=================================  ========  ========  =====================
+=================================  =======  =======  =========================
+Figure                             ss       tt       Kept
+=================================  =======  =======  =========================
+Q load at which the loss is 5%     9.09 fF  9.78 fF  9.09 fF, Q's
+                                                     max_capacitance
+Most cells switching at once       2        2        2 (K = 3 loses 6.53% at
+                                                     ss and 6.01% at tt)
+=================================  =======  =======  =========================
 
-The block's Q nets stay well inside the load limit: the greatest carries
-5.49 fF of wire and a NAND2 input of 2.72 fF (the kit's slow library), 8.21 fF
-in all.
+The block's Q nets stay inside the load limit: the greatest carries 5.49 fF
+of wire and a NAND2 input of 2.72 fF (the kit's slow library), 8.21 fF in
+all.
 
 The footer's area stays 61.69 um2, so footer_share is 0.118 and misses its
 goal of 0.1, which 4 fingers (0.090) would meet. The section's VVSS wire is the
-cause: with 32 fingers the loss is still 2.75% at ss, so the wire and the link
-alone (300 ohm) give about half of what 4 fingers lose. The bench takes
+cause: with 32 fingers the loss is still 3.47% at ss, so the wire and the link
+alone (300 ohm) give more than half of what 4 fingers lose. The bench takes
 OpenRCX's resistance, the greater; the typical hand calculation puts the wire
 at about 0.46 of it. The goal stands on the open list with this cause
 (ugmora:goals:footer_share, brief:loop:sizing:vvss_wire_r).
 
-The loop ran in about 10 minutes on 8 cores, the two corners of each step at
+The loop ran in about 9 minutes on 8 cores, the two corners of each step at
 once.
 
 A second method
 ---------------
 
-tests/test_delay_loss.py compares the bench's loss on the Q fall at ss, on
-the built footer, with a hand model. The written cells' peak ground current
-in the reference run, through the footer's on-resistance (an operating point
-with 100 uA forced into VVSS) and the wire, lifts their ground at once. Q falls
-at 0.6 VDD over its 80 to 20% time, so it crosses 50% later by that lift over
-the slope. The model leaves out the VVSS capacitance, which takes part of the
-current, so it is an upper bound. The test requires the hand figure to be 1.0
-to 1.9 times the bench's. It also checks that the band fails the bench's
-figure doubled or halved, a bench run with no wire, and a hand model with no
-wire.
+tests/test_delay_loss.py compares the bench's loss on the Q fall with a hand
+model, on the built footer at ss and tt and the kit's D slew. The written
+cells' peak ground current in the reference run, through the footer's
+on-resistance (an operating point with 100 uA forced into VVSS) and the wire,
+lifts their ground at once. Q falls at 0.6 VDD over its 80 to 20% time, so it
+crosses 50% later by that lift over the slope. The model leaves out the VVSS
+capacitance, which takes part of the current. The test requires the hand
+figure to be 1.0 to 1.9 times the bench's. It also checks that the band fails
+the bench's figure doubled or halved, a bench run with no wire, and a hand
+model with no wire. The test printed these figures on the commit that last
+changed this page:
 
-On the built footer at ss (tests/test_delay_loss.py on the commit that added
-this page) the on-resistance is 642.9 ohm, the wire and link 300.1 ohm, the
-peak ground current of the two written cells 174.3 uA and Q's fall time
-74.0 ps. The hand model gives 5.38% against the bench's 3.37%, 1.60 times.
-The bench's figure doubled gives 0.80 and halved 3.19, and the bench run with
-no wire (2.07%) gives 2.60, all outside the band. A hand model that leaves out
-the wire gives 1.09, inside the band, because the upper bound's excess is as
-large as the wire's share; the test of it stands as a listed miss.
+==============================================  ==========  ==========
+Figure                                          ss          tt
+==============================================  ==========  ==========
+Footer on-resistance (ohm)                      642.9       278.6
+Peak ground current of the written cells (uA)   174.3       313.7
+Q fall time, 80 to 20% (ps)                     74.0        47.4
+Hand model (%)                                  5.38        4.41
+Bench, Q fall (%)                               3.70        3.66
+Hand over bench                                 1.45        1.21
+The same, bench doubled and halved              0.73, 2.91  0.60, 2.41
+The same, bench with no wire                    2.60        2.88
+The same, hand model with no wire               0.99        0.58
+==============================================  ==========  ==========
+
+The wire and link are 300.1 ohm at both corners. Every planted case falls
+outside the band. Note that the hand model with no wire at ss stands just
+under the band's lower end.

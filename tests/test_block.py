@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from ugmora import block, kit, standby, vvss
+from ugmora.params import load
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "block"
@@ -165,11 +166,38 @@ def test_routed_vvss_resistance_against_hand_calculation():
     assert all(row.in_band for row in rows), [(row.net, round(row.ratio, 3)) for row in rows]
 
 
-def slow_corner(sdc):
+def test_delay_loss_bench_takes_the_blocks_worst_figures(array):
+    print("block: the delay_loss bench's K, VVSS wire and Q wire against the routed block")
+    from ugmora.bench import delay
+    spef = vvss.read_spef(RESULTS / "6_final.spef")
+    design = vvss.read_def(RESULTS / "6_final.def")
+    tech = vvss.read_tech(vvss.tech_lef())
+    rows = [vvss.net_row(spef, design, tech, name) for name in vvss.vvss_nets(spef)]
+    q_nets = [net for net in spef.nets.values()
+              if any(connection.cell == "ugm_latbit_1" and connection.direction == "O"
+                     and connection.node.endswith(spef.delimiter + "Q") for connection in net.connections)]
+    wire = delay.section_wire()
+    far = max(row.farthest_ohms for row in rows)
+    per_um = max(row.femtofarads_per_um for row in rows)
+    q_wire = max(net.total_farads for net in q_nets) * 1e15
+    print(f"block: K {array.section_bits}, far bit {far:.1f} ohm, {per_um:.4f} fF/um, Q wire {q_wire:.2f} fF "
+          f"over {len(q_nets)} Q nets; bench K {delay.K}, wire {wire.ohm - wire.link_ohm:.1f} ohm, "
+          f"{wire.ff_per_um} fF/um, Q wire {delay.Q_WIRE_FF} fF")
+    assert len(q_nets) == 128
+    assert delay.K == array.section_bits
+    assert wire.ohm - wire.link_ohm >= far - 0.05
+    assert wire.ff_per_um >= per_um - 5e-5
+    assert delay.Q_WIRE_FF >= q_wire - 0.005
+
+
+def slow_corner(sdc, d_slew_min=None):
     libs = [Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib",
             REPO / "lib" / "ugmora_ss_1p08V_125C.lib"]
+    if d_slew_min is None:
+        d_slew_min = str(load(RESOLVED).sized.d_slew_min_ns)
     environment = {**os.environ, "UGM_ODB": str(RESULTS / "6_final.odb"), "UGM_SDC": str(sdc),
-                   "UGM_SPEF": str(RESULTS / "6_final.spef"), "UGM_LIBS": " ".join(map(str, libs))}
+                   "UGM_SPEF": str(RESULTS / "6_final.spef"), "UGM_LIBS": " ".join(map(str, libs)),
+                   "UGM_D_SLEW_MIN": d_slew_min}
     done = subprocess.run(["openroad", "-exit", "-no_init", str(REPO / "block" / "timing_ss.tcl")],
                           env=environment, capture_output=True, text=True, timeout=300)
     return done.returncode, done.stdout + done.stderr
@@ -179,6 +207,32 @@ def test_slow_corner_report_meets_timing():
     print("block: slow-corner timing of the routed block")
     code, output = slow_corner(RESULTS / "6_final.sdc")
     assert code == 0 and "timing_ss: worst setup slack" in output, output[-2000:]
+
+
+def least_d_slew(output):
+    found = re.search(r"timing_ss: least D slew of 128 bit cells ([\d.]+) ns", output)
+    assert found, output[-2000:]
+    return float(found.group(1))
+
+
+def test_slow_corner_report_fails_on_a_fast_d():
+    print("block: the bit cells' D slews against a floor just past the least of them, and a floor just under it")
+    code, output = slow_corner(RESULTS / "6_final.sdc")
+    least = least_d_slew(output)
+    floor = load(RESOLVED).sized.d_slew_min_ns
+    print(f"block: least D slew {least:.3f} ns, floor {floor} ns")
+    assert floor <= least < 2.5074, "the least D slew is not a slew of the kit's grid range in ns"
+    code, output = slow_corner(RESULTS / "6_final.sdc", f"{least + 0.002:.3f}")
+    assert code != 0 and "D slew is under the floor" in output, output[-2000:]
+    code, output = slow_corner(RESULTS / "6_final.sdc", f"{least - 0.002:.3f}")
+    assert code == 0, output[-2000:]
+
+
+@pytest.mark.parametrize("floor", ["", "fast", "0"])
+def test_slow_corner_report_fails_on_a_bad_floor(floor):
+    print(f"block: the slow-corner report with the D slew floor '{floor}'")
+    code, output = slow_corner(RESULTS / "6_final.sdc", floor)
+    assert code != 0 and "not a positive number of ns" in output, output[-2000:]
 
 
 def test_slow_corner_report_fails_on_negative_slack(tmp_path):

@@ -12,8 +12,8 @@ from ugmora.bench.spice import Setup, figures
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "delay"
-# the hand model leaves out the VVSS capacitance, so it is an upper bound; at ss on the default
-# footer it gives about 1.6 times the bench's fall loss (doc/sizing.rst)
+# the hand model leaves out the VVSS capacitance; on the default footer it gives 1.21 (tt) and 1.45 (ss)
+# times the bench's fall loss (doc/sizing.rst), and the band catches a factor of 2 either way
 HAND_BAND = (1.0, 1.9)
 
 
@@ -33,7 +33,7 @@ def test_wire_ladder_lines():
     assert lines[0] == "RLINK VF W0 20"
     assert sum(float(line.split()[3]) for line in lines if line.startswith("RW")) == pytest.approx(80.0)
     assert sum(float(line.split()[3][:-1]) for line in lines if line.startswith("CW")) == pytest.approx(4.0)
-    assert (wire.far, wire.middle) == ("W4", "W2")
+    assert wire.far == "W4"
 
 
 @pytest.mark.parametrize("change, message", [
@@ -57,7 +57,48 @@ def test_bad_lef_fails(case, message):
         delay.cell_width_um(CASES / case)
 
 
+# the holding cells
+@pytest.mark.parametrize("k", [1, 2, 5, 16])
+def test_holders_fill_the_section(k):
+    wire = delay.section_wire()
+    groups = delay.holders(32, k, wire)
+    print(f"delay_loss: K {k}: holders {groups}")
+    assert groups[0] == ("W0", 16)
+    assert sum(count for _, count in groups) == 32 - k
+    assert all(node != wire.far for node, _ in groups)
+    counts = [count for node, count in groups[1:]]
+    assert counts == sorted(counts) and (not counts or counts[-1] - counts[0] <= 1)
+
+
+@pytest.mark.parametrize("k", [0, 17])
+def test_k_out_of_range_fails(k):
+    print(f"delay_loss: K of {k} in a section of 32")
+    with pytest.raises(BenchError, match=f"K is {k}; it must be at least 1 and at most the 16 cells"):
+        delay.holders(32, k, delay.section_wire())
+
+
 # the figures
+@pytest.mark.parametrize("kit, floor", [(3.0, 4.0), (4.0, 3.0)])
+def test_bench_takes_the_worse_slew(monkeypatch, kit, floor):
+    print(f"delay_loss: {kit}% at the kit's slew and {floor}% at the floor")
+    def fake(setup, section, slew_ns, log, **options):
+        loss = kit if slew_ns == delay.SLEW_NS else floor
+        return {"loss_pct": loss, "loss_fall_pct": loss - 1, "loss_rise_pct": loss, "delay_fall_ps": 300.0,
+                "delay_rise_ps": 320.0, "vvss_peak_mv": 70.0, "wire_ohm": 300.1}, None, None
+    monkeypatch.setattr(delay, "measure", fake)
+    values = delay.run(None, None, log=lambda text: None)
+    assert values["loss_pct"] == 4.0
+    assert (values["loss_kit_slew_pct"], values["loss_floor_slew_pct"]) == (kit, floor)
+    assert (values["loss_fall_pct"], values["loss_rise_pct"]) == (3.0, 4.0)
+
+
+def test_explicit_section_is_refused(capsys):
+    from ugmora.bench.__main__ import main
+    print("delay_loss: --explicit")
+    assert main(["delay_loss", "--corner", "ss", "--explicit"]) == 1
+    assert "--explicit is for modes and wakeup" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("footer, tied, worse", [
     ({"fall": 110e-12, "rise": 102e-12}, {"fall": 100e-12, "rise": 100e-12}, 10.0),
     ({"fall": 102e-12, "rise": 110e-12}, {"fall": 100e-12, "rise": 100e-12}, 10.0),
@@ -97,6 +138,12 @@ def test_hand_model_inputs():
 
 
 # simulations at ss on the built footer and bit
+@pytest.fixture(scope="module", params=["ss", "tt"])
+def corner(request, tmp_path_factory):
+    setup = Setup.standalone(request.param, tmp_path_factory.mktemp(f"delay_{request.param}"))
+    return setup, read_section(setup.netlist)
+
+
 @pytest.fixture(scope="module")
 def ss(tmp_path_factory):
     return Setup.standalone("ss", tmp_path_factory.mktemp("delay_ss"))
@@ -108,66 +155,58 @@ def section(ss):
 
 
 @pytest.fixture(scope="module")
-def bench(ss, section):
-    return delay.measure(ss, section)
+def bench(corner):
+    setup, section = corner
+    return (setup, section, *delay.measure(setup, section))
 
 
-def test_k_out_of_range_fails(ss, section):
-    print("delay_loss: K of 0 and K of the whole section")
-    for k in (0, 32):
-        with pytest.raises(BenchError, match="K is"):
-            delay.deck(ss, section, True, k, 5.0, delay.section_wire())
+def hand(setup, section, tied, wire_ohm):
+    on = delay.on_resistance(setup, section)
+    return delay_loss_fall(on, wire_ohm, tied["fall_ipeak"], tied["fall_slew"], tied["fall"], setup.corner.vdd)
 
 
-def hand(ss, section, tied, wire_ohm):
-    on = delay.on_resistance(ss, section)
-    return delay_loss_fall(on, wire_ohm, tied["fall_ipeak"], tied["fall_slew"], tied["fall"], ss.corner.vdd)
-
-
-def test_fall_loss_against_the_hand_model(ss, section, bench):
-    values, tied, _ = bench
-    on = delay.on_resistance(ss, section)
-    by_hand = hand(ss, section, tied, delay.section_wire().ohm)
+def test_fall_loss_against_the_hand_model(bench):
+    setup, section, values, tied, _ = bench
+    on = delay.on_resistance(setup, section)
+    by_hand = hand(setup, section, tied, delay.section_wire().ohm)
     ratio = by_hand / values["loss_fall_pct"]
-    print(f"delay_loss: ss, on-resistance {on:.1f} ohm, wire {delay.section_wire().ohm:.1f} ohm, peak "
-          f"{tied['fall_ipeak'] * 1e6:.1f} uA, Q slew {tied['fall_slew'] * 1e12:.1f} ps: hand {by_hand:.2f}% "
+    print(f"delay_loss: {setup.corner.name}, on-resistance {on:.1f} ohm, wire {delay.section_wire().ohm:.1f} ohm, "
+          f"peak {tied['fall_ipeak'] * 1e6:.1f} uA, Q slew {tied['fall_slew'] * 1e12:.1f} ps: hand {by_hand:.2f}% "
           f"against the bench's {values['loss_fall_pct']:.2f}%, ratio {ratio:.2f}")
     assert HAND_BAND[0] <= ratio <= HAND_BAND[1]
 
 
-def test_planted_factor_of_two_is_caught(ss, section, bench):
-    values, tied, _ = bench
-    by_hand = hand(ss, section, tied, delay.section_wire().ohm)
+def test_planted_factor_of_two_is_caught(bench):
+    setup, section, values, tied, _ = bench
+    by_hand = hand(setup, section, tied, delay.section_wire().ohm)
     for factor in (2.0, 0.5):
         ratio = by_hand / (factor * values["loss_fall_pct"])
-        print(f"delay_loss: the bench's fall loss times {factor}: ratio {ratio:.2f}")
+        print(f"delay_loss: {setup.corner.name}, the bench's fall loss times {factor}: ratio {ratio:.2f}")
         assert not HAND_BAND[0] <= ratio <= HAND_BAND[1]
 
 
-def test_planted_missing_wire_is_caught(ss, section, bench):
-    _, tied, _ = bench
-    print("delay_loss: the bench run with almost no wire and link, against the hand model with them")
+def test_planted_missing_wire_is_caught(bench):
+    setup, section, _, tied, _ = bench
+    print(f"delay_loss: {setup.corner.name}, the bench run with almost no wire and link, against the hand model "
+          "with them")
     bare = delay.Wire(delay.section_wire().length_um, ohm_per_um=1e-6, ff_per_um=0.0, link_ohm=1e-6)
-    planted, _, _ = delay.measure(ss, section, wire=bare)
-    ratio = hand(ss, section, tied, delay.section_wire().ohm) / planted["loss_fall_pct"]
+    planted, _, _ = delay.measure(setup, section, wire=bare)
+    ratio = hand(setup, section, tied, delay.section_wire().ohm) / planted["loss_fall_pct"]
     print(f"delay_loss: fall loss without the wire {planted['loss_fall_pct']:.2f}%, ratio {ratio:.2f}")
     assert not HAND_BAND[0] <= ratio <= HAND_BAND[1]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the hand model without the wire gives 1.09 times the bench's fall loss, "
-                          "inside the band, because the upper bound's excess is as large as the wire's share")
-def test_hand_model_without_the_wire_is_caught(ss, section, bench):
-    values, tied, _ = bench
-    print("delay_loss: the hand model without the wire, against the bench with it")
-    ratio = hand(ss, section, tied, 1e-6) / values["loss_fall_pct"]
-    print(f"delay_loss: ratio {ratio:.2f}")
+def test_hand_model_without_the_wire_is_caught(bench):
+    setup, section, values, tied, _ = bench
+    ratio = hand(setup, section, tied, 1e-6) / values["loss_fall_pct"]
+    print(f"delay_loss: {setup.corner.name}, the hand model without the wire against the bench with it: "
+          f"ratio {ratio:.2f}")
     assert not HAND_BAND[0] <= ratio <= HAND_BAND[1]
 
 
-def test_bench_figures_at_ss(bench):
-    values, tied, footer = bench
-    print(f"delay_loss: ss figures {values}")
+def test_bench_figures(bench):
+    setup, _, values, tied, footer = bench
+    print(f"delay_loss: {setup.corner.name} figures {values}")
     assert values["loss_pct"] == max(values["loss_fall_pct"], values["loss_rise_pct"])
     assert footer["fall"] > tied["fall"] and footer["rise"] > tied["rise"]
     assert 0 < values["vvss_peak_mv"] < 200

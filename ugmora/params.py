@@ -47,6 +47,7 @@ class Sized:
     """What the sizing loop found for the footer, with its section of bit cells."""
     k_max: int                   # most cells switching at once within the delay-loss limit at ss
     q_max_capacitance_pf: float  # the bit's Q load at which the delay loss reaches the limit at ss
+    d_slew_min_ns: float         # the least D slew at which those hold
     loss_ss_pct: float           # delay loss at ss with the block's K and Q load
     loss_tt_pct: float
 
@@ -95,7 +96,7 @@ SECTION_KEYS = {
 }
 # the table that a resolved set from the sizing loop adds
 SIZED = "sized"
-SIZED_KEYS = ("k_max", "q_max_capacitance_pf", "loss_ss_pct", "loss_tt_pct")
+SIZED_KEYS = ("k_max", "q_max_capacitance_pf", "d_slew_min_ns", "loss_ss_pct", "loss_tt_pct")
 
 # greatest sizes that the generators draw, um, with the reason; the least are the kit's
 FOOTER_GREATEST = {
@@ -256,8 +257,9 @@ class _Reader:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 self.fail(f"{SIZED}.{key}", f"{value!r} is not a number")
             figures[key] = float(value)
-        if figures["q_max_capacitance_pf"] <= 0:
-            self.fail(f"{SIZED}.q_max_capacitance_pf", f"{figures['q_max_capacitance_pf']} pF is not positive")
+        for key in ("q_max_capacitance_pf", "d_slew_min_ns"):
+            if figures[key] <= 0:
+                self.fail(f"{SIZED}.{key}", f"{figures[key]} is not positive")
         return Sized(k_max=k_max, **figures)
 
     def read(self, data=None):

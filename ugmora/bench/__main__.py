@@ -30,6 +30,8 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
+        if args.explicit and args.bench == "delay_loss":
+            raise BenchError("delay_loss places the cells along the VVSS wire itself; --explicit is for modes and wakeup")
         if args.corner:
             folder = args.folder or REPO / "build" / "bench" / args.bench / args.corner
             setup = Setup.standalone(args.corner, folder)

@@ -15,19 +15,24 @@ BIT_LEF = REPO / "cells" / "ugm_latbit_1" / "ugm_latbit_1.lef"
 
 # cells that switch at once on one footer: the block's section_bits (params/ugm_latch_array.toml)
 K = 2
-# D slew (ns): the kit's middle grid point
+# D slews (ns): the kit's middle grid point, and the least that a block may give the bit cells. The
+# routed block's D drivers give 0.288 ns at least at ss in the max analysis, where the 5% late derate
+# applies, and block/timing_ss.tcl fails on a bit cell's D slew under the floor. A faster D loses
+# more, so the load and K searches of the sizing loop run at the floor.
 SLEW_NS = SLEWS[3]
+SLEW_FLOOR_NS = 0.25
+SLEWS_JUDGED = (SLEW_NS, SLEW_FLOOR_NS)
 # The section's VVSS wire, from the routed block's four VVSS nets (doc/block.rst, VVSS nets; make block,
 # build/block/vvss.txt). Its resistance is the greatest from a footer to its farthest bit cell,
 # 274.1 ohm on vvss_0, spread over the N/2 = 16 bit widths of 4.32 um from the footer to the far
 # cells. It is OpenRCX's figure (6_final.spef), about 2.2 times the typical hand calculation of that
 # table, because its rules give each via the specification's largest value; the bench takes the
-# greater. The capacitance is the greatest per routed um.
+# greater. The capacitance is the greatest per routed um, so the length sets the wire's capacitance.
 WIRE_OHM_PER_UM = 274.1 / (16 * 4.32)
 WIRE_FF_PER_UM = 0.1260
 # The poly link between the two MS halves, which the capacitance-only extraction leaves out
-# (doc/footer.rst, Layout: about 26 ohm by hand calculation). It stands in series with the whole
-# switch, as where a block joins VVSS to one half only.
+# (doc/footer.rst, Layout: about 26 ohm by hand calculation). The bench puts it in series with the
+# whole switch, a bound: where a block joins VVSS to one half, only the other half's current crosses it.
 LINK_OHM = 26.0
 # Wire capacitance of a Q net to its read stage: the greatest of the block's 128 (6_final.spef,
 # net q_3[9]). The read stage itself is the kit's sg13g2_nand2_1, as a transistor netlist.
@@ -76,9 +81,6 @@ class Wire:
     def far(self):
         return f"W{self.sections}"
 
-    @property
-    def middle(self):
-        return f"W{self.sections // 2}"
 
 
 def cell_width_um(lef=BIT_LEF):
@@ -103,25 +105,39 @@ def section_wire(size=SECTION, lef=BIT_LEF):
     return Wire(size / 2 * cell_width_um(lef))
 
 
-def deck(setup, section, gated, k, q_load_ff, wire, read_stage=True):
-    """Body and control of one transient: K cells written at the far end through D, the other N - K
-    holding a 1 at the wire's middle; gated through the footer and wire, or with the cells' VVSS
-    tied to VSS. Each written Q carries q_load_ff, and its read stage unless read_stage is false."""
-    size = section.size
-    if not 1 <= k < size:
-        raise BenchError(f"K is {k}; it must be at least 1 and less than the section's {size} cells")
+def holders(size, k, wire):
+    """Nodes of the cells that hold their state, as (node, count): the half of the section beyond the
+    footer at W0, and the rest of the written cells' half spread along the wire, farther nodes first."""
+    half = size // 2
+    if not 1 <= k <= half:
+        raise BenchError(f"K is {k}; it must be at least 1 and at most the {half} cells on one side of the footer")
+    along = half - k
+    nodes = [f"W{index}" for index in range(1, wire.sections)]
+    counts = [along // len(nodes)] * len(nodes)
+    for index in range(along % len(nodes)):
+        counts[-1 - index] += 1
+    return [("W0", size - half)] + [(node, count) for node, count in zip(nodes, counts) if count]
+
+
+def deck(setup, section, gated, k, q_load_ff, wire, read_stage=True, slew_ns=SLEW_NS):
+    """Body and control of one transient: K cells written through D at the far end of the wire, the
+    others holding a 1; gated through the footer and wire, or with every cell's VVSS tied to VSS.
+    Each written Q carries q_load_ff, and its read stage unless read_stage is false."""
     if q_load_ff < 0:
         raise BenchError(f"the Q load {q_load_ff} fF is negative")
+    if not slew_ns > 0:
+        raise BenchError(f"the D slew {slew_ns} ns is not positive")
+    groups = holders(section.size, k, wire)
     vdd = setup.corner.vdd
-    ramp = ramp_ns(SLEW_NS) * 1e-9
+    ramp = ramp_ns(slew_ns) * 1e-9
     fall, rise = DELAY, DELAY + ramp + HOLD
     stop = rise + ramp + HOLD
     bit, load = section.bit, section.load
 
-    switching = multiplied(bit, k)
-    holding = multiplied(bit, size - k)
-    body = [f'.include "{setup.netlist}"', load.text(), switching.text(), holding.text(),
-            multiplied(load, k).text(), multiplied(load, size - k).text(),
+    # one multiplied bit and read stage for each count
+    counts = sorted({k, *(count for _, count in groups)})
+    body = [f'.include "{setup.netlist}"', load.text(),
+            *(multiplied(cell, count).text() for count in counts for cell in (bit, load)),
             "VDD VDD 0 {vdd}", "VSS VSS 0 0", "VDDP VDDP 0 {vdd}", "VSEL SEL 0 0",
             f"VD D 0 PWL(0 {{vdd}} {fall:.6g} {{vdd}} {fall + ramp:.6g} 0 {rise:.6g} 0 {rise + ramp:.6g} {{vdd}})",
             "VG GATE 0 {vdd}", "VGN GATE_N 0 0",
@@ -129,31 +145,33 @@ def deck(setup, section, gated, k, q_load_ff, wire, read_stage=True):
     if gated:
         body += ["VSLEEP SLEEP 0 0", "VDROWSY DROWSY 0 0", f"XF SLEEP DROWSY VF VDD VSS {section.footer.name}",
                  *wire.lines()]
-        near_k, near_h = wire.far, wire.middle
     else:
         body += ["VTIEK WK VSS 0", "VTIEH WH VSS 0"]
-        near_k, near_h = "WK", "WH"
-    body += [f"xk D GATE GATE_N QK {near_k} VDD VSS {switching.name}",
+
+    # written cells, then the holding groups
+    body += [f"xk D GATE GATE_N QK {wire.far if gated else 'WK'} VDD VSS {bit.name}_m{k}",
              *([f"xlk YK QK SEL VDDP VSS {load.name}_m{k}"] if read_stage else []),
-             f"CQK QK 0 {k * q_load_ff:.6g}f",
-             f"xh DH GATEH GATE_NH QH {near_h} VDD VSS {holding.name}",
-             f"xlh YH QH SEL VDDP VSS {load.name}_m{size - k}",
-             f"CQH QH 0 {(size - k) * q_load_ff:.6g}f",
-             f".ic v(xh.{STORE})={{vdd}} v(xh.{STORE_N})=0"]
+             f"CQK QK 0 {k * q_load_ff:.6g}f"]
+    for index, (node, count) in enumerate(groups):
+        body += [f"xh{index} DH GATEH GATE_NH QH{index} {node if gated else 'WH'} VDD VSS {bit.name}_m{count}",
+                 f"xlh{index} YH{index} QH{index} SEL VDDP VSS {load.name}_m{count}",
+                 f"CQH{index} QH{index} 0 {count * q_load_ff:.6g}f",
+                 f".ic v(xh{index}.{STORE})={{vdd}} v(xh{index}.{STORE_N})=0"]
 
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    end = stop - HOLD / 10
     control = [f"tran {STEP:.6g} {stop:.6g} 0 {MAX_STEP:.6g}",
                f"meas tran fall trig v(d) val={half:.6g} fall=1 targ v(qk) val={half:.6g} fall=1",
                f"meas tran rise trig v(d) val={half:.6g} rise=1 targ v(qk) val={half:.6g} rise=1",
-               f"meas tran qk_end find v(qk) at={stop - HOLD / 10:.6g}",
-               f"meas tran qh_end find v(qh) at={stop - HOLD / 10:.6g}"]
-    keys = ["fall", "rise", "qk_end", "qh_end"]
+               f"meas tran qk_end find v(qk) at={end:.6g}",
+               *(f"meas tran qh{index}_end find v(qh{index}) at={end:.6g}" for index in range(len(groups)))]
+    keys = ["fall", "rise", "qk_end", *(f"qh{index}_end" for index in range(len(groups)))]
     if gated:
         control.append(f"meas tran vvss_peak max v({wire.far}) from={fall:.6g} to={stop:.6g}")
         keys.append("vvss_peak")
     else:
         # the discharging node of each edge (Q falls, or SN falls as D rises), its 80 to 20% time,
-        # and the switching cells' ground current
+        # and the written cells' ground current
         control += [f"meas tran fall_slew trig v(qk) val={high:.6g} fall=1 targ v(qk) val={low:.6g} fall=1",
                     f"meas tran rise_slew trig v(xk.{STORE_N}) val={high:.6g} fall=1 "
                     f"targ v(xk.{STORE_N}) val={low:.6g} fall=1",
@@ -164,17 +182,18 @@ def deck(setup, section, gated, k, q_load_ff, wire, read_stage=True):
     return body, control, keys
 
 
-def simulate(setup, section, gated, k=K, q_load_ff=Q_WIRE_FF, wire=None, read_stage=True):
+def simulate(setup, section, gated, k=K, q_load_ff=Q_WIRE_FF, wire=None, read_stage=True, slew_ns=SLEW_NS):
     """One transient's figures (s, V, A)."""
     wire = wire or section_wire(section.size)
-    body, control, keys = deck(setup, section, gated, k, q_load_ff, wire, read_stage)
-    name = f"{'footer' if gated else 'tied'}_k{k}_q{q_load_ff:g}{'' if read_stage else '_bare'}"
+    body, control, keys = deck(setup, section, gated, k, q_load_ff, wire, read_stage, slew_ns)
+    name = (f"{'footer' if gated else 'tied'}_k{k}_q{q_load_ff:g}{'' if read_stage else '_bare'}"
+            f"_s{slew_ns:g}_w{wire.ohm:.6g}")
     log = run_deck(setup, name, body, control)
     values = read_figures(log, keys, str(setup.folder / name))
     vdd = setup.corner.vdd
-    if values["qk_end"] < 0.9 * vdd or values["qh_end"] < 0.9 * vdd:
-        raise BenchError(f"{name}: Q of the written cells ends at {values['qk_end']:.3f} V and of the holding "
-                         f"cells at {values['qh_end']:.3f} V, not at VDD; see {setup.folder / name}")
+    low = [f"{key} {value:.3f} V" for key, value in values.items() if key.endswith("_end") and value < 0.9 * vdd]
+    if low:
+        raise BenchError(f"{name}: a Q ends below 90% of VDD ({', '.join(low)}); see {setup.folder / name}")
     for edge in EDGES:
         if values[edge] <= 0:
             raise BenchError(f"{name}: the {edge} delay is {values[edge]:.3g} s, not positive")
@@ -186,14 +205,14 @@ def losses(footer, tied):
     return {edge: 100 * (footer[edge] / tied[edge] - 1) for edge in EDGES}
 
 
-def measure(setup, section, k=K, q_load_ff=Q_WIRE_FF, wire=None, read_stage=True, log=print):
-    """Both runs at one K and Q load: (figures, the tied run, the footer run)."""
+def measure(setup, section, k=K, q_load_ff=Q_WIRE_FF, wire=None, read_stage=True, slew_ns=SLEW_NS, log=print):
+    """Both runs at one K, Q load and D slew: (figures, the tied run, the footer run)."""
     wire = wire or section_wire(section.size)
-    tied = simulate(setup, section, False, k, q_load_ff, wire, read_stage)
-    footer = simulate(setup, section, True, k, q_load_ff, wire, read_stage)
+    tied = simulate(setup, section, False, k, q_load_ff, wire, read_stage, slew_ns)
+    footer = simulate(setup, section, True, k, q_load_ff, wire, read_stage, slew_ns)
     loss = losses(footer, tied)
     load = f"{q_load_ff:g} fF{' + read stage' if read_stage else ''}"
-    log(f"delay_loss: {setup.corner.name} K {k}, Q load {load}, wire {wire.ohm:.1f} ohm: "
+    log(f"delay_loss: {setup.corner.name} K {k}, Q load {load}, D slew {slew_ns:g} ns, wire {wire.ohm:.1f} ohm: "
         f"fall {tied['fall'] * 1e12:.2f} -> {footer['fall'] * 1e12:.2f} ps ({loss['fall']:+.2f}%), "
         f"rise {tied['rise'] * 1e12:.2f} -> {footer['rise'] * 1e12:.2f} ps ({loss['rise']:+.2f}%), "
         f"VVSS peak {footer['vvss_peak'] * 1e3:.1f} mV")
@@ -209,9 +228,26 @@ def measure(setup, section, k=K, q_load_ff=Q_WIRE_FF, wire=None, read_stage=True
     return values, tied, footer
 
 
+def worst(setup, section, log=print, **options):
+    """loss_pct, the worse over the judged D slews, and each slew's figures {slew: figures}."""
+    each = {slew: measure(setup, section, slew_ns=slew, log=log, **options)[0] for slew in SLEWS_JUDGED}
+    return max(values["loss_pct"] for values in each.values()), each
+
+
 def run(setup, section, log=print):
-    values, _, _ = measure(setup, section, log=log)
-    return values
+    loss, each = worst(setup, section, log)
+    kit, floor = each[SLEW_NS], each[SLEW_FLOOR_NS]
+    return {
+        "loss_pct": loss,
+        "loss_kit_slew_pct": kit["loss_pct"],
+        "loss_floor_slew_pct": floor["loss_pct"],
+        "loss_fall_pct": max(values["loss_fall_pct"] for values in each.values()),
+        "loss_rise_pct": max(values["loss_rise_pct"] for values in each.values()),
+        "delay_fall_ps": kit["delay_fall_ps"],
+        "delay_rise_ps": kit["delay_rise_ps"],
+        "vvss_peak_mv": max(values["vvss_peak_mv"] for values in each.values()),
+        "wire_ohm": kit["wire_ohm"],
+    }
 
 
 # current forced into VVSS to find the footer's on-resistance (A): about 50 to 100 mV across the switch

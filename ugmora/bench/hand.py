@@ -43,10 +43,9 @@ def deep_sleep(footer, latch, size):
 
 def delay_loss_fall(on_ohm, wire_ohm, peak_a, slew_s, delay_s, vdd):
     """Delay loss (%) of the written cells' Q fall by hand. Their peak ground current in the tied run,
-    through the footer's on-resistance and the wire, lifts their ground by dV at once; the VVSS
-    capacitance, which takes part of the current, is left out, so the figure is an upper bound.
-    Q falls through the output NMOS on VVSS at 0.6 VDD over its 80 to 20% time, so it crosses
-    50% later by dV over that slope."""
+    through the footer's on-resistance and the wire, lifts their ground by dV at once. Q falls
+    through the output NMOS on VVSS at 0.6 VDD over its 80 to 20% time, so it crosses 50% later by
+    dV over that slope. The VVSS capacitance, which takes part of the current, is left out."""
     for name, value in (("on-resistance", on_ohm), ("wire resistance", wire_ohm), ("peak current", peak_a),
                         ("slew", slew_s), ("delay", delay_s), ("VDD", vdd)):
         if not value > 0:
