@@ -694,11 +694,12 @@ when it lands (brief:loop:sizing).
      - MS is sized at the block's Q load (its read stage and wire), and Q's
        max_capacitance in both libraries is the load at which the sized
        footer loses 5%.
-     - ``python -m ugmora.size`` finds that load at ss and tt and keeps the
-       lesser (9.09 fF), the characteriser writes it as Q's
-       max_capacitance (tests/test_characterise.py checks both committed
-       libraries), and the block's slow-corner report fails on any
-       capacitance violation (doc/sizing.rst).
+     - ``python -m ugmora.size`` finds that load at ss and tt, at the D slew
+       floor of 0.25 ns, and keeps the lesser (9.09 fF). The characteriser
+       writes it as Q's max_capacitance (tests/test_characterise.py checks
+       both committed libraries), and the block's slow-corner report fails
+       on any capacitance violation and on a D faster than the floor
+       (doc/sizing.rst).
 
 
 Review of the sizing loop's first step

@@ -144,16 +144,17 @@ The steps
 ---------
 
 The steps below are from ``python -m ugmora.size
-params/ugm_tmfooter_hv_1.toml`` on the commit that added this page. Loss is
-at the block's Q load, K = 2. footer_share is the footer's area over that of
-32 latch bits (16.33 um2 each).
+params/ugm_tmfooter_hv_1.toml`` on the commit that last changed this page.
+Loss is loss_pct at the block's Q load with K = 2, the worse of the two D
+slews. footer_share is the footer's area over that of 32 latch bits
+(16.33 um2 each).
 
 .. include:: sizing_steps.rst
 
 The loop took 4 finger steps and chose 8 fingers (MS 16 um, as the first-cut
 set had), the least count within 5% at both corners: 4.33% at ss and 4.05% at
 tt, both at the D slew floor (3.72% and 3.66% at the kit's slew). Four
-fingers lose 6.04% at ss. With 8 fingers:
+fingers lose 6.04% at ss. With 8 fingers, at the D slew floor:
 
 =================================  =======  =======  =========================
 Figure                             ss       tt       Kept

@@ -229,12 +229,13 @@ class Loop:
         gds = where / "build" / "gds" / f"{cell}.gds"
         schematic.parent.mkdir(parents=True, exist_ok=True)
         gds.parent.mkdir(parents=True, exist_ok=True)
+        extracted = where / "extracted" / f"{cell}.spice"
+        extracted.unlink(missing_ok=True)
         python = sys.executable
         self._command([python, "-m", "ugmora.schematic", params, schematic], where)
         self._command([python, "-m", "ugmora.footer_layout", params, gds], where)
         self._command(["signoff", "extract", self.config, cell, "-D", f"views={where}",
                        "--out", where / "signoff", "--to", where / "extracted"], where)
-        extracted = where / "extracted" / f"{cell}.spice"
         if not extracted.is_file():
             raise SizeError(f"signoff extract wrote no {extracted}")
         try:
