@@ -115,13 +115,11 @@ def _box(reader, key, value):
 def footer_k_max(path, footer):
     """The most cells that may switch at once on the footer, from the sizing loop's resolved set."""
     try:
-        params = parameters.load(path)
+        params = parameters.load_sized(path)
     except parameters.ParamError as error:
         raise BlockError(str(error)) from None
     if params.cell != footer:
         raise BlockError(f"{path} sizes {params.cell}, not the block's footer {footer}")
-    if params.sized is None:
-        raise BlockError(f"{path} has no [sized] table; it is not a resolved set of python -m ugmora.size")
     return params.sized.k_max
 
 

@@ -45,9 +45,9 @@ class Inverter:
 @dataclass(frozen=True)
 class Sized:
     """What the sizing loop found for the footer, with its section of bit cells."""
-    k_max: int                   # most cells switching at once within the delay-loss limit at ss
-    q_max_capacitance_pf: float  # the bit's Q load at which the delay loss reaches the limit at ss
-    d_slew_min_ns: float         # the least D slew at which those hold
+    k_max: int                   # most cells switching at once within the delay-loss limit
+    q_max_capacitance_pf: float  # the bit's Q load at which the delay loss reaches the limit
+    d_slew_min_ns: float         # the least D slew at which those hold, at ss and tt
     loss_ss_pct: float           # delay loss at ss with the block's K and Q load
     loss_tt_pct: float
 
@@ -329,6 +329,14 @@ def read_table(path):
 
 def load(path):
     return _Reader(Path(path)).read()
+
+
+def load_sized(path):
+    """The footer set and its [sized] table, which only a resolved set of the sizing loop has."""
+    params = load(path)
+    if params.sized is None:
+        raise ParamError(f"{path} has no [sized] table; it is not a resolved set of python -m ugmora.size")
+    return params
 
 
 def load_latch(path):

@@ -47,15 +47,12 @@ def tasks(corners, netlists, run_dir):
 
 
 def q_max_capacitance(path=RESOLVED):
-    """Q's max_capacitance (pF): the load at which the sized footer's delay loss reaches its limit
-    at ss, from the sizing loop's resolved set."""
+    """Q's max_capacitance (pF): the load at which the sized footer's delay loss reaches its limit,
+    from the sizing loop's resolved set."""
     try:
-        sized = parameters.load(path).sized
+        return parameters.load_sized(path).sized.q_max_capacitance_pf
     except parameters.ParamError as error:
         raise CharacteriseError(str(error)) from None
-    if sized is None:
-        raise CharacteriseError(f"{path} has no [sized] table; it is not a resolved set of python -m ugmora.size")
-    return sized.q_max_capacitance_pf
 
 
 def characterise(corners, run_dir, jobs, netlists, gds_dir, q_max_pf):
