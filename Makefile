@@ -90,9 +90,9 @@ pictures: $(GDS) scripts/cell_picture.py | $(VENV_STAMP)
 	$(RUN) scripts/cell_picture.py build/gds/$(FOOTER).gds doc/footer.png --width 560
 	$(RUN) scripts/cell_picture.py build/gds/$(LATCH).gds doc/latch.png --width 560
 
-# the sizing loop: MS's finger count, Q's load limit and the largest K, into the resolved set and
-# doc/sizing_steps.rst; not part of the build, which takes the committed resolved set
-size: build/extracted/$(LATCH).spice build/gds/$(LATCH).gds | $(VENV_STAMP)
+# the sizing loop: MS's finger count, MS1's device and width, Q's load limit and the largest K, into
+# the resolved set and the doc/sizing_* pages; not part of the build, which takes the committed resolved set
+size: build/extracted/$(LATCH).spice build/gds/$(LATCH).gds scripts/sizing_plot.py | $(VENV_STAMP)
 	$(RUN) -m ugmora.size params/$(FOOTER).toml
 
 # section benches of the footer at each corner, on their own; signoff runs them too

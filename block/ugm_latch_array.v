@@ -41,38 +41,59 @@ module ugm_latch_array (CLK, WE, WA, RA, DIN, DOUT, SLEEP, DROWSY);
   assign enable_n[14] = ~(we_q & (wa_q == 4'd14) & ~SLEEP);
   assign enable_n[15] = ~(we_q & (wa_q == 4'd15) & ~SLEEP);
 
-  // word line drivers: a word's latches are open while CLK is low
-  sg13g2_nor2_2 gate_w0 (.A(CLK), .B(enable_n[0]), .Y(gate[0]));
+  // awake in active and drowsy modes
+  wire awake;
+  assign awake = ~(SLEEP & ~DROWSY);
+  wire [15:0] close;
+  assign close[0] = enable_n[0] & awake;
+  assign close[1] = enable_n[1] & awake;
+  assign close[2] = enable_n[2] & awake;
+  assign close[3] = enable_n[3] & awake;
+  assign close[4] = enable_n[4] & awake;
+  assign close[5] = enable_n[5] & awake;
+  assign close[6] = enable_n[6] & awake;
+  assign close[7] = enable_n[7] & awake;
+  assign close[8] = enable_n[8] & awake;
+  assign close[9] = enable_n[9] & awake;
+  assign close[10] = enable_n[10] & awake;
+  assign close[11] = enable_n[11] & awake;
+  assign close[12] = enable_n[12] & awake;
+  assign close[13] = enable_n[13] & awake;
+  assign close[14] = enable_n[14] & awake;
+  assign close[15] = enable_n[15] & awake;
+
+  // word line drivers: a word's latches are open while CLK is low, and GATE is high in deep sleep
+  sg13g2_a21oi_2 gate_w0 (.A1(CLK), .A2(awake), .B1(close[0]), .Y(gate[0]));
   sg13g2_or2_2 gate_n_w0 (.A(CLK), .B(enable_n[0]), .X(gate_n[0]));
-  sg13g2_nor2_2 gate_w1 (.A(CLK), .B(enable_n[1]), .Y(gate[1]));
+  sg13g2_a21oi_2 gate_w1 (.A1(CLK), .A2(awake), .B1(close[1]), .Y(gate[1]));
   sg13g2_or2_2 gate_n_w1 (.A(CLK), .B(enable_n[1]), .X(gate_n[1]));
-  sg13g2_nor2_2 gate_w2 (.A(CLK), .B(enable_n[2]), .Y(gate[2]));
+  sg13g2_a21oi_2 gate_w2 (.A1(CLK), .A2(awake), .B1(close[2]), .Y(gate[2]));
   sg13g2_or2_2 gate_n_w2 (.A(CLK), .B(enable_n[2]), .X(gate_n[2]));
-  sg13g2_nor2_2 gate_w3 (.A(CLK), .B(enable_n[3]), .Y(gate[3]));
+  sg13g2_a21oi_2 gate_w3 (.A1(CLK), .A2(awake), .B1(close[3]), .Y(gate[3]));
   sg13g2_or2_2 gate_n_w3 (.A(CLK), .B(enable_n[3]), .X(gate_n[3]));
-  sg13g2_nor2_2 gate_w4 (.A(CLK), .B(enable_n[4]), .Y(gate[4]));
+  sg13g2_a21oi_2 gate_w4 (.A1(CLK), .A2(awake), .B1(close[4]), .Y(gate[4]));
   sg13g2_or2_2 gate_n_w4 (.A(CLK), .B(enable_n[4]), .X(gate_n[4]));
-  sg13g2_nor2_2 gate_w5 (.A(CLK), .B(enable_n[5]), .Y(gate[5]));
+  sg13g2_a21oi_2 gate_w5 (.A1(CLK), .A2(awake), .B1(close[5]), .Y(gate[5]));
   sg13g2_or2_2 gate_n_w5 (.A(CLK), .B(enable_n[5]), .X(gate_n[5]));
-  sg13g2_nor2_2 gate_w6 (.A(CLK), .B(enable_n[6]), .Y(gate[6]));
+  sg13g2_a21oi_2 gate_w6 (.A1(CLK), .A2(awake), .B1(close[6]), .Y(gate[6]));
   sg13g2_or2_2 gate_n_w6 (.A(CLK), .B(enable_n[6]), .X(gate_n[6]));
-  sg13g2_nor2_2 gate_w7 (.A(CLK), .B(enable_n[7]), .Y(gate[7]));
+  sg13g2_a21oi_2 gate_w7 (.A1(CLK), .A2(awake), .B1(close[7]), .Y(gate[7]));
   sg13g2_or2_2 gate_n_w7 (.A(CLK), .B(enable_n[7]), .X(gate_n[7]));
-  sg13g2_nor2_2 gate_w8 (.A(CLK), .B(enable_n[8]), .Y(gate[8]));
+  sg13g2_a21oi_2 gate_w8 (.A1(CLK), .A2(awake), .B1(close[8]), .Y(gate[8]));
   sg13g2_or2_2 gate_n_w8 (.A(CLK), .B(enable_n[8]), .X(gate_n[8]));
-  sg13g2_nor2_2 gate_w9 (.A(CLK), .B(enable_n[9]), .Y(gate[9]));
+  sg13g2_a21oi_2 gate_w9 (.A1(CLK), .A2(awake), .B1(close[9]), .Y(gate[9]));
   sg13g2_or2_2 gate_n_w9 (.A(CLK), .B(enable_n[9]), .X(gate_n[9]));
-  sg13g2_nor2_2 gate_w10 (.A(CLK), .B(enable_n[10]), .Y(gate[10]));
+  sg13g2_a21oi_2 gate_w10 (.A1(CLK), .A2(awake), .B1(close[10]), .Y(gate[10]));
   sg13g2_or2_2 gate_n_w10 (.A(CLK), .B(enable_n[10]), .X(gate_n[10]));
-  sg13g2_nor2_2 gate_w11 (.A(CLK), .B(enable_n[11]), .Y(gate[11]));
+  sg13g2_a21oi_2 gate_w11 (.A1(CLK), .A2(awake), .B1(close[11]), .Y(gate[11]));
   sg13g2_or2_2 gate_n_w11 (.A(CLK), .B(enable_n[11]), .X(gate_n[11]));
-  sg13g2_nor2_2 gate_w12 (.A(CLK), .B(enable_n[12]), .Y(gate[12]));
+  sg13g2_a21oi_2 gate_w12 (.A1(CLK), .A2(awake), .B1(close[12]), .Y(gate[12]));
   sg13g2_or2_2 gate_n_w12 (.A(CLK), .B(enable_n[12]), .X(gate_n[12]));
-  sg13g2_nor2_2 gate_w13 (.A(CLK), .B(enable_n[13]), .Y(gate[13]));
+  sg13g2_a21oi_2 gate_w13 (.A1(CLK), .A2(awake), .B1(close[13]), .Y(gate[13]));
   sg13g2_or2_2 gate_n_w13 (.A(CLK), .B(enable_n[13]), .X(gate_n[13]));
-  sg13g2_nor2_2 gate_w14 (.A(CLK), .B(enable_n[14]), .Y(gate[14]));
+  sg13g2_a21oi_2 gate_w14 (.A1(CLK), .A2(awake), .B1(close[14]), .Y(gate[14]));
   sg13g2_or2_2 gate_n_w14 (.A(CLK), .B(enable_n[14]), .X(gate_n[14]));
-  sg13g2_nor2_2 gate_w15 (.A(CLK), .B(enable_n[15]), .Y(gate[15]));
+  sg13g2_a21oi_2 gate_w15 (.A1(CLK), .A2(awake), .B1(close[15]), .Y(gate[15]));
   sg13g2_or2_2 gate_n_w15 (.A(CLK), .B(enable_n[15]), .X(gate_n[15]));
 
   // read select of each word, low in standby

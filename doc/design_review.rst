@@ -669,10 +669,8 @@ After the latch bit and its Liberty landed, the plan was changed for the
 standby inputs, MS1 and the sizing loop, and one reviewer who had no part in
 the change ran decks of its own on the extracted footer and latch bit
 ("Design review of the plan", Review of the standby inputs, MS1 and the
-sizing loop). The sizing loop's first step brings the cover of its first
-finding. The other three (PDP on MS1, word lines held high
-in deep sleep, wording) belong to the loop's second step and are added here
-when it lands (brief:loop:sizing).
+sizing loop). The sizing loop's first step brought the cover of the first
+finding, and its second step the cover of the other three.
 
 .. list-table::
    :header-rows: 1
@@ -700,6 +698,37 @@ when it lands (brief:loop:sizing).
        both committed libraries), and the block's slow-corner report fails
        on any capacitance violation and on a D faster than the floor
        (doc/sizing.rst).
+   * - E2
+     - The paper's PDP rule on an hv MS1 at ss: t_wake falls from 7.20 ns
+       at 0.5 um to 1.48 ns at 16 um while the drowsy current moves 1.3%,
+       so PDP follows t_wake and the rule takes the end of any list, where
+       deep-sleep leakage is 326 pA against 152 pA at 1 um.
+     - moderate
+     - For each device the narrowest width whose t_wake at ss is within
+       80% of the wakeup limit, PDP reported at every width, and the
+       device with the lower deep-sleep leakage at ss kept.
+     - tests/test_size.py (the MS1 choice: both orders, the margin just
+       inside and just past, a device that never wakes in time, garbled
+       figures); the sweep on doc/sizing.rst and doc/sizing_ms1.png.
+   * - E3
+     - GATE, GATE_N and D all high do not write a stored 0, but a drowsy
+       section whose word lines another section's deep sleep holds high
+       has its VVSS lifted and draws thousands of times its drowsy
+       figure.
+     - moderate
+     - Word lines are held high only in deep sleep, and only after DROWSY
+       has fallen, and sections on one word line share a mode. The block
+       generator refuses a parameter set with more than one mode group.
+     - tests/test_block.py, test_mapped_netlist_with_word_lines_high_in_drowsy_fails
+       (the planted patch tests/faults/word_lines_high_in_drowsy.patch) and
+       test_one_mode_group; tests/test_bench_figures.py,
+       test_drowsy_with_word_lines_high.
+   * - E4
+     - Wording: in drowsy mode MS1 has VDD - VVSS across it, not the whole
+       supply.
+     - minor
+     - The plan's wording and doc/footer.rst say so.
+     - doc/footer.rst.
 
 
 Review of the sizing loop's first step
@@ -793,3 +822,87 @@ Also run by the reviewer and found to hold: the loss moves by under 0.01
 point with a 0.1 ps or a 5 ps time step and with 4 to 32 ladder sections; a
 stored 0 loses less than a stored 1; the Q wire figure matches the SPEF; and
 the block generator refuses a footer set whose largest K is 1.
+
+
+Review of the standby inputs in the block
+-----------------------------------------
+
+The change that holds the bit cells' inputs per mode in the routed block (its
+control logic, the standby check, the section benches' inputs and the
+Verilog retention bench) was reviewed by one reviewer who had no part in it
+and got only the requirements and the change. The reviewer mapped and edited
+copies of the routed netlist, ran gate-level and SDF-annotated simulations,
+OpenSTA on the routed block and section decks at five corners. The change was
+then mended as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18-1
+     - The standby check never evaluated active mode. With ``awake`` made
+       from DROWSY alone, every word line is high in active mode with CLK
+       high, which loses stored 1s with D low and draws 551 uA a section at
+       tt, and the check passed it on the routed and the mapped netlist.
+     - serious
+     - A state "active, CLK high" (SLEEP 0, DROWSY X, CLK 1) requires GATE
+       0 and GATE_N 1.
+     - tests/test_block.py,
+       test_mapped_netlist_with_word_lines_high_in_active_fails (the planted
+       patch tests/faults/word_lines_high_in_active.patch);
+       tests/test_standby.py, case awake_from_drowsy.
+   * - R18-2
+     - While SLEEP changed, the check required nothing of GATE or GATE_N. A
+       static hazard on SLEEP in ``awake`` passed, and in an SDF simulation
+       at tt it raised all 16 word lines for 0.38 ns as SLEEP rose with
+       DROWSY and CLK high.
+     - moderate
+     - With CLK high, the change between active and drowsy requires GATE 0
+       and GATE_N 1, and the change between active and deep sleep GATE_N 1.
+     - tests/test_standby.py, case awake_hazard.
+   * - R18-3
+     - The wakeup bench lowers GATE with SLEEP and holds D at VDD. The
+       routed block lowers GATE 0.37 to 0.69 ns after SLEEP at tt and 0.55
+       to 1.05 ns at ss, and D may fall to the captured data in between.
+       Replayed with those lags on the first-cut footer, t_wake at ss is
+       0.85 to 2.55 ns against the bench's 1.40 ns, because the cells
+       resolve from deep sleep while their write NMOS is still on.
+     - moderate
+     - Not built. The bench keeps the footer's own figure (GATE falls with
+       SLEEP, the spec row's definition), and the block's first write after
+       SLEEP falls must allow for its periphery's lags.
+     - Open: brief:loop:sizing:wake_sequence on signoff/pending; the
+       reviewer's replay run.
+   * - R18-4
+     - The latch model treated GATE and GATE_N both high as closed, but the
+       cell then writes a low D.
+     - minor
+     - The model turns a stored 1 into X when both are high and D is low.
+     - tests/test_retention_model.py, test_both_high_writes_only_a_low_d;
+       tests/test_verilog.py, test_one_sided_write_in_the_latch_model.
+   * - R18-5
+     - The documents quoted the drowsy section with its word lines high at
+       0.61 V and 6.8 uA, a figure of the review's footer, not of the
+       project's cells.
+     - minor
+     - The documents quote the bench's figure on the sized footer.
+     - tests/test_bench_figures.py, test_drowsy_with_word_lines_high.
+   * - R18-6
+     - The hand calculation's gate-high figure for MS2 holds at 0.15 um
+       only, and read 4.3 times low at 1 um.
+     - minor
+     - The hand calculation refuses any other MS2 size.
+     - tests/test_bench.py, test_hand_calculation_refuses_another_ms2.
+
+Also run by the reviewer and found to hold: the routed control gives the
+required levels in both standby modes and every change, with no static
+hazard; GATE rises 0.96 to 1.68 ns after DROWSY falls; a write left pending
+while the clock stops high waits for CLK; the check fails the planted patch
+and five other faulty netlists; the deep-sleep levels do not flip a stored 0
+with VVSS low at any corner; and the generator refuses every mode_groups
+value but 1.

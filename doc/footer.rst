@@ -50,7 +50,7 @@ DROWSY_N for MD2 and is always on.
 Device  Model           Drain     Gate      Source  Size (W / L, um)
 ======  ==============  ========  ========  ======  =================================
 MS      sg13_hv_nmos    VVSS      GS        VSS     16 / 0.45, 8 fingers of 2 um
-MS1     sg13_lv_pmos    GS        SLEEP     VDD     1 / 0.13
+MS1     sg13_hv_pmos    GS        SLEEP     VDD     1 / 0.40, 2 fingers of 0.5 um
 MS2     sg13_lv_nmos    GS        SLEEP     X       0.15 / 0.13
 MD1     sg13_hv_nmos    X         DROWSY    VVSS    0.3 / 0.45
 MD2     sg13_hv_nmos    X         DROWSY_N  VSS     0.3 / 0.45
@@ -62,9 +62,11 @@ All NMOS bodies are on VSS and all PMOS bodies on VDD. MD1 and MD2 take one
 width, because Theorem 1 of the paper (Section 2.2) assumes W(MD1) = W(MD2).
 The sizes are those of the resolved set params/resolved/ugm_tmfooter_hv_1.toml,
 which the sizing loop writes from params/ugm_tmfooter_hv_1.toml (doc/sizing.rst).
-Its first step sized MS and kept 8 fingers of 2 um. MS1, MS2, MD1, MD2 and the
-inverter keep the input set's first-cut sizes until the loop's second step
-chooses MS1.
+The loop kept MS at 8 fingers of 2 um for the delay loss, and chose MS1 as a
+thick-oxide sg13_hv_pmos of 1 um, the narrowest that wakes the section within
+4 ns at ss, because it leaks less in deep sleep than the narrowest sg13_lv_pmos
+that does. MS2, MD1, MD2 and the inverter keep the input set's first-cut sizes.
+MS1 has VDD - VVSS across it in drowsy mode and the whole supply in deep sleep.
 
 Sections it serves
 ------------------
@@ -83,8 +85,8 @@ sections have more bit slices than K.
 Placing the footer
 ------------------
 
-The cell is 8.16 um wide (17 CoreSite sites) and 7.56 um high, two kit rows.
-Its area is 61.69 um2 (figure ugm_tmfooter_hv_1.area_um2 of
+The cell is 8.64 um wide (18 CoreSite sites) and 7.56 um high, two kit rows.
+Its area is 65.32 um2 (figure ugm_tmfooter_hv_1.area_um2 of
 ``signoff run signoff/ugmora.toml``).
 
 The rails are VSS at the bottom and top edges and VDD in the middle. In an
@@ -115,7 +117,7 @@ Layout
 .. image:: footer.png
    :width: 560
 
-The picture shows the default footer, 8.16 by 7.56 um, drawn from its GDS by
+The picture shows the sized footer, 8.64 by 7.56 um, drawn from its GDS by
 ``scripts/cell_picture.py`` (``make pictures``): Activ in green, GatPoly in
 red, Metal1 in blue, Metal2 in orange, contacts in black and Via1 in purple,
 with NWell, pSD and ThickGateOx as outlines.
@@ -144,13 +146,52 @@ so MD1's source needs no wire. The inverter PMOS stands below the inverter
 NMOS on the same poly line. A Metal1 bar joins the MD1 and inverter gates and
 is the DROWSY pin. X reaches MS2 through a second poly link beside the switch.
 
-MS1 and MS2 form a thin-oxide column drawn in the style of a kit inverter, with
-GS on the left and the SLEEP pin on the right of the gate. The node X rises
-on Metal2 right over the gate contact, so the SLEEP pad runs on to the right
-past that riser until a Via1 landing fits clear of all Metal2 across a whole
-0.42 um Metal2 track pitch. With a shorter pad the detailed router of the
-block found no access point on SLEEP (DRT-0073). The generator checks on every
-build that SLEEP and DROWSY each offer such a landing.
+MS1 and MS2 form a column drawn in the style of a kit inverter, MS2 below and
+MS1 above on one SLEEP gate, with GS on the left and the SLEEP pin on the right
+of the gate. The node X rises on Metal2 right over the gate contact, so the
+SLEEP pad runs on to the right past that riser until a Via1 landing fits clear
+of all Metal2 across a whole 0.42 um Metal2 track pitch. With a shorter pad the
+detailed router of the block found no access point on SLEEP (DRT-0073). The
+generator checks on every build that SLEEP and DROWSY each offer such a
+landing.
+
+MS1 is an sg13_lv_pmos or an sg13_hv_pmos in one to four fingers, which are
+added to the right. Its stripes are GS and VDD in turn, starting with GS on the
+left, and every VDD stripe runs up to the rail in Metal1. With more than one
+finger, the further gates run down to a poly bar under the SLEEP pin, and the
+GS stripes are joined through Via1 by a Metal2 strap just below the rail band
+of the VDD rail. Where the MS fingers are long, the X line under the strap is
+moved down to keep the Metal2 spacing.
+
+An sg13_hv_pmos MS1 needs 0.62 um of NWell round its active area (NW.c1), so
+it starts 1.24 um right of MS, where an sg13_lv_pmos starts 0.93 um right of
+it. Its ThickGateOx is merged with the region over MS, because a region of its
+own would have to stay 0.86 um away (TGO.e). The active area hangs from
+3.00 um, the highest top at which the oxide keeps 0.86 um from the oxide of the
+drowsy devices above the VDD rail and 0.29 um from the well tie. A finger
+longer than 0.63 um comes closer than 0.62 um to the row's well edge at
+1.75 um, so the NWell is lowered under MS1 to 0.62 um below its active area,
+at most to 1.58 um, which keeps 0.31 um above the tallest MS2 (NW.d). The
+lowered edge runs past the right end of MS1 only as far as NW.c1 needs round
+the corner (0.43 um for the longest finger), and it stays at least 0.31 um
+inside the cell side. Two footers placed side by side then keep the NW.b
+spacing, and a kit cell beside the footer keeps NW.d. MS2 stays thin oxide,
+at least 0.59 um below the oxide.
+
+An hv finger at L = 0.40 um takes 0.78 um of the cell's width, and an lv
+finger at L = 0.13 um takes 0.51 um. With MS at 8 fingers of 2 um and MS1 at
+the least L, the cell is as wide as the table gives, in whole 0.48 um sites.
+
+=============  =======  ========================  ================
+MS1            Fingers  Finger width (um)         Cell width (um)
+=============  =======  ========================  ================
+sg13_lv_pmos   1 to 4   0.15 to 1.225             8.16
+sg13_hv_pmos   1        0.30 to 0.80              8.16
+sg13_hv_pmos   2        0.30 to 0.80              8.64
+sg13_hv_pmos   3        0.30 to 0.765             9.12
+sg13_hv_pmos   3        0.77 to 0.80              9.60
+sg13_hv_pmos   4        0.30 to 0.80              10.08
+=============  =======  ========================  ================
 
 All thick-oxide devices sit under one ThickGateOx region. Its outer edges are
 0.43 um from the outer rails and from the right side, so two footers keep the
@@ -162,7 +203,7 @@ to the NWell of any kit cell beside it, whose overhang past its edge reaches
 
 Wells and taps follow the kit's rows: substrate ties (ptap) run under both VSS
 rails across the whole cell, and the well tie (ntap) under VDD runs only beside
-the thin-oxide column, clear of the thick oxide. VVSS touches only the drains
+the MS1 and MS2 column, clear of the thick oxide. VVSS touches only the drains
 of MS and the source of MD1, and never the substrate. The two VSS rails are
 joined by the level above, as the rails of every row cell are, and the
 sign-off configuration lists VSS under ``joined``.
@@ -202,11 +243,16 @@ are the kit's.
      - 0.30 to 2.11
      - 0.45 to 1.0
      - a longer finger does not fit one row under its gate bar
-   * - MS1
+   * - MS1, one finger
      - sg13_lv_pmos
      - 0.15 to 1.225
      - 0.13 to 1.0
-     - one finger in the PMOS band
+     - pSD.i under the well tie
+   * - MS1, one finger
+     - sg13_hv_pmos
+     - 0.30 to 0.80
+     - 0.40 to 1.0
+     - NW.c1 to the lowered well edge, TGO.e under the VDD rail
    * - MS2
      - sg13_lv_nmos
      - 0.15 to 0.79
@@ -230,7 +276,12 @@ are the kit's.
 
 MS has 4 to 32 fingers, a multiple of 4, so that each row holds an even number
 and both its ends are drains. Its total width is the finger width times the
-finger count. The greatest L of 1.0 um for MS, MS1, MS2 and MD is the longest
+finger count. MS1 has 1 to 4 fingers of either model (the ``fingers`` key of
+[ms1], 1 where it is left out), and its ``w_um`` is the total width in the same
+way. An lv finger stands on 2.075 um, and its gate must stay 0.3 um inside the
+pSD (pSD.i), which ends at 3.60 um under the well tie. An hv finger hangs from
+3.00 um and can reach down to 2.20 um, 0.62 um above the lowest well edge.
+The greatest L of 1.0 um for MS, MS1, MS2 and MD is the longest
 that was drawn clean, not a rule of the layout. MS2 grows down from 1.27 um, clear of the SLEEP pad, so a
 wider MS2 comes within 0.3 um of the pSD over the substrate tie (pSD.j). MD1,
 MD2 and the inverter NMOS hang from the top of the last MS drain, so a wider
@@ -253,20 +304,28 @@ tests/test_generator_grid.py draws every set of both draws below in CI and
 checks that every vertex lies on the 5 nm grid, and that each set past a limit
 is refused with a message naming it.
 
-Two draws were judged with ``python -m ugmora.draw judge`` on 2026-12-20, six
-at a time on 8 cores, with the generators of commit 8b9a685:
+The draws were judged with ``python -m ugmora.draw judge`` on 2026-12-20, with
+the generators of the commit that let MS1 be either model:
 
 * The draw with the seed 20261220, made before these limits were written, is
   kept in tests/fixtures/draw_20261220/ (10 footer and 9 latch sets that
-  failed or were refused then). Nine of the footer sets now pass drc, lvs and
-  abutment, and footer-03 (MS2 of 0.995 um) is refused under the MS2 limit of
-  0.79 um. Its latch sets are reported on the latch page.
+  failed or were refused then). Nine of the footer sets passed drc, lvs and
+  abutment with the generators of commit 8b9a685, and footer-03 (MS2 of
+  0.995 um) is refused under the MS2 limit of 0.79 um. Its latch sets are
+  reported on the latch page. These sets were not judged again.
 * The draw with the seed 15 (``random --seed 15 --count 10``), kept in
-  tests/cases/draw_15/, holds 10 footer sets drawn inside the limits, 22 at a
-  limit and 58 one step past a limit (two for each of the 29 limits, the
-  model, shared-NMOS and finger-count rules among them). All 32 inside the
-  limits pass drc, lvs and abutment, and all 58 past a limit are refused with
-  a message naming it.
+  tests/cases/draw_15/, holds 40 footer sets inside the limits (10 drawn and
+  30 at a limit) and 72 one step past one of 36 limits, the model,
+  shared-NMOS and finger-count rules among them, and 19 latch sets inside and
+  24 past 12 limits. All 59 sets inside the limits pass drc, lvs and
+  abutment, footer-02 and footer-09 after the MS1 gate fill that they showed
+  to be needed (an MS2 gate much longer than MS1's left a GatPoly notch,
+  Gat.b), and all 96 past a limit are refused with a message naming it.
+
+Besides the draw, the default set, every MS1 that the sizing loop sweeps,
+each model at one to four fingers at its least and greatest finger width and
+at L = 1.0 um, and sets that join the MS, MS2 and MD limits with MS1's were
+judged the same way. With the draw's 59 that makes 101 sets, and all pass.
 
 No set inside the limits fails, so no set is listed as open.
 
@@ -281,16 +340,17 @@ Check       Result  Note
 ==========  ======  ==========================================================
 drc         pass    kit KLayout deck, antenna rules not run
 lvs         pass    VSS pieces taken as joined by the level above
-pex         pass    capacitance only (parasitics = "c"), 10.01 fF of wiring
+pex         pass    capacitance only (parasitics = "c"), 10.83 fF of wiring
 lef         pass    signoff's own judgement of the LEF view
 original    pass
 abutment    pass    with the kit cells named in ``library.abuts``
 rebuilt     pass    committed LEF, Liberty and Verilog equal the rebuilt ones
 liberty     pass    OpenSTA and Yosys read the footer's cell with no warning
 logic       open    judged by the modes bench, whose sleep_leakage row is
-                    missed (Figures, below)
-spec        open    theorem1, drowsy_leakage, wakeup and ready_before_wake
-                    met at tt and ss, sleep_leakage missed
+                    missed at ss (Figures, below)
+spec        open    theorem1, drowsy_leakage, wakeup, ready_before_wake and
+                    delay_loss met at tt and ss, sleep_leakage met at tt
+                    and missed at ss
 ==========  ======  ==========================================================
 
 The footer's logic is judged by its modes bench (next section), and
@@ -327,14 +387,18 @@ Input       Active  Deep sleep  Drowsy  Ungated
 ==========  ======  ==========  ======  =======
 SLEEP       0       1           1       none
 DROWSY      0       0           1       none
-GATE        0       0           0       0
+GATE        0       1           0       0
 GATE_N      1       1           1       1
 D           1       1           1       1
 NAND2 B     0       0           0       0
 ==========  ======  ==========  ======  =======
 
 The ungated reference is the same section with VVSS tied to VSS and no
-footer.
+footer. The inputs are those that the block's periphery holds (doc/block.rst).
+In deep sleep GATE is high as well, so no thin-oxide gate of the write path
+has a field across it. In drowsy mode the enable stays closed, because a
+drowsy section with its word lines high has its VVSS lifted to 629 mV and
+draws 9.63 uA at tt (tests/test_bench_figures.py, on the sized footer).
 
 Each level comes from two operating points. The first holds the node that
 stores 1 (S for a stored 1, SN for a stored 0) at VDD with a source, in the
@@ -359,7 +423,14 @@ off write devices.
 
 wakeup starts each transient from a settled state, given as ``.ic`` of every
 circuit node, and lowers SLEEP with a straight ramp of the kit's middle index
-slew (0.3294 ns, 20 to 80%). ``t_wake_ns`` runs from SLEEP at 50% to VVSS at
+slew (0.3294 ns, 20 to 80%). From deep sleep GATE falls on the same ramp and D
+stays at VDD. Note that the routed block lowers GATE 0.4 to 1.1 ns after SLEEP
+and may lower D to the captured data in between, and that a cell whose write
+NMOS is still on while its VVSS falls resolves late and holds VVSS up. Replayed
+with those lags on the first-cut footer, the wakeup at ss took up to 2.55 ns
+against the bench's 1.40 ns (design review R18-3). The bench's figure is the
+footer's own, as the wakeup row defines it, and a block must allow for its
+periphery's lags before its first write (brief:loop:sizing:wake_sequence). ``t_wake_ns`` runs from SLEEP at 50% to VVSS at
 5% of VDD after deep sleep, and ``t_ready_ns`` the same after drowsy mode. A
 drowsy VVSS that already starts below 5% counts as a ready time of 0.
 ``rush_peak_ma`` is the peak current in the VSS supply over either wakeup.
@@ -375,48 +446,49 @@ Figures
 ~~~~~~~
 
 The table gives what ``signoff run signoff/ugmora.toml`` printed for the
-first-cut footer (params/ugm_tmfooter_hv_1.toml) on commit d83ce18, which added
-the benches. ss is 1.08 V at 125 C.
+sized footer (params/resolved/ugm_tmfooter_hv_1.toml, MS1 an sg13_hv_pmos of
+1 um) on the commit that brought the sizing loop's second step. ss is 1.08 V
+at 125 C.
 
 =====================  ========  ========  ================  ===================
 Figure                 tt        ss        Limit             Row
 =====================  ========  ========  ================  ===================
 vvss_active_mv         0.001     0.014
-vvss_sleep_mv          1190.3    1032.2
-vvss_drowsy_mv         323.9     314.0
-sleep_minus_drowsy_mv  866.4     718.2     at least 10       theorem1, met
+vvss_sleep_mv          1190.4    1032.2
+vvss_drowsy_mv         323.4     313.2
+sleep_minus_drowsy_mv  867.0     719.0     at least 10       theorem1, met
 leak_ungated_na        3.414     23.94
-leak_active_na         3.430     23.97
-leak_sleep_na          0.0632    0.536
-leak_drowsy_na         1.886     16.61
-sleep_leak_ratio       0.0340    0.0555    at most 0.01      sleep_leakage,
-                                                             missed
-drowsy_leak_ratio      0.552     0.694     at most 0.7       drowsy_leakage,
+leak_active_na         3.417     23.96
+leak_sleep_na          0.00185   0.156
+leak_drowsy_na         1.856     16.34
+sleep_leak_ratio       0.00099   0.0162    at most 0.01      sleep_leakage, met
+                                                             at tt, missed at ss
+drowsy_leak_ratio      0.544     0.682     at most 0.7       drowsy_leakage,
                                            (0.5 stretch)     met (stretch
                                                              missed)
 sleep_told_apart       0         0
-t_wake_ns              0.719     1.286     at most 5         wakeup, met
-t_ready_ns             0.475     0.824
-wake_minus_ready_ns    0.244     0.462     at least 0        ready_before_wake,
+t_wake_ns              2.233     3.967     at most 5         wakeup, met
+t_ready_ns             1.378     2.417
+wake_minus_ready_ns    0.855     1.550     at least 0        ready_before_wake,
                                                              met
-rush_peak_ma           0.424     0.181
+rush_peak_ma           0.294     0.133
 =====================  ========  ========  ================  ===================
 
-Deep sleep misses its row at both corners, so the footer's logic item stands
-on the open list with it. At tt the section draws 63.2 pA in deep sleep:
-42.2 pA from VDD, nearly all of it MS1 (a 1 um sg13_lv_pmos with the whole
-supply across it), 19.5 pA from the D driver, which is the gate tunnelling of
-the 32 write NMOS whose gate is held low under D and S at VDD, and 1.5 pA
-from the SLEEP driver. At ss MS1 alone leaks about 0.39 nA of 0.536 nA. Both
-causes belong to the sizing loop's second step, which chooses MS1's device
-and holds GATE high in deep sleep.
+Deep sleep meets its row at tt and misses it at ss, so the footer's logic
+item stands on the open list with it. At tt the section draws 1.85 pA in deep
+sleep, against 63.2 pA with the first-cut footer, whose 1 um sg13_lv_pmos MS1
+leaked 42 pA and whose write NMOS, with GATE held low, tunnelled 19.5 pA. At
+ss it draws 156 pA, mostly MS's off-current and the leakage of the section's
+diffusions near VDD, and the ratio of a stored 1, whose ungated section draws
+9.66 nA, is 0.0162 (doc/sizing.rst, The sized section).
 
 Two figures are compared at tt with a second method in
 tests/test_bench_figures.py. The drowsy VVSS of a stored 0 agrees within
 0.05 mV with a 120 us transient that enters drowsy mode from the settled
 active state, and the ready time and peak current after that transient
-agree with the bench's within 0.2% and 0.4%. The deep-sleep leakage is
-74.7 pA by hand calculation over the section (MS1, MS, MD1 and the inverter
-NMOS off, MS2's gate high and the write NMOS gates low, at per-um currents of
-single-device operating points that the same test repeats), 1.18 times the
-bench's figure.
+agree with the bench's within 0.1%. The deep-sleep leakage is 1.74 pA by
+hand calculation over the section (MS1, MS, MD1 and the inverter NMOS off and
+MS2's gate high, at per-um currents of single-device operating points that
+the same test repeats), 0.94 times the bench's figure. The gate-high figure
+of MS2 is taken at its own size of 0.15 by 0.13 um, because gate tunnelling
+does not scale with W, and the hand calculation refuses any other MS2.

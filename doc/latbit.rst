@@ -288,9 +288,9 @@ Pin            Liberty    Check     Calculation
 =============  =========  ========  ==============================================
 latch VVSS     6.34 fF    7.00 fF   diffusions and wiring of VVSS, Q and S, gates
                                     on Q and S
-footer VVSS    11.45 fF   12.25 fF  diffusions and wiring of VVSS
-footer SLEEP   1.41 fF    1.58 fF   lone gates of MS1 and MS2 (1.10 fF) and
-                                    wiring (0.48 fF)
+footer VVSS    11.43 fF   12.23 fF  diffusions and wiring of VVSS
+footer SLEEP   1.74 fF    1.89 fF   lone gates of MS1 and MS2 (1.09 fF) and
+                                    wiring (0.81 fF)
 footer DROWSY  2.28 fF    2.33 fF   lone gates of MD1 and the drowsy inverter
                                     (1.25 fF) and wiring (1.08 fF)
 =============  =========  ========  ==============================================
@@ -311,7 +311,9 @@ Verilog models
 
 cells/CELL/CELL.v is written from the typical library by ``python -m
 ugmora.verilog``. The latch bit's model stores D while ``GATE & !GATE_N``
-holds and sets its state to X whenever VVSS is not 0. The footer's model
+holds and sets its state to X whenever VVSS is not 0. With GATE and GATE_N
+both high it turns a stored 1 into X when D is low, because the write NMOS
+alone then overpowers the keeper (doc/latch.rst). The footer's model
 drives VVSS to 0 in active and drowsy modes and to X in deep sleep (second
 review S4). A word written before drowsy mode reads back, and a word written
 before deep sleep reads X (tests/test_retention_model.py).

@@ -26,8 +26,15 @@ VSS     supply     bottom rail (ground), substrate tap only
 
 GATE and GATE_N are a complementary pair and must switch together. The
 periphery makes the pair once for each word, on VSS, so GATE is a true 0 V in
-standby. With GATE low and GATE_N high the write gate is off whatever VVSS
-does. The pair is declared to signoff with ``legal = "GATE ^ GATE_N"``.
+drowsy mode. With GATE low and GATE_N high the write gate is off whatever
+VVSS does. In deep sleep, where the data is given up, the periphery raises
+GATE as well, so GATE, GATE_N and D are all at VDD and no thin-oxide gate of
+the write path has a field across it. The pair is declared to signoff with
+``legal = "GATE ^ GATE_N"``, which holds in both active states of the write
+enable. Both high is a standby level only. With both high only the write NMOS
+is on, which overpowers the keeper with D low but not with D high, so the
+Verilog model turns a stored 1 into X when D is low and keeps its state when D
+is high.
 
 Circuit
 -------
@@ -72,8 +79,13 @@ Using the cell in a block
 
 These rules belong to the block around the cell:
 
-* Drive GATE and GATE_N from always-on cells on VSS, and hold GATE low,
-  GATE_N high and D at VDD in every standby mode.
+* Drive GATE and GATE_N from always-on cells on VSS. Hold GATE low, GATE_N
+  high and D at VDD in drowsy mode. In deep sleep hold all three at VDD, and
+  raise GATE only after DROWSY has fallen.
+* Hold a word line high only when every section it reaches is in deep sleep.
+  A drowsy section whose word lines are high lifts its VVSS from 0.32 to
+  0.63 V and draws 9.6 uA at tt, about 5,000 times its drowsy figure
+  (design review E3, tests/test_bench_figures.py).
 * Load Q in standby only with a gate that stays off when Q is at the drowsy
   VVSS level, such as a NAND2 whose other input is held low.
 * Write at most K cells on one footer at once, where K is the number that the

@@ -2,12 +2,11 @@ Sizing the footer
 =================
 
 The sizing loop turns a footer's parameter set into a resolved set that the
-build uses. Its first step, described here, sizes the main switch MS against
-the delay that the footer adds to a bit cell's own operation. It also finds
-the greatest load that the bit cell's Q may drive and the most cells that may
-switch at once on one footer within the same limit. The second step, which
-chooses MS1's device and width for wakeup and deep-sleep leakage, is not built
-yet (brief:loop:sizing on the open list).
+build uses. It sizes the main switch MS against the delay that the footer adds
+to a bit cell's own operation, then chooses MS1's device and width for wakeup
+and deep-sleep leakage. On the sized footer it finds the greatest load that
+the bit cell's Q may drive and the most cells that may switch at once on one
+footer, and it reports the section's leakage in each mode and its area.
 
 Running the loop
 ----------------
@@ -22,14 +21,22 @@ It needs the extracted bit cell (``make extract``). The loop writes:
 
 * ``params/resolved/ugm_tmfooter_hv_1.toml``, the resolved set. Its header
   names the generator and the input set. It holds the input set's tables with
-  the chosen MS, and a ``[sized]`` table with what the loop found.
-* ``doc/sizing_steps.rst``, the table of the steps below.
+  the chosen MS and MS1, and a ``[sized]`` table with what the loop found.
+* ``doc/sizing_steps.rst``, the table of MS's steps.
+* ``doc/sizing_ms1.rst`` and ``doc/sizing_ms1.csv``, the MS1 sweep, and
+  ``doc/sizing_ms1.png``, its plot, which ``scripts/sizing_plot.py`` draws
+  from the CSV.
+* ``doc/sizing_report.rst``, the sized section's leakage, wakeup and area.
+
+``--ms1 MODEL=W,W`` replaces the fixed list of MS1 widths for one device, and
+``--jobs`` sets how many MS1 widths are drawn and measured at once.
 
 The build takes the committed resolved set: ``make`` draws the footer from it,
 the characteriser reads Q's load limit from it, and the block generator reads
-its largest K. CI does not run the whole loop. It runs the delay_loss bench
-through signoff at tt and ss, and tests/test_size.py runs the loop on the two
-counts 4 and 8 and checks that it gives the committed set. After you change
+its largest K. CI does not run the whole loop. It runs the delay_loss, modes
+and wakeup benches through signoff at tt and ss, and tests/test_size.py runs
+the loop on the two counts 4 and 8 and the MS1 widths 0.75 and 1 um of hv and
+0.15 um of lv, and checks that it gives the committed set. After you change
 the resolved set, refresh the committed views with ``make views``.
 
 How it chooses
@@ -49,7 +56,36 @@ both. The least passing count is chosen, and the steps table marks a count
 with an error that gives the losses at both ends; it never falls back to the
 greatest count.
 
-With MS chosen, the loop finds two limits at each corner and keeps the lesser:
+With MS chosen, the loop sweeps MS1 at ss. For each of sg13_hv_pmos and
+sg13_lv_pmos it draws and extracts the footer at every width of a fixed list,
+at the device's least L (0.40 and 0.13 um), in the fewest fingers that the
+generator's limits accept (an hv finger is at most 0.8 um wide). At each width
+it runs the modes and wakeup benches at ss and prints t_wake, t_ready, the
+deep-sleep and drowsy leakage, the paper's PDP (I_drowsy x VDD x t_wake,
+Section 3.2 of "Design and Application of Multimodal Power Gating Structures")
+and the footer's area.
+
+=============  ===================================  ==========
+Device         Widths (um)                          L (um)
+=============  ===================================  ==========
+sg13_hv_pmos   0.5, 0.75, 1.0, 1.25, 1.5, 2.0, 3.0  0.40
+sg13_lv_pmos   0.15, 0.3, 0.5, 0.75, 1.0            0.13
+=============  ===================================  ==========
+
+For each device the loop takes the narrowest width whose t_wake at ss is at
+most 80% of the specification's wakeup limit (4 ns of 5 ns). Of the two
+devices it keeps the one whose width so taken leaks less in deep sleep at ss,
+and the first listed (hv) where they are equal. A device none of whose widths
+wakes in time drops out, and the pages say so. Where neither wakes in time
+the loop stops with an error. The paper takes the narrowest width whose PDP
+is within 10% of its saturated minimum. Here that rule does not serve,
+because the drowsy current hardly moves with MS1, so PDP follows t_wake to
+the end of any list while deep-sleep leakage grows with the width (design
+review E2). The loop reports the PDP of every width all the same.
+
+On the sized footer (MS and MS1 chosen) the loop measures the delay loss at
+both corners again and stops if it is over the limit. It then finds two
+limits at each corner and keeps the lesser:
 
 * Q's load limit: the bare capacitance on each written Q (no read stage) at
   which the loss at the D slew floor reaches 5%. It doubles the load from the
@@ -111,20 +147,23 @@ drivers while no word is written, and the derate does not apply to it.
      - kit ``sg13g2_nand2_1`` input and 5.49 fF
      - The block's first read stage on every Q, as the kit's transistor
        netlist, and the greatest wire capacitance of the block's 128 Q nets
-       in its OpenRCX parasitics (6_final.spef, net q_3[9]).
+       in its OpenRCX parasitics (6_final.spef, net q_3[9]) before the read
+       stages were fixed beside their bit cells. It bounds the later routes,
+       whose greatest Q wire is about 2 fF.
    * - VVSS wire to the far cells
      - 274.1 ohm over 69.12 um, 8 RC sections
      - The greatest resistance from a footer to its farthest bit cell in the
-       routed block (doc/block.rst, VVSS nets, vvss_0), spread over N/2 = 16
-       bit widths of 4.32 um. This is OpenRCX's figure, about 2.2 times the
-       typical hand calculation of that table, which the bench does not take
+       routed block before the read stages were fixed (vvss_0), spread over
+       N/2 = 16 bit widths of 4.32 um. It bounds the later routes (at most
+       194 ohm, doc/block.rst, VVSS nets). This is OpenRCX's figure, about
+       2.2 times the typical hand calculation, which the bench does not take
        (brief:loop:sizing:vvss_wire_r). The routed section is two columns,
        not a row, so the length serves only to spread this resistance and
        to set the wire's capacitance.
    * - Wire capacitance
-     - 0.1260 fF/um
-     - The greatest capacitance per routed um of the four VVSS nets (the same
-       table).
+     - 0.1335 fF/um
+     - The greatest capacitance per routed um of the VVSS nets of both routes
+       (vvss_1 of the route with the read stages fixed).
    * - Poly link between the MS halves
      - 26 ohm, in series with the whole switch
      - The hand calculation of doc/footer.rst (Layout). The capacitance-only
@@ -143,42 +182,85 @@ the wire's resistance.
 The steps
 ---------
 
-The steps below are from ``python -m ugmora.size
-params/ugm_tmfooter_hv_1.toml`` on the commit that last changed this page.
-Loss is loss_pct at the block's Q load with K = 2, the worse of the two D
-slews. footer_share is the footer's area over that of 32 latch bits
-(16.33 um2 each).
+The pages below are from ``python -m ugmora.size
+params/ugm_tmfooter_hv_1.toml --jobs 5`` on the commit that last changed this
+page. It ran in about 10 minutes on 8 cores. Loss is loss_pct at the block's Q
+load with K = 2, the worse of the two D slews. footer_share is the footer's
+area over that of 32 latch bits (16.33 um2 each). The MS steps are drawn with
+the input set's MS1, so their areas are those of an 8.16 um wide cell.
 
 .. include:: sizing_steps.rst
 
 The loop took 4 finger steps and chose 8 fingers (MS 16 um, as the first-cut
-set had), the least count within 5% at both corners: 4.33% at ss and 4.05% at
-tt, both at the D slew floor (3.72% and 3.66% at the kit's slew). Four
-fingers lose 6.04% at ss. With 8 fingers, at the D slew floor:
+set had), the least count within 5% at both corners. Four fingers lose 6.03%
+at ss.
+
+The MS1 sweep
+-------------
+
+Every width of the list was drawn, extracted and measured at ss (1.08 V,
+125 C). Deep sleep is the section's leakage with SLEEP high and DROWSY low,
+drowsy the same with both high, each the worse over the stored values. A
+width is "slow" when its t_wake is over 4 ns.
+
+.. include:: sizing_ms1.rst
+
+.. image:: sizing_ms1.png
+   :width: 700
+
+The plot is drawn by ``scripts/sizing_plot.py`` from ``doc/sizing_ms1.csv``,
+both written by the loop. The star is the chosen MS1.
+
+The drowsy current moves by 0.2% over the hv list and 1.6% over the lv list,
+so PDP falls with every wider MS1 and would take the end of either list. Deep
+sleep grows with the width: 147.6 pA with 0.5 um of hv and 184.9 pA with 3 um,
+167.0 pA with 0.15 um of lv and 528.9 pA with 1 um. The narrowest hv MS1 that
+wakes within 4 ns is 1 um in 2 fingers (3.967 ns). It leaks 156.2 pA in deep
+sleep, 6% less than the narrowest lv MS1 in time, 0.15 um (167.0 pA), so the
+loop chose sg13_hv_pmos at 1 um. The second finger widens the cell by one
+site to 8.64 um, 65.32 um2. Note that the chosen width wakes within 0.8% of
+the 4 ns margin, and that the lv MS1 of 0.15 um keeps the cell at 61.69 um2.
+
+The sized section
+-----------------
+
+On the sized footer the delay loss is 4.31% at ss and 4.05% at tt at the D
+slew floor (3.70% and 3.66% at the kit's slew). At the floor:
 
 =================================  =======  =======  =========================
 Figure                             ss       tt       Kept
 =================================  =======  =======  =========================
 Q load at which the loss is 5%     9.09 fF  9.78 fF  9.09 fF, Q's
                                                      max_capacitance
-Most cells switching at once       2        2        2 (K = 3 loses 6.53% at
-                                                     ss and 6.01% at tt)
+Most cells switching at once       2        2        2 (K = 3 loses 6.49% at
+                                                     ss and 6.00% at tt)
 =================================  =======  =======  =========================
 
-The block's Q nets stay inside the load limit: the greatest carries 5.49 fF
-of wire and a NAND2 input of 2.72 fF (the kit's slow library), 8.21 fF in
-all.
+The leakage and area report of the sized section, with the modes and wakeup
+benches at tt and ss. pW a bit is the mode's power over the 32 bits of the
+section.
 
-The footer's area stays 61.69 um2, so footer_share is 0.118 and misses its
-goal of 0.1, which 4 fingers (0.090) would meet. The section's VVSS wire is the
-cause: with 32 fingers the loss is still 3.47% at ss, so the wire and the link
-alone (300 ohm) give more than half of what 4 fingers lose. The bench takes
-OpenRCX's resistance, the greater; the typical hand calculation puts the wire
-at about 0.46 of it. The goal stands on the open list with this cause
-(ugmora:goals:footer_share, brief:loop:sizing:vvss_wire_r).
+.. include:: sizing_report.rst
 
-The loop ran in about 9 minutes on 8 cores, the two corners of each step at
-once.
+Deep sleep meets its limit of 0.01 of the ungated section at tt (0.00099) and
+misses it at ss (0.0162). Both ratios are taken for each stored value, and at
+ss the ungated section with 1 stored draws 9.66 nA against 23.94 nA with 0
+stored, so the ratio of the stored 1 is the worse. Over the mean of both
+ungated figures (16.80 nA) it would be 0.0093. At ss the deep-sleep paths are
+MS's off-current (about 65 pA for 16 um at 1.03 V by a single-device
+operating point) and the leakage of the section's diffusions, which sit near
+VDD. MS1 adds about 15 pA (1 um of hv, by the same kind of operating point).
+The row stays on the open list with these figures
+(ugmora:spec:sleep_leakage).
+
+The footer's area is 65.32 um2, so footer_share is 0.125 and misses its goal
+of 0.1, which 4 MS fingers with an 8.16 um cell (0.090) would meet. The
+section's VVSS wire is the cause: with 32 fingers the loss is still 3.47% at
+ss, so the wire and the link alone (300 ohm) give more than half of what 4
+fingers lose. The bench takes OpenRCX's resistance, the greater; the typical
+hand calculation puts the wire at about 0.46 of it. The goal stands on the
+open list with this cause (ugmora:goals:footer_share,
+brief:loop:sizing:vvss_wire_r).
 
 A second method
 ---------------
@@ -205,7 +287,7 @@ Hand model (%)                                  5.38        4.41
 Bench, Q fall (%)                               3.70        3.66
 Hand over bench                                 1.45        1.21
 The same, bench doubled and halved              0.73, 2.91  0.60, 2.41
-The same, bench with no wire                    2.60        2.88
+The same, bench with no wire                    2.59        2.87
 The same, hand model with no wire               0.99        0.58
 ==============================================  ==========  ==========
 

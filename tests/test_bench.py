@@ -1,5 +1,6 @@
 """Section bench tests: netlists, settled states and the figures' worst cases"""
 
+import dataclasses
 import os
 import subprocess
 import sys
@@ -13,7 +14,7 @@ from ugmora.bench.section import (BIT, BIT_PORTS, FOOTER, FOOTER_PORTS, Levels, 
                                   read_section, subcircuit, subcircuits)
 from ugmora.bench.settle import State
 from ugmora.bench.spice import Setup, figures, read_raw
-from ugmora.params import load, load_latch
+from ugmora.params import load
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "bench"
@@ -337,12 +338,26 @@ def test_wakeup_needs_every_start():
 
 # hand calculation
 def test_hand_calculation_paths():
-    print("bench: deep-sleep paths of the default section by hand calculation")
-    footer = load(REPO / "params" / "resolved" / "ugm_tmfooter_hv_1.toml")
-    latch = load_latch(REPO / "params" / "ugm_latbit_1.toml")
-    paths = deep_sleep(footer, latch, 32)
+    print("bench: deep-sleep paths of the first-cut footer by hand calculation")
+    footer = load(REPO / "params" / "ugm_tmfooter_hv_1.toml")
+    paths = deep_sleep(footer)
     assert paths["MS1 off"] == pytest.approx(42e-12)
-    assert paths["write NMOS gates low"] == pytest.approx(32 * 0.4 * 2.16e-12)
-    assert sum(paths.values()) == pytest.approx(74.7e-12, rel=0.01)
-    with pytest.raises(BenchError, match="at least one bit"):
-        deep_sleep(footer, latch, 0)
+    assert paths["MS2 gate high"] == pytest.approx(0.15 * 6.90e-12)
+    assert sum(paths.values()) == pytest.approx(43.68e-12, rel=0.01)
+
+
+def test_hand_calculation_needs_a_figure_for_each_model():
+    print("bench: a footer whose MS1 has no off figure in the hand calculation fails")
+    footer = load(REPO / "params" / "ugm_tmfooter_hv_1.toml")
+    odd = dataclasses.replace(footer, ms1=dataclasses.replace(footer.ms1, model="sg13_lv_nmos"))
+    with pytest.raises(BenchError, match="no off figure for sg13_lv_nmos"):
+        deep_sleep(odd)
+
+
+@pytest.mark.parametrize("w_um, l_um", [(0.3, 0.13), (0.15, 0.14)])
+def test_hand_calculation_refuses_another_ms2(w_um, l_um):
+    print(f"bench: the gate-high figure holds at 0.15 by 0.13 um, not at {w_um} by {l_um} um")
+    footer = load(REPO / "params" / "ugm_tmfooter_hv_1.toml")
+    odd = dataclasses.replace(footer, ms2=dataclasses.replace(footer.ms2, w_um=w_um, l_um=l_um))
+    with pytest.raises(BenchError, match=f"not {w_um:g} by {l_um:g} um"):
+        deep_sleep(odd)

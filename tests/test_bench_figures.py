@@ -6,12 +6,12 @@ from pathlib import Path
 import pytest
 
 from ugmora.bench import BenchError, modes, wakeup
-from ugmora.bench.hand import GATE_HIGH_A_PER_UM, GATE_LOW_A_PER_UM, OFF_A_PER_UM, deep_sleep
+from ugmora.bench.hand import GATE_HIGH_A_PER_UM, OFF_A_PER_UM, deep_sleep
 from ugmora.bench.section import read_section
 from ugmora.bench.settle import settle
 from ugmora.bench.spice import Setup, figures, run
 from ugmora.characterise.grid import ramp_ns
-from ugmora.params import load, load_latch
+from ugmora.params import load
 
 REPO = Path(__file__).resolve().parents[1]
 PARAMS = REPO / "params"
@@ -50,7 +50,7 @@ def test_explicit_section_matches_the_m_form(tt, section, tt_modes):
 
 def test_deep_sleep_leakage_by_hand(tt_modes):
     print("bench: deep-sleep leakage at tt against the hand calculation over the section")
-    paths = deep_sleep(load(PARAMS / "resolved" / "ugm_tmfooter_hv_1.toml"), load_latch(PARAMS / "ugm_latbit_1.toml"), 32)
+    paths = deep_sleep(load(PARAMS / "resolved" / "ugm_tmfooter_hv_1.toml"))
     for name, current in paths.items():
         print(f"bench: {name}: {current * 1e12:.2f} pA")
     hand = sum(paths.values()) * 1e9
@@ -64,21 +64,17 @@ def test_single_device_figures(tt):
             "XLP off_lp vdd vdd vdd sg13_lv_pmos w=1u l=0.13u", "VLP off_lp 0 0",
             "XHP off_hp vdd vdd vdd sg13_hv_pmos w=1u l=0.4u", "VHP off_hp 0 0",
             "XHN vdd g_hn off_hn 0 sg13_hv_nmos w=16u l=0.45u ng=8", "VGHN g_hn 0 0", "VHN off_hn 0 0",
-            "XLN vdd low_ln vdd 0 sg13_lv_nmos w=1u l=0.13u", "VLN low_ln 0 0",
-            "XLPG vdd low_lp vdd vdd sg13_lv_pmos w=1u l=0.13u", "VLPG low_lp 0 0",
-            "XLNH high_ln vdd high_ln 0 sg13_lv_nmos w=1u l=0.13u", "VLNH high_ln 0 0"]
+            "XLNH high_ln vdd high_ln 0 sg13_lv_nmos w=0.15u l=0.13u", "VLNH high_ln 0 0"]
     probes = {"off_lp": ("vlp", 1, OFF_A_PER_UM["sg13_lv_pmos"]),
               "off_hp": ("vhp", 1, OFF_A_PER_UM["sg13_hv_pmos"]),
               "off_hn": ("vhn", 16, OFF_A_PER_UM["sg13_hv_nmos"]),
-              "low_ln": ("vln", 1, GATE_LOW_A_PER_UM["sg13_lv_nmos"]),
-              "low_lp": ("vlpg", 1, GATE_LOW_A_PER_UM["sg13_lv_pmos"]),
-              "high_ln": ("vlnh", 1, GATE_HIGH_A_PER_UM["sg13_lv_nmos"])}
+              "high_ln": ("vlnh", 0.15, GATE_HIGH_A_PER_UM["sg13_lv_nmos"])}
     control = ["op", *(f'echo "ugm: {name} = $&i({source})"' for name, (source, _, _) in probes.items())]
     values = figures(run(tt, "devices", body, control), list(probes), "devices")
     for name, (_, width, table) in probes.items():
         per_um = abs(values[name]) / width
         print(f"bench: {name}: {per_um * 1e12:.4f} pA/um, table {table * 1e12:.4f}")
-        assert per_um == pytest.approx(table, rel=0.05)
+        assert per_um == pytest.approx(table, rel=0.05, abs=0)
 
 
 def test_wake_that_never_comes_fails(tt, section, monkeypatch):
@@ -125,3 +121,13 @@ def test_drowsy_by_long_transient(tt, section, tt_modes):
           f"peak ground current {rush_ma:.4f} and {values['peak']:.4f} mA")
     assert values["ready"] == pytest.approx(ready_ns, rel=0.1)
     assert values["peak"] == pytest.approx(rush_ma, rel=0.1)
+
+
+def test_drowsy_with_word_lines_high(tt, section, tt_modes):
+    print("bench: a drowsy section whose word lines are held high (GATE 1), stored 0, at tt")
+    levels = dataclasses.replace(modes.MODES["drowsy"], gate=1)
+    state = settle(tt, section, "drowsy_gate_high", levels, 0)
+    print(f"bench: VVSS {state.vvss * 1e3:.1f} mV against {tt_modes['vvss_drowsy_mv']:.1f} mV, leakage "
+          f"{state.leakage * 1e6:.2f} uA against {tt_modes['leak_drowsy_na']:.3f} nA")
+    assert state.vvss > 1.5 * tt_modes["vvss_drowsy_mv"] * 1e-3
+    assert state.leakage > 1000 * tt_modes["leak_drowsy_na"] * 1e-9

@@ -1,7 +1,9 @@
 """Latch array netlist, footer places and routed block"""
 
+import importlib.util
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -14,6 +16,9 @@ REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "block"
 PARAMS = REPO / "params" / "ugm_latch_array.toml"
 RESULTS = REPO / "build" / "block" / "results" / "ihp-sg13g2" / "ugm_latch_array" / "base"
+FAULTS = REPO / "tests" / "faults"
+KIT_LIBERTY = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+PROJECT_LIBERTY = REPO / "lib" / "ugmora_tt_1p20V_25C.lib"
 
 
 @pytest.fixture(scope="module")
@@ -43,8 +48,12 @@ def test_default_array(array):
     ("missing_key.toml", r"read_stage: missing"),
     ("width_text.toml", r"bit_cell_sites: '9' is not a whole number"),
     ("slice_narrow.toml", r"a slice of 8 sites is narrower than the bit cell's 9"),
+    ("slice_no_read_stage.toml", r"a slice of 14 sites cannot hold the bit cell's 9, 2 free sites and the read "
+                                 r"stage's 4"),
     ("garbled.toml", r"not valid TOML"),
     ("absent.toml", r"no such parameter file"),
+    ("mode_groups_two.toml", r"mode_groups: 2 is refused: every word line reaches every section, so a section "
+                             r"cannot take a mode of its own, and each mode group would need word lines of its own"),
 ])
 def test_bad_parameter_set_fails(case, message):
     print(f"block: parameter case {case}")
@@ -57,6 +66,7 @@ def test_bad_parameter_set_fails(case, message):
     ("site = 60\n", "site = 58\n"),
     ("rows = [12]", "rows = [16]"),
     ("rows = [12]", "rows = [8]"),
+    ("slice_sites = 19", "slice_sites = 15"),
 ])
 def test_limits_are_inclusive(old, new, tmp_path):
     print(f"block: {new.strip()} just inside its limit")
@@ -65,15 +75,40 @@ def test_limits_are_inclusive(old, new, tmp_path):
     assert len(block.read(path).footers) == 4
 
 
+@pytest.mark.parametrize("value, passes", [("1", True), ("0", False), ("2", False), ("1.0", False), ('"1"', False),
+                                           ("true", False)])
+def test_one_mode_group(value, passes, tmp_path):
+    print(f"block: mode_groups = {value}")
+    path = tmp_path / "groups.toml"
+    path.write_text(PARAMS.read_text().replace("section_bits = 2", f"mode_groups = {value}\nsection_bits = 2", 1))
+    if passes:
+        assert block.read(path).words == 16
+    else:
+        with pytest.raises(block.BlockError, match="mode_groups: .* is refused: every word line reaches every section"):
+            block.read(path)
+
+
 def test_sections_are_placed_around_their_footers(array):
     print("block: each section's 32 bit cells sit in its footer's columns, half below and half above")
     places = array.places()
-    assert len(places) == 4 + 128
+    assert len(places) == 4 + 128 + 128
     for footer in array.footers:
         spots = {(site, row) for name, master, site, row in places
                  if master == array.bit_cell and footer.site <= site < footer.site + array.section_sites}
         rows = list(range(footer.row - 8, footer.row)) + list(range(footer.row + 2, footer.row + 10))
         assert spots == {(footer.site + slice_ * 19, row) for slice_ in (0, 1) for row in rows}
+
+
+def test_read_stages_sit_beside_their_bit_cells(array):
+    print("block: each read stage is fixed in its bit cell's row, two sites to the right of it")
+    spots = {name: (master, site, row) for name, master, site, row in array.places()}
+    reads = [name for name in spots if name.startswith("read_")]
+    assert len(reads) == 128
+    for name in reads:
+        master, site, row = spots[name]
+        _, bit_site, bit_row = spots["bit_" + name[5:]]
+        assert (master, site, row) == (array.read_stage, bit_site + 9 + 2, bit_row), name
+        assert site + array.read_stage_sites <= bit_site + array.slice_sites, name
 
 
 def test_netlist_loads_each_q_with_one_read_stage(array):
@@ -141,12 +176,110 @@ def test_committed_files_are_generated(array, tmp_path):
         assert path.read_text() == (REPO / "block" / path.name).read_text(), path.name
 
 
+# the written netlist mapped to kit cells
+
+def map_to_kit(source, folder):
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        pytest.fail("yosys must be on the path to map the block's netlist to kit cells")
+    mapped = folder / "mapped.v"
+    script = folder / "map.ys"
+    script.write_text("\n".join([
+        f"read_liberty -lib {KIT_LIBERTY}",
+        f"read_liberty -lib {PROJECT_LIBERTY}",
+        f"read_verilog {source}",
+        "synth -top ugm_latch_array",
+        f"dfflibmap -liberty {KIT_LIBERTY}",
+        f"abc -liberty {KIT_LIBERTY}",
+        "opt_clean",
+        f"write_verilog -noattr {mapped}",
+        ""]))
+    print(f"block: mapping {source.name} to kit cells with Yosys", flush=True)
+    done = subprocess.run([yosys, "-q", "-l", str(folder / "yosys.log"), str(script)], cwd=folder,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return mapped
+
+
+def mapped_standby(generator, folder):
+    """The standby check in every mode and change, on the netlist a block generator writes."""
+    array = generator.read(PARAMS)
+    source = folder / f"{array.design}.v"
+    source.write_text(generator.verilog(array))
+    netlist = standby.read_netlist(map_to_kit(source, folder))
+    cells = standby.read_cells([KIT_LIBERTY, PROJECT_LIBERTY])
+    return standby.check_modes(netlist, cells)
+
+
+def test_mapped_netlist_in_standby(tmp_path):
+    print("block: standby check of the written netlist mapped to kit cells")
+    result = mapped_standby(block, tmp_path)
+    assert (result.bit_cells, result.read_stages, result.footers) == (128, 128, 4)
+    assert not result.failures, result.failures
+
+
+def test_mapping_without_yosys_fails(monkeypatch, tmp_path):
+    print("block: mapping with no yosys on the path")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="yosys must be on the path"):
+        map_to_kit(tmp_path / "ugm_latch_array.v", tmp_path)
+
+
+def patched_block(name, folder):
+    """ugmora/block.py with a planted patch applied to a copy, loaded as a module."""
+    patch = FAULTS / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+
+    # apply the patch to a copy
+    copy = folder / "copy"
+    (copy / "ugmora").mkdir(parents=True)
+    shutil.copy(REPO / "ugmora" / "block.py", copy / "ugmora" / "block.py")
+    done = subprocess.run(["git", "apply", str(patch)], cwd=copy, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert (copy / "ugmora" / "block.py").read_text() != (REPO / "ugmora" / "block.py").read_text()
+
+    # load the copy
+    spec = importlib.util.spec_from_file_location(f"block_with_{name}", copy / "ugmora" / "block.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+    return patched
+
+
+def test_mapped_netlist_with_word_lines_high_in_drowsy_fails(tmp_path):
+    print("block: the planted word_lines_high_in_drowsy patch on a copy of ugmora/block.py")
+    patched = patched_block("word_lines_high_in_drowsy", tmp_path)
+
+    # expect GATE = 1 in drowsy and GATE = X as SLEEP rises into drowsy, on every bit cell
+    result = mapped_standby(patched, tmp_path)
+    high = [failure for failure in result.failures
+            if re.fullmatch(r"bit_w(\d+)_b\d+: GATE \(net gate\[\1\]\) is 1 in drowsy, not 0", failure)]
+    moving = [failure for failure in result.failures
+              if re.fullmatch(r"bit_w(\d+)_b\d+: GATE \(net gate\[\1\]\) is X in active to drowsy and back, "
+                              r"CLK high, not 0", failure)]
+    print(f"block: {len(high)} of {len(result.failures)} failures are GATE = 1 in drowsy, {len(moving)} "
+          "GATE = X as SLEEP changes")
+    assert len(high) == len(moving) == 128
+    assert high + moving == result.failures
+
+
+def test_mapped_netlist_with_word_lines_high_in_active_fails(tmp_path):
+    print("block: the planted word_lines_high_in_active patch on a copy of ugmora/block.py")
+    patched = patched_block("word_lines_high_in_active", tmp_path)
+
+    # expect GATE = X in active mode with CLK high on every bit cell, and nothing else
+    result = mapped_standby(patched, tmp_path)
+    wrong = [failure for failure in result.failures
+             if re.fullmatch(r"bit_w(\d+)_b\d+: GATE \(net gate\[\1\]\) is X in active, CLK high, not 0", failure)]
+    print(f"block: {len(wrong)} of {len(result.failures)} failures are GATE = X in active mode with CLK high")
+    assert len(wrong) == 128
+    assert wrong == result.failures
+
+
 # the routed block, built by make block before the unit tests run
 
 def test_routed_netlist_in_standby():
     print("block: standby check of the routed netlist")
-    kit_lib = kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    cells = standby.read_cells([kit_lib, REPO / "lib" / "ugmora_tt_1p20V_25C.lib"])
+    cells = standby.read_cells([KIT_LIBERTY, PROJECT_LIBERTY])
     result = standby.check_modes(standby.read_netlist(RESULTS / "6_final.v"), cells)
     assert (result.bit_cells, result.read_stages, result.footers) == (128, 128, 4)
     assert not result.failures, result.failures

@@ -2,6 +2,7 @@
 
 import filecmp
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -82,15 +83,38 @@ def test_another_seed_draws_other_sets(tmp_path):
 
 
 def test_draw_covers_the_written_range():
-    print("draw: the sets inside the limits reach both ends of each footer size")
+    print("draw: the sets inside the limits reach both ends of each footer size, for each model of MS1")
     rows = tomllib.loads((DRAWN / "draw.toml").read_text())
     inside = [params.load(DRAWN / f"{name}.toml") for name, (where, _) in rows.items()
               if where == "inside" and name.startswith("footer")]
     for key, (least, greatest) in draw.FOOTER_SIZES.items():
-        section, name = key.split(".")
-        values = [getattr(getattr(sized, section), name) for sized in inside]
-        print(f"draw:   {key} from {min(values):g} to {max(values):g} um, limits {least:g} and {greatest:g}")
+        section, name, *model = key.split(".")
+        devices = [getattr(sized, section) for sized in inside]
+        values = [getattr(device, name) for device in devices if not model or device.model == model[0]]
+        print(f"draw:   {key} from {min(values):g} to {max(values):g}, limits {least:g} and {greatest:g}")
         assert min(values) == pytest.approx(least) and max(values) == pytest.approx(greatest)
+
+
+def test_draw_takes_both_models_of_ms1():
+    print("draw: the sets drawn inside the limits hold MS1 of both models, in one finger and in several")
+    rows = tomllib.loads((DRAWN / "draw.toml").read_text())
+    drawn = [params.load(DRAWN / f"{name}.toml").ms1 for name in rows if re.fullmatch(r"footer-\d+", name)]
+    for model in draw.drawn_models("ms1"):
+        counts = sorted({ms1.fingers for ms1 in drawn if ms1.model == model})
+        print(f"draw:   {model} in {counts} fingers")
+        assert counts, f"no set drawn inside the limits has MS1 of {model}"
+    assert min(ms1.fingers for ms1 in drawn) == 1 and max(ms1.fingers for ms1 in drawn) > 1
+
+
+def test_ms1_limit_moves_the_set_to_its_model():
+    print("draw: a set past an hv MS1 limit is drawn from the default lv set moved to hv")
+    limit = next(limit for limit in draw.footer_limits() if limit.name == "ms1.finger_w_um.sg13_hv_pmos-greatest")
+    ms1 = draw.past(draw.default_set("footer"), limit)["ms1"]
+    print(f"draw:   {ms1}")
+    assert ms1 == {"model": "sg13_hv_pmos", "w_um": 0.805, "l_um": 0.4, "fingers": 1}
+    limit = next(limit for limit in draw.footer_limits() if limit.name == "ms1.fingers.sg13_hv_pmos-greatest")
+    assert draw.at_limit(draw.default_set("footer"), limit)["ms1"] == {
+        "model": "sg13_hv_pmos", "w_um": 3.2, "l_um": 0.4, "fingers": 4}
 
 
 def test_every_limit_has_two_sets_past_it():
@@ -100,6 +124,18 @@ def test_every_limit_has_two_sets_past_it():
             names = [f"{kind}-{limit.name.replace('.', '-')}-{side}" for side in "ab"]
             print(f"draw: {kind} {limit.key} {limit.bound}: {', '.join(names)}")
             assert all(rows[name] == ["outside", limit.named] for name in names)
+
+
+def test_judge_feeds_each_set_to_the_file_the_makefile_builds_from():
+    print("draw: the judged set replaces the parameter set that the Makefile draws each cell from")
+    makefile = (ROOT / "Makefile").read_text()
+    for kind, cell in draw.CELLS.items():
+        variable = "FOOTER" if kind == "footer" else "LATCH"
+        found = re.search(rf"^PARAMS_\$\({variable}\) := (\S+)$", makefile, re.MULTILINE)
+        assert found, f"the Makefile names no parameter set for {cell}"
+        built = found.group(1).replace(f"$({variable})", cell)
+        print(f"draw:   {cell} from {built}")
+        assert built == draw.BUILT_FROM[kind].format(cell=cell)
 
 
 def test_refusal_of_garbled_set():

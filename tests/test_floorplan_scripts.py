@@ -1,6 +1,7 @@
 """Floorplan and power-grid scripts of the routed block"""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -18,6 +19,19 @@ set ugm_places {{
 }}
 """
 GOOD = dict(section=38, width=9, footer_master="ugm_tmfooter_hv_1", footer_site=100, footer_row=4, bit="bit_w0_b0")
+# sites of the tiny core, and of the footer as its committed LEF gives it
+CORE_SITES = 126
+SITE_UM = 0.48
+
+
+def footer_sites():
+    lef = (REPO / "cells" / "ugm_tmfooter_hv_1" / "ugm_tmfooter_hv_1.lef").read_text()
+    found = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY", lef, re.M)
+    assert found, "the footer's LEF has no SIZE line"
+    return round(float(found.group(1)) / SITE_UM)
+
+
+FOOTER_SITES = footer_sites()
 
 
 def run(tmp_path, power_grid=False, **changes):
@@ -44,10 +58,11 @@ def test_places_and_power_grid(tmp_path):
 @pytest.mark.parametrize("changes, message", [
     ({"footer_row": 5}, "footer_0 on row 5: that row does not start with a VSS rail at its lower edge"),
     ({"width": 8}, "ugm_latbit_1 is 9 sites wide, the places assume 8"),
-    ({"footer_site": 110}, "footer_0 at site 110, row 4 reaches past the core"),
+    ({"footer_site": CORE_SITES - FOOTER_SITES + 1},
+     f"footer_0 at site {CORE_SITES - FOOTER_SITES + 1}, row 4 reaches past the core"),
     ({"bit": "bit_w9_b0"}, "the netlist has no instance bit_w9_b0"),
     ({"footer_master": "ugm_latbit_1"}, "footer_0 is a ugm_tmfooter_hv_1, not a ugm_latbit_1"),
-    ({"section": 16}, "ugm_tmfooter_hv_1 is wider than its section of 16 sites"),
+    ({"section": FOOTER_SITES - 1}, f"ugm_tmfooter_hv_1 is wider than its section of {FOOTER_SITES - 1} sites"),
     ({"footer_row": 16}, "footer_0 on row 16: the core has no such row"),
 ])
 def test_floorplan_refuses(tmp_path, changes, message):
@@ -64,7 +79,8 @@ def test_power_grid_check_wants_a_footer_under_a_vdd_stripe(tmp_path):
     assert "tiny: done" not in output
 
 
-@pytest.mark.parametrize("changes", [{"footer_site": 109}, {"section": 17}, {"footer_row": 14}])
+@pytest.mark.parametrize("changes", [{"footer_site": CORE_SITES - FOOTER_SITES}, {"section": FOOTER_SITES},
+                                     {"footer_row": 14}])
 def test_floorplan_limits_are_inclusive(tmp_path, changes):
     print(f"floorplan: {changes}, just inside its limit")
     assert "tiny: done" in run(tmp_path, **changes)

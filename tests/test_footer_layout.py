@@ -13,6 +13,7 @@ from ugmora.footer_layout import (HEIGHT, NEIGHBOUR_NWELL_OVERHANG, NWELL_TO_HV_
                                   LayoutError, box)
 
 ROOT = Path(__file__).resolve().parents[1]
+HV = "sg13_hv_pmos"
 
 
 @pytest.fixture(scope="module")
@@ -76,11 +77,26 @@ LIMITS = [
     ({"ms": {"w_um": 16.88}}, None),
     ({"ms": {"w_um": 16.92}}, "does not fit one row"),
     ({"ms1": {"w_um": 1.225}}, None),
-    ({"ms1": {"w_um": 1.23}}, "MS1 wider"),
+    ({"ms1": {"w_um": 1.23}}, "an MS1 finger of 1.23 um of sg13_lv_pmos does not fit the PMOS band"),
+    ({"ms1": {"w_um": 4.9, "fingers": 4}}, None),
+    ({"ms1": {"w_um": 4.92, "fingers": 4}}, "an MS1 finger of 1.23 um of sg13_lv_pmos does not fit"),
+    ({"ms1": {"w_um": 4.0, "fingers": 4}}, None),
+    ({"ms1": {"w_um": 5.0, "fingers": 5}}, "MS1 of sg13_lv_pmos is drawn in 1 to 4 fingers"),
+    ({"ms1": {"w_um": 1.0, "fingers": 0}}, "MS1 of sg13_lv_pmos is drawn in 1 to 4 fingers"),
+    ({"ms1": {"model": HV, "w_um": 0.8, "l_um": 0.4}}, None),
+    ({"ms1": {"model": HV, "w_um": 0.805, "l_um": 0.4}}, "an MS1 finger of 0.805 um of sg13_hv_pmos does not fit"),
+    ({"ms1": {"model": HV, "w_um": 3.2, "l_um": 0.4, "fingers": 4}}, None),
+    ({"ms1": {"model": HV, "w_um": 3.22, "l_um": 0.4, "fingers": 4}}, "finger of 0.805 um of sg13_hv_pmos does not fit"),
+    ({"ms1": {"model": HV, "w_um": 1.2, "l_um": 0.4, "fingers": 4}}, None),
+    ({"ms1": {"model": HV, "w_um": 1.5, "l_um": 0.4, "fingers": 5}}, "MS1 of sg13_hv_pmos is drawn in 1 to 4 fingers"),
+    ({"ms1": {"model": HV, "w_um": 0.8, "l_um": 0.4, "fingers": 0}}, "MS1 of sg13_hv_pmos is drawn in 1 to 4 fingers"),
+    ({"ms1": {"model": HV, "w_um": 3.2, "l_um": 1.0, "fingers": 4}}, None),
+    ({"ms1": {"w_um": 4.9, "l_um": 1.0, "fingers": 4}}, None),
+    ({"ms1": {"model": HV, "w_um": 3.2, "l_um": 0.4, "fingers": 4}, "ms2": {"w_um": 0.79}}, None),
+    ({"ms1": {"model": "sg13_lv_nmos"}}, "draws ms1 as sg13_hv_pmos or sg13_lv_pmos only"),
     ({"ms2": {"w_um": 0.79}}, None),
     ({"ms2": {"w_um": 0.795}}, "comes within 0.3 um of the substrate tie's pSD"),
     ({"ms2": {"l_um": 1.0}, "ms1": {"l_um": 0.13}}, None),
-    ({"ms1": {"model": "sg13_hv_pmos", "l_um": 0.4}}, "draws ms1 as sg13_lv_pmos only"),
     ({"ms": {"w_um": 8.0, "fingers": 4}}, None),
     ({"ms": {"w_um": 12.0, "fingers": 6}}, "even number of fingers in each row"),
     ({"ms": {"w_um": 24.0, "fingers": 12}}, None),

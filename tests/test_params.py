@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ugmora.params import FooterParams, LatchParams, ParamError, load, load_any, load_latch
+from ugmora.params import (FOOTER_GREATEST, FooterParams, LatchParams, ParamError, footer_greatest, load,
+                           load_any, load_latch)
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "params"
@@ -39,6 +40,16 @@ FAILING = [
     ("fingers_over_max", "ms.fingers", "36 must be a multiple of 4 from 4 to 32"),
     ("fingers_not_four", "ms.fingers", "6 must be a multiple of 4"),
     ("md_width_over_max", "md.w_um", "0.365 um is over the greatest W of 0.36 um"),
+    ("ms1_finger_off_grid", "ms1.w_um", "finger width 1.0 / 3 = 0.333333 um is off the 0.005 um grid"),
+    ("ms1_fingers_zero", "ms1.fingers", "0 must be from 1 to 4 for sg13_lv_pmos"),
+    ("ms1_fingers_text", "ms1.fingers", "'2' is not an integer"),
+    ("ms1_fingers_fraction", "ms1.fingers", "2.0 is not an integer"),
+    ("ms1_hv_fingers_over_max", "ms1.fingers", "5 must be from 1 to 4 for sg13_hv_pmos"),
+    ("ms1_lv_fingers_over_max", "ms1.fingers", "5 must be from 1 to 4 for sg13_lv_pmos"),
+    ("ms1_hv_finger_over_max", "ms1.w_um", "finger width 1.61 / 2 = 0.805 um is over the greatest W of 0.8 um"),
+    ("ms1_lv_finger_over_max", "ms1.w_um", "finger width 2.46 / 2 = 1.23 um is over the greatest W of 1.225 um"),
+    ("ms1_hv_finger_under_min", "ms1.w_um", "finger width 0.59 / 2 = 0.295 um is under the least W of 0.3 um"),
+    ("ms1_hv_length_under_min", "ms1.l_um", "0.395 um is under the least L of 0.4 um"),
 ]
 
 
@@ -85,7 +96,7 @@ def test_footer_loads():
     assert (params.ms.model, params.ms.w_um, params.ms.l_um, params.ms.fingers) == (
         "sg13_hv_nmos", 16.0, 0.45, 8)
     assert params.ms.finger_w_um == 2.0
-    assert (params.ms1.model, params.ms1.w_um, params.ms1.l_um) == ("sg13_lv_pmos", 1.0, 0.13)
+    assert (params.ms1.model, params.ms1.w_um, params.ms1.l_um, params.ms1.fingers) == ("sg13_lv_pmos", 1.0, 0.13, 1)
     assert (params.ms2.model, params.ms2.w_um, params.ms2.l_um) == ("sg13_lv_nmos", 0.15, 0.13)
     assert (params.md.model, params.md.w_um, params.md.l_um) == ("sg13_hv_nmos", 0.30, 0.45)
     inverter = params.inverter
@@ -115,6 +126,35 @@ def test_hv_length_at_min_passes():
     assert params.ms.l_um == 0.45
     assert params.md.l_um == 0.45
     assert params.inverter.ln_um == 0.45
+
+
+def test_ms1_fingers_default_to_one():
+    print("params: a set whose [ms1] has no fingers key takes one finger")
+    assert "fingers" not in FOOTER.read_text().split("[ms1]")[1].split("[ms2]")[0]
+    ms1 = load(FOOTER).ms1
+    assert (ms1.fingers, ms1.finger_w_um) == (1, 1.0)
+
+
+@pytest.mark.parametrize("name, model, w_um, fingers, finger_w_um", [
+    ("ms1_hv_at_max", "sg13_hv_pmos", 3.2, 4, 0.8),
+    ("ms1_lv_at_max", "sg13_lv_pmos", 4.9, 4, 1.225),
+    ("ms1_hv_at_min", "sg13_hv_pmos", 0.3, 1, 0.3),
+], ids=["hv_at_max", "lv_at_max", "hv_at_min"])
+def test_ms1_at_its_limits_loads(name, model, w_um, fingers, finger_w_um):
+    print(f"params: {name}: MS1 {model} {w_um} um in {fingers} fingers loads")
+    ms1 = load(case_path(name)).ms1
+    assert (ms1.model, ms1.w_um, ms1.fingers) == (model, w_um, fingers)
+    assert ms1.finger_w_um == pytest.approx(finger_w_um)
+
+
+def test_greatest_follows_the_model():
+    print("params: MS1's greatest finger width and count are read for its model, other limits for the key")
+    assert footer_greatest("ms1.finger_w_um", "sg13_hv_pmos")[0] == 0.8
+    assert footer_greatest("ms1.finger_w_um", "sg13_lv_pmos")[0] == 1.225
+    assert footer_greatest("ms1.fingers", "sg13_hv_pmos")[0] == 4
+    assert footer_greatest("ms1.l_um", "sg13_hv_pmos") == FOOTER_GREATEST["ms1.l_um"]
+    with pytest.raises(KeyError):
+        footer_greatest("ms1.finger_w_um", "sg13_lv_nmos")
 
 
 def test_lv_long_footer_passes():

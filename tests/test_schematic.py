@@ -111,11 +111,9 @@ def check_against_params(netlist, params):
         for key in ("ad", "as", "pd", "ps"):
             assert key not in device["values"], (name, key)
 
-    ng = int(netlist["devices"]["XMS"]["values"]["ng"])
-    assert ng == params.ms.fingers
+    fingers = {"XMS": params.ms.fingers, "XMS1": params.ms1.fingers}
     for name in FIGURE1:
-        if name != "XMS":
-            assert netlist["devices"][name]["values"]["ng"] == "1", name
+        assert netlist["devices"][name]["values"]["ng"] == str(fingers.get(name, 1)), name
 
 
 def test_parser_refuses_garbled():
@@ -165,6 +163,27 @@ def test_netlist_follows_params(tmp_path):
     check_against_params(netlist, params)
     xms = netlist["devices"]["XMS"]["values"]
     assert (um(xms["w"]), int(xms["ng"])) == (24.0, 12)
+
+
+@pytest.mark.parametrize("model, w_um, l_um, fingers", [
+    ("sg13_hv_pmos", "3.0", "0.4", 4),
+    ("sg13_lv_pmos", "0.6", "0.13", 2),
+], ids=["hv_4", "lv_2"])
+def test_ms1_fingers_follow_params(tmp_path, model, w_um, l_um, fingers):
+    text = FOOTER.read_text()
+    old = 'model = "sg13_lv_pmos"\nw_um = 1.0\nl_um = 0.13\n'
+    assert text.count(old) == 1
+    copy = tmp_path / "pull_up.toml"
+    copy.write_text(text.replace(old, f'model = "{model}"\nw_um = {w_um}\nl_um = {l_um}\nfingers = {fingers}\n'))
+    print(f"schematic: MS1 {model} at {w_um} um in {fingers} fingers")
+
+    params = load(copy)
+    netlist = parse(write_footer(params, tmp_path / "pull_up.spice").read_text())
+    check_against_params(netlist, params)
+    xms1 = netlist["devices"]["XMS1"]
+    print(f"schematic:   XMS1 {xms1['model']} {xms1['values']}")
+    assert (xms1["model"], um(xms1["values"]["w"]), um(xms1["values"]["l"]), xms1["values"]["ng"]) == (
+        model, float(w_um), float(l_um), str(fingers))
 
 
 def test_command_line(tmp_path):

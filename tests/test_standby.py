@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from ugmora.kit import kit_dir
-from ugmora.standby import (X, StandbyError, check_modes, check_standby, evaluate, parse_expression,
-                            read_cells, read_netlist)
+from ugmora.standby import (ACTIVE, DEEP_SLEEP, DROWSY, STATES, X, State, StandbyError, check_modes,
+                            check_standby, evaluate, parse_expression, read_cells, read_netlist)
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "standby"
@@ -53,11 +53,15 @@ GARBLED = [
 FAULTS = [
     ("q_inverter", "bit_w1_b0: Q net q_0[1] feeds sg13g2_inv_1 _30_ pin A, not a read stage"),
     ("q_port", "bit_w0_b1: Q net q_1[0] reaches block port QMON"),
-    ("read_select_no_sleep", "read_w1_b0: input B (net rsel[1]) is X in standby, not 0"),
-    ("gate_no_sleep", "bit_w1_b0: GATE (net gate[1]) is X in standby, not 0"),
-    ("gate_n_unknown", "bit_w0_b0: GATE_N (net gate_n[0]) is X in standby, not 1"),
-    ("d_not_forced", "bit_w0_b1: D (net d[1]) is X in standby, not 1"),
-    ("three_state_select", "read_w0_b0: input B (net rsel[0]) is X in standby, not 0"),
+    ("read_select_no_sleep", "read_w1_b0: input B (net rsel[1]) is X in drowsy, not 0"),
+    ("gate_no_sleep", "bit_w1_b0: GATE (net gate[1]) is X in drowsy, not 0"),
+    ("gate_n_unknown", "bit_w0_b0: GATE_N (net gate_n[0]) is X in drowsy, not 1"),
+    ("d_not_forced", "bit_w0_b1: D (net d[1]) is X in deep sleep, not 1"),
+    ("three_state_select", "read_w0_b0: input B (net rsel[0]) is X in drowsy, not 0"),
+    ("gate_high_in_drowsy", "bit_w0_b0: GATE (net gate[0]) is 1 in drowsy, not 0"),
+    ("gate_low_in_deep_sleep", "bit_w0_b0: GATE (net gate[0]) is 0 in deep sleep, not 1"),
+    ("gate_n_low_in_deep_sleep", "bit_w0_b0: GATE_N (net gate_n[0]) is 0 in deep sleep, not 1"),
+    ("d_not_held_in_change", "bit_w0_b0: D (net d[0]) is X in drowsy to deep sleep and back, not 1"),
     ("empty", "ugm_latch_array: no ugm_latbit_1 instance, so nothing was checked"),
     ("footer_sleep_tied", "footer_0: SLEEP (net 1'b0) is 0 with SLEEP = 1, not 1"),
     ("footer_drowsy_clk", "footer_0: DROWSY (net CLK) is X with DROWSY = 0, not 0"),
@@ -65,12 +69,28 @@ FAULTS = [
     ("two_footers", "footer_0: VVSS net vvss_0 joins more than one footer"),
     ("vvss_no_footer", "bit_w0_b0: VVSS net vvss_0 has no footer"),
     ("no_footer", "ugm_latch_array: no ugm_tmfooter_hv_1 instance, so no footer was checked"),
+    ("awake_from_drowsy", "bit_w0_b0: GATE (net gate[0]) is X in active, CLK high, not 0"),
+    ("gate_n_without_clock", "bit_w0_b0: GATE_N (net gate_n[0]) is X in active, CLK high, not 1"),
+    ("awake_hazard", "bit_w0_b0: GATE (net gate[0]) is X in active to drowsy and back, CLK high, not 0"),
+]
+
+# Word lines that follow SLEEP alone also open as SLEEP rises into drowsy, so that case gives the
+# hazard case's message as well.
+SHARED = {("gate_high_in_drowsy", "awake_hazard")}
+
+# case, the states it fails in; the word-line faults of active mode and of the SLEEP changes
+FAILING_STATES = [
+    ("gate_high_in_drowsy", {"drowsy", "active to drowsy and back, CLK high"}),
+    ("awake_from_drowsy", {"active, CLK high"}),
+    ("gate_n_without_clock", {"active, CLK high", "active to drowsy and back, CLK high",
+                              "active to deep sleep and back, CLK high"}),
+    ("awake_hazard", {"active to drowsy and back, CLK high"}),
 ]
 
 # case, part of the error
 BROKEN = [
-    ("garbled", "garbled.v:86: expected a net name, found '~'"),
-    ("unknown_cell", "unknown_cell.v:81: instance read_w1_b1 is a sg13g2_nand2_9, "
+    ("garbled", "garbled.v:94: expected a net name, found '~'"),
+    ("unknown_cell", "unknown_cell.v:89: instance read_w1_b1 is a sg13g2_nand2_9, "
                      "which no Liberty file has"),
     ("absent", "absent.v: no such netlist"),
     ("q_short", "net q_0[0] has more than one driver: ugm_latbit_1 bit_w0_b0 pin Q, "
@@ -165,31 +185,147 @@ def test_fault_fails(case, failure, cells):
     assert not result.passed
     assert failure in result.failures, result.failures
 
-    # no other fault case gives this message
+    # check that no other fault case gives this message
     for other, other_failure in FAULTS:
-        if other != case:
+        if other != case and (case, other) not in SHARED:
             assert other_failure not in result.failures
 
 
 def test_fixed_input_must_be_a_port(cells):
     print("standby: a fixed input that the block does not have")
     with pytest.raises(StandbyError, match="SLEEP_N is not an input port of ugm_latch_array"):
-        check_standby(read_netlist(CASES / "pass.v"), cells, fixed={"SLEEP_N": 1})
+        check_standby(read_netlist(CASES / "pass.v"), cells, State("sleep", {"SLEEP_N": 1}))
+
+
+def test_fixed_input_must_be_a_level(cells):
+    print("standby: an input fixed at a level that is not 0, 1 or X")
+    with pytest.raises(StandbyError, match="SLEEP is fixed at 'Z', not 0, 1 or X"):
+        check_standby(read_netlist(CASES / "pass.v"), cells, State("sleep", {"SLEEP": "Z"}))
+
+
+# modes and mode changes
+def test_states_follow_the_mode_order():
+    print("standby: the modes and changes that are checked, and their levels")
+    table = {state.name: (state.fixed(), state.bit_levels, state.selects_low) for state in STATES}
+    assert table == {
+        "drowsy": ({"SLEEP": 1, "DROWSY": 1}, {"GATE": 0, "GATE_N": 1, "D": 1}, True),
+        "deep sleep": ({"SLEEP": 1, "DROWSY": 0}, {"GATE": 1, "GATE_N": 1, "D": 1}, True),
+        "drowsy to deep sleep and back": ({"SLEEP": 1, "DROWSY": X}, {"GATE_N": 1, "D": 1}, True),
+        "active, CLK high": ({"SLEEP": 0, "DROWSY": X, "CLK": 1}, {"GATE": 0, "GATE_N": 1}, False),
+        "active to drowsy and back, CLK high": ({"SLEEP": X, "DROWSY": 1, "CLK": 1},
+                                                {"GATE": 0, "GATE_N": 1}, False),
+        "active to deep sleep and back, CLK high": ({"SLEEP": X, "DROWSY": 0, "CLK": 1}, {"GATE_N": 1}, False),
+        "active to drowsy and back": ({"SLEEP": X, "DROWSY": 1}, {}, False),
+        "active to deep sleep and back": ({"SLEEP": X, "DROWSY": 0}, {}, False),
+    }
+
+
+def test_each_state_is_reported(cells):
+    print("standby: the passing case reports each mode and change as it is checked")
+    lines = []
+    result = check_modes(read_netlist(CASES / "pass.v"), cells, report=lines.append)
+    assert result.passed
+    assert lines == [f"standby: {state.name}: {state.describe()}, every other input and state X"
+                     for state in STATES]
+    assert "standby: active, CLK high: SLEEP = 0, DROWSY = X, CLK = 1, every other input and state X" in lines
+
+
+@pytest.mark.parametrize("case, state, failure", [
+    ("gate_high_in_drowsy", DROWSY, "bit_w0_b0: GATE (net gate[0]) is 1 in drowsy, not 0"),
+    ("gate_low_in_deep_sleep", DEEP_SLEEP, "bit_w0_b0: GATE (net gate[0]) is 0 in deep sleep, not 1"),
+])
+def test_gate_level_fails_in_its_mode_alone(case, state, failure, cells):
+    print(f"standby: {case} fails in {state.name} and passes the other standby mode")
+    netlist = read_netlist(CASES / f"{case}.v")
+    other = DEEP_SLEEP if state is DROWSY else DROWSY
+    assert failure in check_standby(netlist, cells, state).failures
+    assert check_standby(netlist, cells, other).failures == []
+
+
+def test_gate_may_be_unknown_only_as_drowsy_falls(cells):
+    print("standby: GATE is X in the change from drowsy to deep sleep and known in both modes")
+    netlist = read_netlist(CASES / "pass.v")
+    change = STATES[2]
+    assert change.inputs == {"SLEEP": 1, "DROWSY": X}
+    for state in STATES:
+        assert check_standby(netlist, cells, state).failures == [], state.name
+    strict = State("GATE checked as DROWSY falls", change.inputs, {"GATE": 0}, True)
+    assert check_standby(netlist, cells, strict).failures[0] == (
+        "bit_w0_b0: GATE (net gate[0]) is X in GATE checked as DROWSY falls, not 0")
+
+
+@pytest.mark.parametrize("case, failing", FAILING_STATES, ids=[case for case, _ in FAILING_STATES])
+def test_word_line_fault_fails_in_its_states_alone(case, failing, cells):
+    print(f"standby: {case} fails in {', '.join(sorted(failing))} and passes every other state")
+    netlist = read_netlist(CASES / f"{case}.v")
+    found = {state.name for state in STATES if check_standby(netlist, cells, state).failures}
+    assert found == failing
+
+
+def test_gate_may_be_unknown_as_sleep_rises_into_deep_sleep(cells):
+    print("standby: GATE is X as SLEEP changes with DROWSY low and CLK high, and GATE_N is 1")
+    netlist = read_netlist(CASES / "pass.v")
+    change = next(state for state in STATES if state.name == "active to deep sleep and back, CLK high")
+    assert change.bit_levels == {"GATE_N": 1}
+    strict = State("GATE checked as SLEEP changes", change.inputs, {"GATE": 0}, clock=1)
+    assert check_standby(netlist, cells, strict).failures[0] == (
+        "bit_w0_b0: GATE (net gate[0]) is X in GATE checked as SLEEP changes, not 0")
+
+
+def test_word_lines_need_the_clock_high_in_active_mode(cells):
+    print("standby: the passing case with CLK left X in active mode fails on GATE and GATE_N")
+    netlist = read_netlist(CASES / "pass.v")
+    unclocked = State("active, CLK unknown", ACTIVE.inputs, ACTIVE.bit_levels)
+    failures = check_standby(netlist, cells, unclocked).failures
+    assert "bit_w0_b0: GATE (net gate[0]) is X in active, CLK unknown, not 0" in failures
+    assert "bit_w0_b0: GATE_N (net gate_n[0]) is X in active, CLK unknown, not 1" in failures
+    assert check_standby(netlist, cells, ACTIVE).failures == []
+
+
+@pytest.mark.parametrize("state", [state for state in STATES if state.inputs["SLEEP"] == X],
+                         ids=[state.name for state in STATES if state.inputs["SLEEP"] == X])
+def test_footer_follows_sleep_in_a_change(state, cells):
+    print(f"standby: the footer's SLEEP tied low, in {state.name}")
+    failures = check_standby(read_netlist(CASES / "footer_sleep_tied.v"), cells, state).failures
+    assert failures == ["footer_0: SLEEP (net 1'b0) is 0 with SLEEP = X, not X"]
 
 
 # combinational loops
-def test_inverter_ring_fails(cells):
-    print("standby: a ring of three inverters stops with an error")
-    with pytest.raises(StandbyError, match="combinational loop through ring_0, ring_1, ring_2 "
-                                           "does not settle"):
-        check_standby(read_netlist(CASES / "ring.v"), cells)
+@pytest.mark.parametrize("state", STATES, ids=[state.name for state in STATES])
+def test_ring_fails_in_every_state(state, cells):
+    print(f"standby: a ring of three inverters stops with an error in {state.name}")
+    with pytest.raises(StandbyError, match="combinational loop through ring_0, ring_1, ring_2 does not settle"):
+        check_standby(read_netlist(CASES / "ring.v"), cells, State(state.name, {"SLEEP": state.inputs["SLEEP"]}))
 
 
 def test_loop_held_by_sleep_passes(cells):
-    print("standby: a gate loop that SLEEP holds at a level")
+    print("standby: a gate loop that SLEEP or a high CLK holds at a level, left X while SLEEP changes "
+          "with CLK unknown")
     result = check_case("loop_held", cells)
     assert result.failures == []
     assert (result.bit_cells, result.read_stages) == (1, 1)
+
+
+# clock port
+def test_clock_port_is_a_setting(cells):
+    print("standby: the passing array with its clock named WCLK, checked with clock WCLK")
+    result = check_modes(read_netlist(CASES / "wclk.v"), cells, clock="WCLK", report=lambda line: None)
+    assert result.failures == []
+    assert (result.bit_cells, result.read_stages) == (4, 4)
+
+
+@pytest.mark.parametrize("case, clock", [("wclk", "CLK"), ("pass", "WCLK")])
+def test_missing_clock_port_fails(case, clock, cells):
+    print(f"standby: {case} checked with clock {clock}, which it does not have")
+    with pytest.raises(StandbyError, match=re.escape(f"ugm_latch_array has no clock input {clock}, so the "
+                                                     "states with the clock high cannot be set")):
+        check_modes(read_netlist(CASES / f"{case}.v"), cells, clock=clock, report=lambda line: None)
+
+
+def test_clock_cannot_be_a_mode_input(cells):
+    print("standby: SLEEP given as the clock")
+    with pytest.raises(StandbyError, match="the clock SLEEP is a mode input"):
+        check_modes(read_netlist(CASES / "pass.v"), cells, clock="SLEEP", report=lambda line: None)
 
 
 # command line
@@ -210,6 +346,24 @@ def test_command_line(case, code):
     else:
         assert lines[-1] == ("standby: ugm_latch_array: 4 bit cells, 4 read stages, 1 footer, 0 failures: "
                              "pass")
+
+
+@pytest.mark.parametrize("clock, code", [("WCLK", 0), ("CLK", 1)])
+def test_command_line_clock(clock, code):
+    print(f"standby: python -m ugmora.standby on wclk with --clock {clock}")
+    command = [sys.executable, "-m", "ugmora.standby", str(CASES / "wclk.v"), "--clock", clock,
+               "--lib", str(kit_liberty()), "--lib", str(PROJECT_LIBERTY)]
+    environment = {**os.environ, "PYTHONPATH": str(REPO)}
+    run = subprocess.run(command, cwd=REPO, env=environment, capture_output=True, text=True,
+                         timeout=120)
+    lines = run.stdout.splitlines()
+    assert run.returncode == code, run.stdout + run.stderr
+    if code:
+        assert lines[-1].startswith("standby: error: ") and "no clock input CLK" in lines[-1]
+    else:
+        assert ("standby: active, CLK high: SLEEP = 0, DROWSY = X, WCLK = 1, every other input and "
+                "state X") in lines
+        assert lines[-1].endswith("0 failures: pass")
 
 
 def test_escaped_scalar_is_not_the_bus_bit(cells):

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ugmora.verilog import main, translate, write_models
+from ugmora import verilog
+from ugmora.verilog import VerilogError, main, translate, write_models
 
 REPO = Path(__file__).resolve().parents[1]
 LIBERTY = REPO / "lib" / "ugmora_tt_1p20V_25C.lib"
@@ -36,6 +37,16 @@ FUNCTIONS = [
     ("A ^ B & C", "(A ^ B) & C"),
     ("(A | B)'", "~(A | B)"),
     ("A !(B + C) D", "A & ~(B | C) & D"),
+]
+
+# case, one-sided write levels given to the case's latch, part of the message
+BAD_ONE_SIDED = [
+    ("not_an_input", ({"GATE": 1, "SLEEP": 1}, 0), "one-sided write: SLEEP is not an input of the cell"),
+    ("latch_open", ({"GATE": 1, "GATE_N": 0}, 0),
+     "the latch enable 'GATE & !GATE_N' is not 0 at {'GATE': 1, 'GATE_N': 0}"),
+    ("pin_left_out", ({"GATE": 1}, 0), "the latch enable 'GATE & !GATE_N' is not 0 at {'GATE': 1}"),
+    ("written_level", ({"GATE": 1, "GATE_N": 1}, 2), "written level 2 must be 0 or 1"),
+    ("level_text", ({"GATE": "1", "GATE_N": 1}, 0), "must be 0 or 1"),
 ]
 
 SPECIFY_LINE = re.compile(r"(.*?)(?: = \(|, )(-?\d+\.\d{3})(?:, (-?\d+\.\d{3}))?\)?;$")
@@ -70,6 +81,36 @@ def test_function_translation(function, expected):
     print(f"verilog: translating {function!r}")
     pins = ["A", "B", "C", "D", "GATE", "GATE_N"]
     assert translate(function, pins, "test")[0] == expected
+
+
+# one-sided writes
+def test_one_sided_write_in_the_latch_model():
+    print("verilog: the latch bit's model with GATE and GATE_N both high")
+    text = (REPO / "cells" / "ugm_latbit_1" / "ugm_latbit_1.v").read_text()
+    assert "  wire latch_one_sided = GATE & GATE_N;\n" in text
+    assert "  always @(latch_enable or latch_data or latch_one_sided or VVSS)\n" in text
+    assert ("    else if (latch_one_sided !== 1'b0 && latch_data !== 1'b1 && IQ !== 1'b0)\n"
+            "      IQ = 1'bx;\n") in text
+
+
+def test_one_sided_write_only_for_listed_cells(monkeypatch, tmp_path):
+    print("verilog: the case's latch with and without an entry of its own")
+    write_models(POINT_CASE, tmp_path / "plain")
+    assert "latch_one_sided" not in (tmp_path / "plain" / "point_latch_1" / "point_latch_1.v").read_text()
+    monkeypatch.setitem(verilog.ONE_SIDED_WRITES, "point_latch_1", ({"GATE_N": 0, "GATE": 0}, 1))
+    write_models(POINT_CASE, tmp_path / "listed")
+    text = (tmp_path / "listed" / "point_latch_1" / "point_latch_1.v").read_text()
+    assert "  wire latch_one_sided = ~GATE_N & ~GATE;\n" in text
+    assert "latch_one_sided !== 1'b0 && latch_data !== 1'b0 && IQ !== 1'b1" in text
+
+
+@pytest.mark.parametrize("case, entry, message", BAD_ONE_SIDED, ids=[case for case, _, _ in BAD_ONE_SIDED])
+def test_bad_one_sided_write_fails(case, entry, message, monkeypatch, tmp_path):
+    print(f"verilog: one-sided write {case} {entry} on the case's latch")
+    monkeypatch.setitem(verilog.ONE_SIDED_WRITES, "point_latch_1", entry)
+    with pytest.raises(VerilogError, match=re.escape(message)):
+        write_models(POINT_CASE, tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 # independent reading of the tables at the point

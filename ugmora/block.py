@@ -13,12 +13,16 @@ from ugmora.verilog import source_name
 
 KEYS = ("design", "kit", "bit_cell", "footer", "read_stage", "words", "bits", "section_bits",
         "section_cells_max", "floorplan")
-FLOORPLAN_KEYS = ("die_um", "core_um", "bit_cell_sites", "slice_sites", "column")
+OPTIONAL_KEYS = ("mode_groups",)
+FLOORPLAN_KEYS = ("die_um", "core_um", "bit_cell_sites", "read_stage_sites", "slice_sites", "column")
 COLUMN_KEYS = ("site", "rows")
 FOOTER_ROWS = 2
+# Free sites between a bit cell and its read stage. Detailed placement pads every cell by one site on
+# each side and fails its padding check on fixed cells one site apart.
+READ_GAP_SITES = 2
 # kit cells that drive D (with SLEEP on its second input), GATE and GATE_N
 DATA_DRIVER = "sg13g2_or2_1"
-GATE_DRIVER = "sg13g2_nor2_2"
+GATE_DRIVER = "sg13g2_a21oi_2"
 GATE_N_DRIVER = "sg13g2_or2_2"
 
 
@@ -46,6 +50,7 @@ class Block:
     die_um: tuple
     core_um: tuple
     bit_cell_sites: int
+    read_stage_sites: int
     slice_sites: int
     footers: tuple
     source: Path
@@ -74,11 +79,11 @@ class Block:
         return self.section_bits * self.slice_sites
 
     def places(self):
-        """Each footer and the bit cells of its section as (name, master, site, row).
+        """Each footer, and the bit cells and read stages of its section, as (name, master, site, row).
 
         A section is its bit slices side by side, each slice a column of bit cells, one word a row, half
-        of the words below the footer and half above it. The sites between the bit cells of a slice are
-        left to the placer for the read stages and the read multiplexer.
+        of the words below the footer and half above it. Each read stage sits in its bit cell's row, two
+        sites to the right, and the rest of the slice is left to the placer for the read multiplexer.
         """
         below = self.words // 2
         places = []
@@ -90,6 +95,8 @@ class Block:
                 for word in range(self.words):
                     row = footer.row - below + word if word < below else footer.row + FOOTER_ROWS + word - below
                     places.append((f"bit_w{word}_b{bit}", self.bit_cell, site, row))
+                    places.append((f"read_w{word}_b{bit}", self.read_stage,
+                                   site + self.bit_cell_sites + READ_GAP_SITES, row))
         return places
 
 
@@ -140,13 +147,15 @@ def read(path, footer_params=None):
         raise BlockError(f"{path}: not valid TOML: {error}") from None
 
     # check names before values
-    for table, allowed, prefix in ((data, KEYS, ""), (data.get("floorplan", {}), FLOORPLAN_KEYS, "floorplan.")):
+    for table, required, optional, prefix in ((data, KEYS, OPTIONAL_KEYS, ""),
+                                              (data.get("floorplan", {}), FLOORPLAN_KEYS, (), "floorplan.")):
         if not isinstance(table, dict):
             fail(prefix.rstrip("."), "must be a [section]")
+        allowed = required + optional
         for name in table:
             if name not in allowed:
                 fail(prefix + name, f"unknown key (expected {', '.join(allowed)})")
-        for name in allowed:
+        for name in required:
             if name not in table:
                 fail(prefix + name, "missing")
     if data["kit"] != kit.KIT:
@@ -154,6 +163,12 @@ def read(path, footer_params=None):
     for key in ("design", "bit_cell", "footer", "read_stage"):
         if not isinstance(data[key], str) or not re.fullmatch(r"[a-z][a-z0-9_]*", data[key]):
             fail(key, f"{data[key]!r} is not a cell name")
+
+    # one SLEEP and DROWSY pair for the whole array
+    groups = data.get("mode_groups", 1)
+    if isinstance(groups, bool) or not isinstance(groups, int) or groups != 1:
+        fail("mode_groups", f"{groups!r} is refused: every word line reaches every section, so a section "
+                            "cannot take a mode of its own, and each mode group would need word lines of its own")
 
     # sections of whole bit slices, no larger than the footer's rating
     words, bits = _whole(fail, "words", data["words"], 2), _whole(fail, "bits", data["bits"])
@@ -183,9 +198,14 @@ def read(path, footer_params=None):
     columns = floorplan["column"]
     if not isinstance(columns, list) or not columns:
         fail("floorplan.column", "needs at least one [[floorplan.column]]")
-    widths = [_whole(fail, f"floorplan.{key}", floorplan[key]) for key in ("bit_cell_sites", "slice_sites")]
-    if widths[1] < widths[0]:
-        fail("floorplan.slice_sites", f"a slice of {widths[1]} sites is narrower than the bit cell's {widths[0]}")
+    widths = [_whole(fail, f"floorplan.{key}", floorplan[key])
+              for key in ("bit_cell_sites", "read_stage_sites", "slice_sites")]
+    bit_sites, read_sites, slice_sites = widths
+    if slice_sites < bit_sites:
+        fail("floorplan.slice_sites", f"a slice of {slice_sites} sites is narrower than the bit cell's {bit_sites}")
+    if slice_sites < bit_sites + READ_GAP_SITES + read_sites:
+        fail("floorplan.slice_sites", f"a slice of {slice_sites} sites cannot hold the bit cell's {bit_sites}, "
+                                      f"{READ_GAP_SITES} free sites and the read stage's {read_sites}")
     block = Block(data["design"], data["bit_cell"], data["footer"], data["read_stage"], words, bits, section_bits,
                   die, core, *widths, (), path)
     footers = _place(fail, block, columns)
@@ -267,11 +287,20 @@ def verilog(block):
     for word in range(words):
         lines.append(f"  assign enable_n[{word}] = ~(we_q & (wa_q == {address}'d{word}) & ~SLEEP);")
 
+    # GATE is raised in deep sleep only once DROWSY has fallen. A word line held high in drowsy mode
+    # lifts every section's VVSS it reaches, so awake must never be a function of SLEEP alone.
+    lines += ["", "  // awake in active and drowsy modes",
+              "  wire awake;",
+              "  assign awake = ~(SLEEP & ~DROWSY);",
+              f"  wire [{words - 1}:0] close;"]
+    for word in range(words):
+        lines.append(f"  assign close[{word}] = enable_n[{word}] & awake;")
+
     # The word lines are driven by cells of their own, so that CLK reaches no gate but these and the
     # flip-flops: the clock tree is built from CLK alone, and no buffer it leaves out may overload.
-    lines += ["", "  // word line drivers: a word's latches are open while CLK is low"]
+    lines += ["", "  // word line drivers: a word's latches are open while CLK is low, and GATE is high in deep sleep"]
     for word in range(words):
-        lines.append(f"  {GATE_DRIVER} gate_w{word} (.A(CLK), .B(enable_n[{word}]), .Y(gate[{word}]));")
+        lines.append(f"  {GATE_DRIVER} gate_w{word} (.A1(CLK), .A2(awake), .B1(close[{word}]), .Y(gate[{word}]));")
         lines.append(f"  {GATE_N_DRIVER} gate_n_w{word} (.A(CLK), .B(enable_n[{word}]), .X(gate_n[{word}]));")
     lines += ["", "  // read select of each word, low in standby"]
     for word in range(words):
@@ -306,10 +335,10 @@ def verilog(block):
 def floorplan_tcl(block):
     """Fixed places for OpenROAD, in sites and rows from the core's lower left corner."""
     lines = [f"# Generated by ugmora.block from {source_name(block.source)}; do not edit.",
-             "# widths in sites: the section, and the bit cell",
+             "# widths in sites: the section, the bit cell and the read stage",
              f"set ugm_section_sites {block.section_sites}",
              f"set ugm_footer_master {block.footer}",
-             f"set ugm_widths {{{block.bit_cell} {block.bit_cell_sites}}}",
+             f"set ugm_widths {{{block.bit_cell} {block.bit_cell_sites} {block.read_stage} {block.read_stage_sites}}}",
              "# instance, master, site, row",
              "set ugm_places {"]
     lines += [f"  {{{name} {master} {site} {row}}}" for name, master, site, row in block.places()]

@@ -19,6 +19,8 @@ CONFIG = "signoff/ugmora.toml"
 CHECKS = "drc,lvs,abutment"
 COPIED = ("Makefile", "requirements.txt", "ugmora", "params", "cells", "signoff", "scripts", "tech", "lib")
 CELLS = {"footer": "ugm_tmfooter_hv_1", "latch": "ugm_latbit_1"}
+# the parameter set that the Makefile builds each cell from
+BUILT_FROM = {"footer": "params/resolved/{cell}.toml", "latch": "params/{cell}.toml"}
 
 
 class DrawError(RuntimeError):
@@ -44,6 +46,7 @@ class Limit:
     value: object     # the value just past the limit (for the joint width, steps past it)
     named: str        # text that the refusal must contain
     at: object = None  # the value at the limit, where a set may stand on it
+    model: str = None  # the model of a device drawn as several, whose limit this is
 
 
 def least(model, key):
@@ -51,12 +54,24 @@ def least(model, key):
     return kit.MODELS[model]["min_l_um" if key.split(".")[-1].startswith("l") else "min_w_um"]
 
 
-# least and greatest of each size, um
-FOOTER_SIZES = {
-    key: (least(footer_layout.DRAWN_MODELS["inverter PMOS" if key.startswith("inverter") else key.split(".")[0]], key),
-          greatest)
-    for key, (greatest, _) in parameters.FOOTER_GREATEST.items()
-}
+def drawn_models(section):
+    return footer_layout.DRAWN_MODELS["inverter PMOS" if section == "inverter" else section]
+
+
+def footer_sizes():
+    """Least and greatest of each footer size (um) and finger count, keyed as in FOOTER_GREATEST, with
+    the model added for a device drawn as more than one."""
+    sizes = {}
+    for key, (greatest, _) in parameters.FOOTER_GREATEST.items():
+        section, name, *given = key.split(".")
+        models = drawn_models(section)
+        for model in given or models:
+            lower = 1 if name == "fingers" else least(model, name)
+            sizes[f"{section}.{name}.{model}" if len(models) > 1 else key] = (lower, greatest)
+    return sizes
+
+
+FOOTER_SIZES = footer_sizes()
 LATCH_SIZES = {
     key: (least(latch_layout.DRAWN_MODELS[key.startswith("wp")], key), greatest)
     for key, (greatest, _) in parameters.LATCH_GREATEST.items()
@@ -86,9 +101,17 @@ def footer_set(rng):
     fingers = rng.randrange(parameters.MS_FINGERS[0], parameters.MS_FINGERS[1] + 1, 4)
     finger = uniform(rng, *FOOTER_SIZES["ms.finger_w_um"])
     data["ms"].update(fingers=fingers, w_um=um(steps(finger) * fingers))
+
+    # MS1's model first, then its fingers and length within that model's limits
+    model = rng.choice(drawn_models("ms1"))
+    fingers = rng.randint(*FOOTER_SIZES[f"ms1.fingers.{model}"])
+    finger = uniform(rng, *FOOTER_SIZES[f"ms1.finger_w_um.{model}"])
+    data["ms1"] = {"model": model, "w_um": um(steps(finger) * fingers),
+                   "l_um": uniform(rng, *FOOTER_SIZES[f"ms1.l_um.{model}"]), "fingers": fingers}
+
     for key, limits in FOOTER_SIZES.items():
-        section, name = key.split(".")
-        if key != "ms.finger_w_um":
+        section, name = key.split(".")[:2]
+        if section != "ms1" and key != "ms.finger_w_um":
             data[section][name] = uniform(rng, *limits)
 
     # the inverter NMOS shares the active area of MD1 and MD2
@@ -120,9 +143,16 @@ def latch_set(rng):
 def footer_limits():
     found = []
     for key, (least, greatest) in FOOTER_SIZES.items():
-        named = key.replace("finger_w_um", "w_um")
-        found.append(Limit(f"{key}-least", key, "least", um(steps(least) - 1), named, least))
-        found.append(Limit(f"{key}-greatest", key, "greatest", um(steps(greatest) + 1), named, greatest))
+        section, name, *model = key.split(".")
+        model = model[0] if model else None
+        named = f"{section}.{name}".replace("finger_w_um", "w_um")
+        if name == "fingers":
+            found.append(Limit(f"{key}-least", named, "least", least - 1, named, least, model))
+            found.append(Limit(f"{key}-greatest", named, "greatest", greatest + 1, named, greatest, model))
+            continue
+        found.append(Limit(f"{key}-least", f"{section}.{name}", "least", um(steps(least) - 1), named, least, model))
+        found.append(Limit(f"{key}-greatest", f"{section}.{name}", "greatest", um(steps(greatest) + 1), named, greatest,
+                           model))
     least, greatest = parameters.MS_FINGERS
     found += [
         Limit("ms.fingers-least", "ms.fingers", "least", least - 2, "ms.fingers", least),
@@ -130,11 +160,15 @@ def footer_limits():
         Limit("ms.fingers-multiple", "ms.fingers", "multiple of 4", least + 2, "ms.fingers"),
         Limit("inverter.wn_um-shared", "inverter.wn_um", "equal to md.w_um", None, "same model, width and length"),
     ]
-    for name, model in footer_layout.DRAWN_MODELS.items():
+    for name, models in footer_layout.DRAWN_MODELS.items():
         section = "inverter" if name.startswith("inverter") else name
         key = f"{section}.pmos_model" if section == "inverter" else f"{section}.model"
+
+        # a device drawn as both models of its polarity has no other model to refuse
+        model = models[0]
         other = model.replace("_hv_", "_lv_") if "_hv_" in model else model.replace("_lv_", "_hv_")
-        found.append(Limit(f"{key}-drawn", key, "drawn model", other, f"draws {name} as {model}"))
+        if other not in models:
+            found.append(Limit(f"{key}-drawn", key, "drawn model", other, f"draws {name} as {model}"))
     return found
 
 
@@ -156,11 +190,33 @@ def latch_limits():
     return found
 
 
+def pull_up_of(data, model):
+    """A set's MS1 moved to a model, with its finger count, finger width and length brought inside that
+    model's limits."""
+    ms1 = data["ms1"]
+    fingers = min(ms1.get("fingers", 1), FOOTER_SIZES[f"ms1.fingers.{model}"][1])
+    lower, upper = FOOTER_SIZES[f"ms1.finger_w_um.{model}"]
+    finger = min(max(steps(ms1["w_um"]) // fingers, steps(lower)), steps(upper))
+    lower, upper = FOOTER_SIZES[f"ms1.l_um.{model}"]
+    length = min(max(ms1["l_um"], lower), upper)
+    data["ms1"] = {"model": model, "w_um": um(finger * fingers), "l_um": length, "fingers": fingers}
+    return finger
+
+
 def past(data, limit):
     """A copy of a set with one limit crossed by one grid step."""
     data = {name: dict(value) if isinstance(value, dict) else value for name, value in data.items()}
     section, name = limit.key.split(".")
-    if limit.key == "ms.finger_w_um":
+    if section == "ms1":
+        finger = pull_up_of(data, limit.model)
+        if name == "finger_w_um":
+            data["ms1"]["w_um"] = um(steps(limit.value) * data["ms1"]["fingers"])
+        elif name == "fingers":
+            # keep the finger width, so that only the count is past its limit
+            data["ms1"].update(fingers=limit.value, w_um=um(finger * max(limit.value, 1)))
+        else:
+            data["ms1"][name] = limit.value
+    elif limit.key == "ms.finger_w_um":
         data["ms"]["w_um"] = um(steps(limit.value) * data["ms"]["fingers"])
     elif limit.key == "ms.fingers":
         # keep the finger width, so that only the count is past its limit
@@ -359,11 +415,13 @@ def judge(path, out):
     message = refusal(path)
     if message is not None:
         return Verdict(name, "refused", message.replace(f"{path}: ", ""))
-    cell = CELLS[kind_of(path)]
+    kind = kind_of(path)
+    cell = CELLS[kind]
 
-    # draw with the project's Makefile, then put its LEF where signoff reads it
+    # draw with the project's Makefile, then put its LEF where signoff reads it; the set is copied
+    # with a fresh time, so that make rebuilds the committed schematic from it
     prepare(folder)
-    shutil.copy2(path, folder / "params" / f"{cell}.toml")
+    shutil.copy(path, folder / BUILT_FROM[kind].format(cell=cell))
     done = step(["make", "--no-print-directory", "schematic", "layout"])
     if done.returncode:
         refusals = [line for line in done.stdout.splitlines() if line.startswith(("footer_layout: ", "latch_layout: "))]

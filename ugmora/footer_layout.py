@@ -1,12 +1,13 @@
 """Tri-modal footer layout"""
 
 import argparse
+import math
 import sys
 
 import klayout.db as db
 
 from ugmora import params as parameters
-from ugmora.devices import LAYERS, place, run_folder, shape_of, snap, write_gds
+from ugmora.devices import GRID, LAYERS, place, run_folder, shape_of, snap, write_gds
 
 # row template, nm, measured from the kit's sg13g2_stdcell rows
 ROW = 3780
@@ -53,9 +54,12 @@ TGO_TO_ACTIV = 270
 TGO_OVER_GATE = 340
 TGO_SPACE = 860
 NWELL_TO_HV_N = 620
+NWELL_TO_LV_N = 310
 NWELL_OVER_HV_P = 620
 NWELL_OVER_LV_P = 310
 NWELL_OVER_TIE = 240
+NWELL_SPACE = 620
+PSD_OVER_ACTIV = 180
 PSD_TO_LV_GATE = 300
 
 # Metal2 keeps this far from every rail centre: half the 0.29 um Metal2 pad of a
@@ -79,10 +83,19 @@ LINK_LEFT = 260
 LINK_HALF = CONT // 2 + POLY_OVER_CONT
 LINK_LANDING_GROWTH = 130
 
+# An hv MS1 hangs from the highest top at which its oxide keeps TGO.e to the oxide of the drowsy
+# devices above the VDD rail. A wider finger reaches down to a well edge lowered locally to NW.d
+# above the tallest MS2.
+HV_PMOS = "sg13_hv_pmos"
+HV_PMOS_TOP = ROW + TAP_HALF + TGO_TO_ACTIV - TGO_SPACE - TGO_OVER_GATE
+HV_PMOS_BOTTOM = SMALL_TOP + NWELL_TO_LV_N + NWELL_OVER_HV_P
+# Via1 of MS1's GS strap, as high as its Metal1 landing stays clear of the VDD rail
+GS_STRAP_Y = ROW - RAIL_HALF - M1_SPACE - VIA_END - VIA // 2
 
-# the one model of each device that this cell's thick-oxide and well layout fits
-DRAWN_MODELS = {"ms": "sg13_hv_nmos", "ms1": "sg13_lv_pmos", "ms2": "sg13_lv_nmos", "md": "sg13_hv_nmos",
-                "inverter PMOS": "sg13_hv_pmos"}
+
+# the models of each device that this cell's thick-oxide and well layout fits
+DRAWN_MODELS = {"ms": ("sg13_hv_nmos",), "ms1": ("sg13_hv_pmos", "sg13_lv_pmos"), "ms2": ("sg13_lv_nmos",),
+                "md": ("sg13_hv_nmos",), "inverter PMOS": ("sg13_hv_pmos",)}
 
 
 class LayoutError(ValueError):
@@ -129,8 +142,8 @@ class Footer:
         drawn = {"ms": ms.model, "ms1": self.params.ms1.model, "ms2": self.params.ms2.model, "md": md.model,
                  "inverter PMOS": inverter.pmos_model}
         for name, model in drawn.items():
-            if model != DRAWN_MODELS[name]:
-                raise LayoutError(f"{self.params.cell}: this generator draws {name} as {DRAWN_MODELS[name]} "
+            if model not in DRAWN_MODELS[name]:
+                raise LayoutError(f"{self.params.cell}: this generator draws {name} as {' or '.join(DRAWN_MODELS[name])} "
                                   f"only (got {model})")
         finger = round(ms.finger_w_um * 1000)
         island_top = MS_BOTTOM + finger + POLY_END + BAR - 20
@@ -146,8 +159,21 @@ class Footer:
         if SMALL_TOP - round(self.params.ms2.w_um * 1000) < TAP_PSD_HALF + PSD_TO_LV_GATE:
             raise LayoutError(f"{self.params.cell}: an MS2 of {self.params.ms2.w_um:g} um comes within "
                               f"{PSD_TO_LV_GATE / 1000:g} um of the substrate tie's pSD")
-        if PMOS_BOTTOM + round(self.params.ms1.w_um * 1000) + PCELL_PSD_OVER_ACTIV > PSD_BAND[1]:
-            raise LayoutError(f"{self.params.cell}: MS1 wider than one finger of the PMOS band is not drawn")
+        self.check_pull_up()
+
+    def check_pull_up(self):
+        ms1 = self.params.ms1
+        most, _ = parameters.footer_greatest("ms1.fingers", ms1.model)
+        if not 1 <= ms1.fingers <= most:
+            raise LayoutError(f"{self.params.cell}: MS1 of {ms1.model} is drawn in 1 to {most} fingers "
+                              f"(got {ms1.fingers})")
+        finger = round(ms1.finger_w_um * 1000)
+        if ms1.model == HV_PMOS and HV_PMOS_TOP - finger < HV_PMOS_BOTTOM:
+            raise LayoutError(f"{self.params.cell}: an MS1 finger of {ms1.finger_w_um:g} um of {ms1.model} does not fit "
+                              "between the well edge lowered over MS2 and the oxide space under the VDD rail")
+        if ms1.model != HV_PMOS and PMOS_BOTTOM + finger + PCELL_PSD_OVER_ACTIV > PSD_BAND[1]:
+            raise LayoutError(f"{self.params.cell}: an MS1 finger of {ms1.finger_w_um:g} um of {ms1.model} "
+                              "does not fit the PMOS band")
 
     def layer(self, name):
         return self.top.shapes(self.layout.layer(*LAYERS[name]))
@@ -155,8 +181,8 @@ class Footer:
     def add(self, name, shape):
         self.layer(name).insert(shape)
 
-    def device(self, model, w_um, l_um, fingers, x, y):
-        return place(self.layout, self.top, model, w_um, l_um, fingers, x, y)
+    def device(self, model, w_um, l_um, fingers, x, y, drop=("ThickGateOx",)):
+        return place(self.layout, self.top, model, w_um, l_um, fingers, x, y, drop)
 
     def gate_offset(self, model, w_um, l_um):
         """Distance from a one-finger device's active edge to its gate centre."""
@@ -317,12 +343,14 @@ class Footer:
     # MS1 and MS2 on one SLEEP gate, in the style of a kit inverter
     def draw_sleep(self):
         ms1, ms2 = self.params.ms1, self.params.ms2
+        thick = ms1.model == HV_PMOS
         well_left = self.lower.activ.right + NWELL_TO_HV_N
         n_probe = shape_of(self.layout, ms2.model, ms2.w_um, ms2.l_um, 1)[2]
-        p_probe = shape_of(self.layout, ms1.model, ms1.w_um, ms1.l_um, 1)[2]
+        p_probe = shape_of(self.layout, ms1.model, ms1.w_um, ms1.l_um, ms1.fingers)[2]
         nmos_offset = mid_x(n_probe.gates[0]) - n_probe.activ.left
         pmos_offset = mid_x(p_probe.gates[0]) - p_probe.activ.left
-        left = max(self.thick[0] + TGO_TO_ACTIV, well_left + NWELL_OVER_LV_P + pmos_offset - nmos_offset)
+        enclosure = NWELL_OVER_HV_P if thick else NWELL_OVER_LV_P
+        left = max(self.thick[0] + TGO_TO_ACTIV, well_left + enclosure + pmos_offset - nmos_offset)
 
         # move right until the X link's Metal2 landing, left of the GS strip, clears the last VVSS line (M2.b)
         gs_reach = min(n_probe.stripes[0].left, nmos_offset - pmos_offset + p_probe.stripes[0].left)
@@ -330,22 +358,32 @@ class Footer:
         left = max(left, link_floor + M1_SPACE + VIA // 2 + VIA_END - gs_reach)
         nmos = self.device(ms2.model, ms2.w_um, ms2.l_um, 1, left, min(SMALL_BOTTOM, SMALL_TOP - round(ms2.w_um * 1000)))
         gate = nmos.gates[0]
-        pmos = self.device(ms1.model, ms1.w_um, ms1.l_um, 1, mid_x(gate) - pmos_offset, PMOS_BOTTOM)
-        gs_n, x_n = nmos.stripes
-        gs_p, vdd_p = pmos.stripes
 
-        # GS down the left side and across to the switch gates
+        # place MS1 without the PCell's well, which the rows' well and a lowered edge replace
+        bottom = HV_PMOS_TOP - round(ms1.finger_w_um * 1000) if thick else PMOS_BOTTOM
+        pmos = self.device(ms1.model, ms1.w_um, ms1.l_um, ms1.fingers, mid_x(gate) - pmos_offset, bottom,
+                           drop=("ThickGateOx", "NWell"))
+        gs_n, x_n = nmos.stripes
+        gs_p, vdd_p = pmos.stripes[:2]
+
+        # GS down the left side and across to the switch gates, VDD up to the rail
+        # Run GS up through the landing of MS1's GS strap, because a GS line that stops just under
+        # the wider landing leaves a Metal1 notch (M1.b).
         gs_left, gs_right = min(gs_n.left, gs_p.left), max(gs_n.right, gs_p.right)
-        self.add("Metal1", box(gs_left, gs_n.bottom, gs_right, max(gs_p.top, self.gs_line[1])))
+        gs_top = GS_STRAP_Y + VIA // 2 + VIA_END if ms1.fingers > 1 else max(gs_p.top, self.gs_line[1])
+        self.add("Metal1", box(gs_left, gs_n.bottom, gs_right, gs_top))
         self.add("Metal1", box(mid_x(self.lower.gates[0]) - CONT // 2 - M1_OVER_CONT_END, self.gs_line[0], gs_right, self.gs_line[1]))
-        self.add("Metal1", box(vdd_p.left, vdd_p.bottom, vdd_p.right, ROW))
+        for stripe in pmos.stripes[1::2]:
+            self.add("Metal1", box(stripe.left, stripe.bottom, stripe.right, ROW))
 
         # X crosses the middle rail in poly, between the switch and the well tie
         tie_left = max(well_left + NWELL_OVER_TIE, self.thick[0] + TGO_TO_ACTIV)
         link = min(tie_left - POLY_TO_ACTIV - LINK_HALF, gs_left - M1_SPACE - VIA // 2 - VIA_END)
         if link - LINK_HALF < self.lower.gates[-1].right + POLY_SPACE:
             raise LayoutError(f"{self.params.cell}: no room for the X link beside the switch")
-        low_cut = self.gs_line[0] - M1_SPACE - LANDING // 2
+        reach = VIA // 2 + VIA_END
+        # keep the X line a Metal2 space below MS1's GS strap where long MS fingers raise it
+        low_cut = min(self.gs_line[0] - M1_SPACE - LANDING // 2, GS_STRAP_Y - M2_WIDTH // 2 - M2_SPACE - reach)
         high_cut = ROW + RAIL_HALF + M1_SPACE + LANDING // 2
         self.add("GatPoly", box(link - LINK_HALF, low_cut - LINK_HALF, link + LINK_HALF, high_cut + LINK_HALF))
         for y in (low_cut, high_cut):
@@ -358,7 +396,6 @@ class Footer:
 
         # X on Metal2 from MD1 down to the link, and from the link to the MS2 source
         riser, x = self.x_riser, mid_x(x_n)
-        reach = VIA // 2 + VIA_END
         self.add("Metal2", box(riser - M2_WIDTH // 2, high_cut - reach, riser + M2_WIDTH // 2, self.riser_top))
         self.add("Metal2", box(min(link, riser) - M2_WIDTH // 2, high_cut - reach, max(link, riser) + M2_WIDTH // 2, high_cut + reach))
         self.add("Metal2", box(link - M2_WIDTH // 2, low_cut - reach, x + M2_WIDTH // 2, low_cut + reach))
@@ -368,7 +405,8 @@ class Footer:
         # SLEEP contact to the right of the gate
         # join the two gates across their wider extent, which leaves no notch under a longer MS1 gate
         upper = pmos.gates[0]
-        self.add("GatPoly", box(min(gate.left, upper.left), gate.top, max(gate.right, upper.right), upper.bottom))
+        join = box(min(gate.left, upper.left), gate.top, max(gate.right, upper.right), upper.bottom)
+        self.add("GatPoly", join)
         pad_y = sum(SLEEP_PAD) // 2
         cut_x = max(gate.left + POLY_OVER_CONT + CONT // 2 + 20, gs_right + M1_SPACE + CONT // 2)
         self.add("GatPoly", box(gate.left, pad_y - 150, cut_x + CONT // 2 + POLY_OVER_CONT, pad_y + 150))
@@ -379,11 +417,50 @@ class Footer:
         self.add("Metal1", sleep_pin)
         self.pin("SLEEP", "Metal1", sleep_pin)
 
+        # further MS1 fingers: gates down to a poly bar under the SLEEP pin, GS stripes on a Metal2 strap
+        if ms1.fingers > 1:
+            self.add("GatPoly", box(gate.left, pad_y - 150, pmos.gates[-1].right, pad_y + 150))
+            for finger in pmos.gates[1:]:
+                self.add("GatPoly", box(finger.left, pad_y - 150, finger.right, finger.bottom))
+
+            # fill the gap between a longer MS2 gate's join and the second gate where it is under the poly space
+            second = pmos.gates[1]
+            if second.left - join.right < POLY_SPACE:
+                self.add("GatPoly", box(join.right, pad_y - 150, second.left, second.bottom))
+            self.gs_strap(mid(gs_left, gs_right), pmos.stripes[2::2])
+
         self.pmos = pmos
         self.well_left = well_left
         self.tie_left = tie_left
-        right = max(nmos.activ.right + ACTIV_SPACE // 2, self.thick[1] + TGO_SPACE // 2, sleep_pin.right + M1_SPACE // 2)
+        self.well_drop = None
+        right = max(nmos.activ.right + ACTIV_SPACE // 2, self.thick[1] + TGO_SPACE // 2, sleep_pin.right + M1_SPACE // 2,
+                    pmos.activ.right + PSD_OVER_ACTIV - SIDE_OVERHANG)
+
+        # thick oxide over an hv MS1, merged with the switch's, which is closer than TGO.e
+        if thick:
+            oxide = box(self.thick[0], pmos.activ.bottom - TGO_OVER_GATE, pmos.activ.right + TGO_OVER_ACTIV, pmos.activ.top + TGO_OVER_GATE)
+            self.add("ThickGateOx", oxide)
+            right = max(right, oxide.right + TGO_SPACE // 2)
+
+        # lower the well under a wide hv finger, and past its right end only as far as NW.c1 needs
+        # round the corner, so that it stays half the NW.b space inside the cell side
+        rise = pmos.activ.bottom - NWELL_LOW
+        if thick and rise < NWELL_OVER_HV_P:
+            corner = -(-math.ceil(math.sqrt(NWELL_OVER_HV_P ** 2 - rise ** 2)) // GRID) * GRID
+            self.well_drop = box(well_left, pmos.activ.bottom - NWELL_OVER_HV_P, pmos.activ.right + corner, NWELL_LOW)
+            right = max(right, self.well_drop.right + NWELL_SPACE // 2)
         self.width = -(-right // SITE) * SITE
+
+    def gs_strap(self, first, stripes):
+        """Join the GS line (at x = first) and MS1's further GS stripes on a Metal2 strap under the VDD rail."""
+        y = GS_STRAP_Y
+        for stripe in stripes:
+            self.add("Metal1", box(stripe.left, stripe.bottom, stripe.right, y))
+        columns = [first] + [mid_x(stripe) for stripe in stripes]
+        for x in columns:
+            self.add("Metal1", box(x - LANDING_SHORT // 2, y - VIA // 2 - VIA_END, x + LANDING_SHORT // 2, y + VIA // 2 + VIA_END))
+            self.add("Via1", square(x, y, VIA))
+        self.add("Metal2", box(columns[0] - VIA // 2 - VIA_END, y - M2_WIDTH // 2, columns[-1] + VIA // 2 + VIA_END, y + M2_WIDTH // 2))
 
     # rails, taps, wells, implants and pins
     def draw_rows(self):
@@ -409,7 +486,9 @@ class Footer:
         if (db.Region(self.invp.activ.enlarged(NWELL_OVER_HV_P, NWELL_OVER_HV_P)) - db.Region(well)).count():
             raise LayoutError(f"{self.params.cell}: the well does not enclose the inverter PMOS by {NWELL_OVER_HV_P / 1000:g} um")
         self.add("NWell", well)
-        self.add("pSD", box(self.pmos.activ.left - 180, PSD_BAND[0], width + SIDE_OVERHANG, PSD_BAND[1]))
+        if self.well_drop is not None:
+            self.add("NWell", self.well_drop)
+        self.add("pSD", box(self.pmos.activ.left - PSD_OVER_ACTIV, PSD_BAND[0], width + SIDE_OVERHANG, PSD_BAND[1]))
 
         self.add("prBoundary", box(0, 0, width, HEIGHT))
         self.pin("VSS", "Metal1", box(0, -RAIL_HALF, width, RAIL_HALF))

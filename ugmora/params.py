@@ -57,7 +57,7 @@ class FooterParams:
     cell: str
     kit: str
     ms: Switch
-    ms1: Device
+    ms1: Switch
     ms2: Device
     md: Device
     inverter: Inverter
@@ -89,20 +89,27 @@ SECTIONS = ("ms", "ms1", "ms2", "md", "inverter")
 DEVICE_KEYS = ("model", "w_um", "l_um")
 SECTION_KEYS = {
     "ms": DEVICE_KEYS + ("fingers",),
-    "ms1": DEVICE_KEYS,
+    "ms1": DEVICE_KEYS + ("fingers",),
     "ms2": DEVICE_KEYS,
     "md": DEVICE_KEYS,
     "inverter": ("nmos_model", "pmos_model", "wn_um", "wp_um", "ln_um", "lp_um"),
 }
+# keys that a set may leave out, with the value taken in their place
+OPTIONAL_KEYS = {"ms1": {"fingers": 1}}
 # the table that a resolved set from the sizing loop adds
 SIZED = "sized"
 SIZED_KEYS = ("k_max", "q_max_capacitance_pf", "d_slew_min_ns", "loss_ss_pct", "loss_tt_pct")
 
-# greatest sizes that the generators draw, um, with the reason; the least are the kit's
+# greatest sizes (um) and finger counts that the generators draw, with the reason; the least are the
+# kit's. A key that ends in a model's name holds for that model of the device alone.
 FOOTER_GREATEST = {
     "ms.l_um": (1.0, "the longest MS drawn clean"),
     "ms.finger_w_um": (2.11, "a longer finger does not fit one row under its gate bar"),
-    "ms1.w_um": (1.225, "MS1 is one finger inside the PMOS band"),
+    "ms1.finger_w_um.sg13_lv_pmos": (1.225, "a longer finger does not fit the PMOS band"),
+    "ms1.finger_w_um.sg13_hv_pmos": (0.8, "a longer finger does not fit between the well edge lowered over MS2 "
+                                          "and the oxide space under the VDD rail"),
+    "ms1.fingers.sg13_lv_pmos": (4, "four fingers hold the widths that the sizing loop sweeps"),
+    "ms1.fingers.sg13_hv_pmos": (4, "four fingers hold the widths that the sizing loop sweeps"),
     "ms1.l_um": (1.0, "the longest MS1 drawn clean"),
     "ms2.w_um": (0.79, "a wider MS2 comes within 0.3 um of the substrate tie's pSD under the VSS rail"),
     "ms2.l_um": (1.0, "the longest MS2 drawn clean"),
@@ -120,6 +127,14 @@ LATCH_GREATEST = {
 # widest NMOS plus widest PMOS, the room for two rows of gate contacts between them
 LATCH_JOINT = 1.445
 
+
+def footer_greatest(key, model=None):
+    """The greatest value of a key and its reason, for the given model where the limit depends on it."""
+    if model is not None and f"{key}.{model}" in FOOTER_GREATEST:
+        return FOOTER_GREATEST[f"{key}.{model}"]
+    return FOOTER_GREATEST[key]
+
+
 SPLIT_MD = (
     "MD1 and MD2 take one width and length, set once in [md], because Theorem 1 of "
     "\"Design and Application of Multimodal Power Gating Structures\" (Section 2.2) "
@@ -134,7 +149,7 @@ class _Reader:
     def fail(self, key, text):
         raise ParamError(f"{self.path}: {key}: {text}")
 
-    def check_names(self, table, allowed, prefix):
+    def check_names(self, table, allowed, prefix, optional=()):
         for name in table:
             key = prefix + name
             if name in allowed:
@@ -143,7 +158,7 @@ class _Reader:
                 self.fail(key, SPLIT_MD)
             self.fail(key, f"unknown key (expected {', '.join(allowed)})")
         for name in allowed:
-            if name not in table:
+            if name not in table and name not in optional:
                 self.fail(prefix + name, "missing")
 
     def grid_steps(self, key, value):
@@ -183,6 +198,39 @@ class _Reader:
         l_um = self.size(prefix + "l_um", table["l_um"], facts["min_l_um"], "L", FOOTER_GREATEST.get(prefix + "l_um"))
         return table["model"], w_um, l_um
 
+    def finger_width(self, section, w_um, fingers, model, greatest):
+        """Check the width of one finger, w_um / fingers, in whole grid steps."""
+        steps = round(w_um / kit.GRID_UM)
+        finger_w = w_um / fingers
+        if steps % fingers:
+            self.fail(f"{section}.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
+                                         f"is off the {kit.GRID_UM} um grid")
+        least = kit.MODELS[model]["min_w_um"]
+        if steps // fingers < round(least / kit.GRID_UM):
+            self.fail(f"{section}.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
+                                         f"is under the least W of {least} um")
+        most, reason = greatest
+        if steps // fingers > round(most / kit.GRID_UM):
+            self.fail(f"{section}.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
+                                         f"is over the greatest W of {most} um ({reason})")
+
+    def pull_up(self, table):
+        model = table["model"]
+        facts = self.model("ms1.model", model, "pmos")
+
+        # check the finger count, then the width of one finger for this model
+        fingers = table.get("fingers", OPTIONAL_KEYS["ms1"]["fingers"])
+        if isinstance(fingers, bool) or not isinstance(fingers, int):
+            self.fail("ms1.fingers", f"{fingers!r} is not an integer")
+        most, reason = footer_greatest("ms1.fingers", model)
+        if not 1 <= fingers <= most:
+            self.fail("ms1.fingers", f"{fingers} must be from 1 to {most} for {model} ({reason})")
+        self.grid_steps("ms1.w_um", table["w_um"])
+        w_um = float(table["w_um"])
+        self.finger_width("ms1", w_um, fingers, model, footer_greatest("ms1.finger_w_um", model))
+        l_um = self.size("ms1.l_um", table["l_um"], facts["min_l_um"], "L", footer_greatest("ms1.l_um", model))
+        return Switch(model, w_um, l_um, fingers)
+
     def switch(self, table):
         model, w_um, l_um = self.device("ms", table, "nmos")
 
@@ -197,19 +245,7 @@ class _Reader:
         if fingers % 4 or not least <= fingers <= most:
             self.fail("ms.fingers", f"{fingers} must be a multiple of 4 from {least} to {most}, "
                                     "an even number in each row so that both ends are drains")
-        steps = round(w_um / kit.GRID_UM)
-        finger_w = w_um / fingers
-        if steps % fingers:
-            self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
-                                 f"is off the {kit.GRID_UM} um grid")
-        least = kit.MODELS[model]["min_w_um"]
-        if steps // fingers < round(least / kit.GRID_UM):
-            self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
-                                 f"is under the least W of {least} um")
-        most, reason = FOOTER_GREATEST["ms.finger_w_um"]
-        if steps // fingers > round(most / kit.GRID_UM):
-            self.fail("ms.w_um", f"finger width {w_um} / {fingers} = {finger_w:g} um "
-                                 f"is over the greatest W of {most} um ({reason})")
+        self.finger_width("ms", w_um, fingers, model, FOOTER_GREATEST["ms.finger_w_um"])
         return Switch(model, w_um, l_um, fingers)
 
     def inverter(self, table, section, greatest):
@@ -272,7 +308,7 @@ class _Reader:
         for section in SECTIONS:
             if not isinstance(data[section], dict):
                 self.fail(section, "must be a [section]")
-            self.check_names(data[section], SECTION_KEYS[section], f"{section}.")
+            self.check_names(data[section], SECTION_KEYS[section], f"{section}.", OPTIONAL_KEYS.get(section, {}))
 
         # check the cell and the kit
         cell = self.cell_and_kit(data)
@@ -282,7 +318,7 @@ class _Reader:
             cell=cell,
             kit=data["kit"],
             ms=self.switch(data["ms"]),
-            ms1=Device(*self.device("ms1", data["ms1"], "pmos")),
+            ms1=self.pull_up(data["ms1"]),
             ms2=Device(*self.device("ms2", data["ms2"], "nmos")),
             md=Device(*self.device("md", data["md"], "nmos")),
             inverter=self.inverter(data["inverter"], "inverter", greatest),

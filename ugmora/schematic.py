@@ -27,7 +27,7 @@ def _devices(params):
     ms, ms1, ms2, md, inv = params.ms, params.ms1, params.ms2, params.md, params.inverter
     return [
         ("XMS", ("VVSS", "GS", "VSS", "VSS"), ms.model, ms.w_um, ms.l_um, ms.fingers),
-        ("XMS1", ("GS", "SLEEP", "VDD", "VDD"), ms1.model, ms1.w_um, ms1.l_um, 1),
+        ("XMS1", ("GS", "SLEEP", "VDD", "VDD"), ms1.model, ms1.w_um, ms1.l_um, ms1.fingers),
         ("XMS2", ("GS", "SLEEP", "X", "VSS"), ms2.model, ms2.w_um, ms2.l_um, 1),
         ("XMD1", ("X", "DROWSY", "VVSS", "VSS"), md.model, md.w_um, md.l_um, 1),
         ("XMD2", ("X", "DROWSY_N", "VSS", "VSS"), md.model, md.w_um, md.l_um, 1),

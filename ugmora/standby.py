@@ -14,22 +14,60 @@ from ugmora.verilog import VerilogError, names_in, parse_function
 
 BIT_CELL = "ugm_latbit_1"
 READ_STAGE = "sg13g2_nand2_1"
-FIXED_INPUTS = {"SLEEP": 1}
-# the two standby modes, drowsy and deep sleep
-MODES = ({"SLEEP": 1, "DROWSY": 1}, {"SLEEP": 1, "DROWSY": 0})
 
 # footer pins and the block inputs they must follow, and the switched ground
 FOOTER = "ugm_tmfooter_hv_1"
 FOOTER_INPUTS = {"SLEEP": "SLEEP", "DROWSY": "DROWSY"}
 VVSS = "VVSS"
 
-# bit-cell pins and their standby levels
-BIT_Q = "Q"
-BIT_STANDBY = {"GATE": 0, "GATE_N": 1, "D": 1}
-
 # unknown level, and a released three-state output
 X = "X"
 Z = "Z"
+
+BIT_Q = "Q"
+BIT_INPUTS = ("GATE", "GATE_N", "D")
+
+# block input that opens the word lines while low
+CLOCK = "CLK"
+
+
+@dataclass(frozen=True)
+class State:
+    """A mode or mode change, with the levels its bit-cell inputs must take and whether its read
+    selects must be low"""
+    name: str
+    inputs: dict
+    bit_levels: dict = field(default_factory=dict)
+    selects_low: bool = False
+    clock: object = X
+
+    def fixed(self, clock=CLOCK):
+        if self.clock == X:
+            return dict(self.inputs)
+        return {**self.inputs, clock: self.clock}
+
+    def describe(self, clock=CLOCK):
+        return ", ".join(f"{port} = {level}" for port, level in self.fixed(clock).items())
+
+
+# A change of SLEEP and one of DROWSY never overlap, so X on one input at a time covers every edge of
+# the mode order. GATE may be X only where it rises into deep sleep. The modes change only while CLK
+# is high, which closes every word line in active mode, so the word lines are checked there with CLK
+# high. The SLEEP changes are checked again with CLK unknown, for the footers' pins alone.
+CLOSED = {"GATE": 0, "GATE_N": 1}
+DROWSY = State("drowsy", {"SLEEP": 1, "DROWSY": 1}, {"GATE": 0, "GATE_N": 1, "D": 1}, True)
+DEEP_SLEEP = State("deep sleep", {"SLEEP": 1, "DROWSY": 0}, {"GATE": 1, "GATE_N": 1, "D": 1}, True)
+ACTIVE = State("active, CLK high", {"SLEEP": 0, "DROWSY": X}, CLOSED, clock=1)
+STATES = (
+    DROWSY,
+    DEEP_SLEEP,
+    State("drowsy to deep sleep and back", {"SLEEP": 1, "DROWSY": X}, {"GATE_N": 1, "D": 1}, True),
+    ACTIVE,
+    State("active to drowsy and back, CLK high", {"SLEEP": X, "DROWSY": 1}, CLOSED, clock=1),
+    State("active to deep sleep and back, CLK high", {"SLEEP": X, "DROWSY": 0}, {"GATE_N": 1}, clock=1),
+    State("active to drowsy and back", {"SLEEP": X, "DROWSY": 1}),
+    State("active to deep sleep and back", {"SLEEP": X, "DROWSY": 0}),
+)
 
 SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 DIRECTIONS = ("input", "output", "inout")
@@ -604,8 +642,8 @@ def settle(netlist, cells, nets, fixed, held):
     for port, value in fixed.items():
         if netlist.ports.get(port) != "input":
             raise StandbyError(f"{netlist.path}: {port} is not an input port of {netlist.module}")
-        if value not in (0, 1):
-            raise StandbyError(f"{netlist.path}: {port} is fixed at {value!r}, not 0 or 1")
+        if value not in (0, 1, X):
+            raise StandbyError(f"{netlist.path}: {port} is fixed at {value!r}, not 0, 1 or X")
         driver_levels[("port", port)] = value
     for root, drivers in nets.drivers.items():
         for driver in drivers:
@@ -681,8 +719,18 @@ def settle(netlist, cells, nets, fixed, held):
             raise StandbyError(f"{netlist.path}: combinational loop through {names} "
                                f"does not settle within {limit} sweeps")
 
-        # An X that stays on a loop means the loop has no level of its own (a ring oscillates),
-        # so stop here rather than let the X pass as a read-stage or write-gate finding.
+        # skip a loop fed an X from outside, such as SLEEP in a mode change
+        driven = {nets.root(instances[index].pins[pin]) for index in members
+                  for pin in cells[instances[index].master].functions if instances[index].pins.get(pin)}
+        outside = [net for index in members for pin, net in instances[index].pins.items()
+                   if net is not None and cells[instances[index].master].directions[pin] != "output"
+                   and nets.root(net) not in driven]
+        if any(level_of(net) == X for net in outside):
+            continue
+
+        # An X that stays on a loop whose inputs are all known means the loop has no level of its
+        # own (a ring oscillates), so stop here rather than let the X pass as a read-stage or
+        # write-gate finding.
         for index in members:
             instance = instances[index]
             for pin in cells[instance.master].functions:
@@ -708,8 +756,19 @@ class Result:
         return not self.failures
 
 
-def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixed=None, footer=FOOTER):
-    fixed = dict(FIXED_INPUTS if fixed is None else fixed)
+def require_clock(netlist, clock):
+    if clock in FOOTER_INPUTS.values():
+        raise StandbyError(f"the clock {clock} is a mode input, which the states fix on their own")
+    if netlist.ports.get(clock) != "input":
+        raise StandbyError(f"{netlist.path}: {netlist.module} has no clock input {clock}, so the "
+                           "states with the clock high cannot be set; name the clock port (--clock)")
+
+
+def check_standby(netlist, cells, state=DROWSY, bit_cell=BIT_CELL, read_stage=READ_STAGE, footer=FOOTER,
+                  clock=CLOCK):
+    if state.clock != X:
+        require_clock(netlist, clock)
+    fixed = state.fixed(clock)
     resolve_masters(netlist, cells)
     nets = Nets(netlist, cells)
     result = Result()
@@ -720,7 +779,7 @@ def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixe
         return result
 
     # check the bit-cell pins
-    missing = [pin for pin in (BIT_Q, *BIT_STANDBY) if pin not in cells[bit_cell].directions]
+    missing = [pin for pin in (BIT_Q, *BIT_INPUTS) if pin not in cells[bit_cell].directions]
     if missing:
         raise StandbyError(f"cell {bit_cell} has no pin {', '.join(missing)}")
 
@@ -755,20 +814,20 @@ def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixe
                 result.failures.append(f"{bit.name}: Q net {q_net} feeds no read stage")
 
         # check the write side
-        for pin, wanted in BIT_STANDBY.items():
+        for pin, wanted in state.bit_levels.items():
             net = bit.pins.get(pin)
             if net is None:
-                result.failures.append(f"{bit.name}: {pin} is unconnected, so X in standby, "
+                result.failures.append(f"{bit.name}: {pin} is unconnected, so X in {state.name}, "
                                        f"not {wanted}")
                 continue
             level = level_of(net)
             if level != wanted:
-                result.failures.append(f"{bit.name}: {pin} (net {net}) is {level} in standby, "
+                result.failures.append(f"{bit.name}: {pin} (net {net}) is {level} in {state.name}, "
                                        f"not {wanted}")
 
     # check the other read-stage inputs
     result.read_stages = len(read_pins)
-    inputs = cells[read_stage].pins_of("input") if read_pins else []
+    inputs = cells[read_stage].pins_of("input") if read_pins and state.selects_low else []
     for index in sorted(read_pins):
         reader = instances[index]
         q_pins = read_pins[index]
@@ -779,12 +838,12 @@ def check_standby(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, fixe
             net = reader.pins.get(pin)
             if net is None:
                 result.failures.append(f"{reader.name}: input {pin} is unconnected, so X in "
-                                       "standby, not 0")
+                                       f"{state.name}, not 0")
                 continue
             level = level_of(net)
             if level != 0:
                 result.failures.append(f"{reader.name}: input {pin} (net {net}) is {level} in "
-                                       "standby, not 0")
+                                       f"{state.name}, not 0")
 
     check_footers(netlist, nets, level_of, fixed, result, bit_cell, footer)
     return result
@@ -835,9 +894,18 @@ def check_footers(netlist, nets, level_of, fixed, result, bit_cell, footer):
             result.failures.append(f"{members[0].name}: VVSS net {root} has no footer")
 
 
-def check_modes(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, modes=MODES):
-    """Check every standby mode; a failure found in several modes is listed once."""
-    results = [check_standby(netlist, cells, bit_cell, read_stage, mode) for mode in modes]
+def say(line):
+    print(line, flush=True)
+
+
+def check_modes(netlist, cells, bit_cell=BIT_CELL, read_stage=READ_STAGE, states=STATES, report=say,
+                clock=CLOCK):
+    """Check every mode and mode change; a failure found in several of them is listed once."""
+    require_clock(netlist, clock)
+    results = []
+    for state in states:
+        report(f"standby: {state.name}: {state.describe(clock)}, every other input and state X")
+        results.append(check_standby(netlist, cells, state, bit_cell, read_stage, clock=clock))
     failures = list(dict.fromkeys(failure for one in results for failure in one.failures))
     return Result(results[0].bit_cells, results[0].read_stages, results[0].footers, failures)
 
@@ -848,14 +916,17 @@ def plural(number, word):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ugmora.standby",
-                                     description="Check that standby leaves no always-on read "
-                                                 "stage conducting and no write gate open.")
+                                     description="Check that every standby mode and mode change "
+                                                 "holds the bit cells' inputs at their levels and "
+                                                 "leaves no always-on read stage conducting.")
     parser.add_argument("netlist", help="flat gate-level Verilog netlist")
     parser.add_argument("--lib", action="append", required=True,
                         help="Liberty file; give one for each library the netlist uses")
     parser.add_argument("--bit-cell", default=BIT_CELL, help=f"bit-cell master ({BIT_CELL})")
     parser.add_argument("--read-stage", default=READ_STAGE,
                         help=f"read-stage master ({READ_STAGE})")
+    parser.add_argument("--clock", default=CLOCK,
+                        help=f"block input that opens the word lines while low ({CLOCK})")
     args = parser.parse_args(argv)
 
     try:
@@ -866,9 +937,7 @@ def main(argv=None):
         print(f"standby: reading {', '.join(args.lib)}", flush=True)
         cells = read_cells(args.lib)
         print(f"standby: {plural(len(cells), 'Liberty cell')}", flush=True)
-        modes = "; ".join(", ".join(f"{port} = {value}" for port, value in mode.items()) for mode in MODES)
-        print(f"standby: evaluating with {modes}, every other input and state X", flush=True)
-        result = check_modes(netlist, cells, args.bit_cell, args.read_stage)
+        result = check_modes(netlist, cells, args.bit_cell, args.read_stage, clock=args.clock)
     except StandbyError as error:
         print(f"standby: error: {error}", flush=True)
         return 1

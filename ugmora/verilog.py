@@ -31,6 +31,14 @@ FOOTER_MODES = {
 SWITCHED_GROUND = "VVSS"
 FOOTER_INPUTS = ("SLEEP", "DROWSY")
 
+# Latch inputs that the Liberty enable counts as closed but that still write one data level, by cell:
+# (input levels, level written). With GATE and GATE_N both high only the write NMOS of ugm_latbit_1
+# is on. It overpowers the keeper with D low and loses to it with D high at every corner, so the model
+# gives X when D is low there and keeps the state when D is high.
+ONE_SIDED_WRITES = {
+    "ugm_latbit_1": ({"GATE": 1, "GATE_N": 1}, 0),
+}
+
 DIRECTIONS = ("input", "output", "inout")
 EDGES = {
     "rising_edge": "posedge",
@@ -340,7 +348,51 @@ def footer_lines(pins, where):
     return lines
 
 
-def latch_lines(latch, pins, where):
+def one_sided_write(cell_name, enable, inputs, where):
+    """The model's terms for a cell of ONE_SIDED_WRITES, or None for any other cell."""
+    if cell_name not in ONE_SIDED_WRITES:
+        return None
+    levels, written = ONE_SIDED_WRITES[cell_name]
+    where = f"{where}, one-sided write"
+    unknown = sorted(set(levels) - set(inputs))
+    if unknown:
+        raise VerilogError(f"{where}: {', '.join(unknown)} is not an input of the cell")
+    if written not in (0, 1) or any(level not in (0, 1) for level in levels.values()):
+        raise VerilogError(f"{where}: levels {levels} and written level {written!r} must be 0 or 1")
+
+    # refuse levels that the Liberty enable already opens
+    tree = parse_function(enable, where)
+    if evaluate_levels(tree, levels) != 0:
+        raise VerilogError(f"{where}: the latch enable {enable!r} is not 0 at {levels}")
+    terms = [pin if level else f"~{pin}" for pin, level in levels.items()]
+    return " & ".join(terms), written
+
+
+def evaluate_levels(tree, levels):
+    """A Liberty function at 0 or 1 on the named pins, or None where another pin decides it."""
+    kind = tree[0]
+    if kind == "const":
+        return int(tree[1])
+    if kind == "name":
+        return levels.get(tree[1])
+    if kind == "!":
+        value = evaluate_levels(tree[1], levels)
+        return None if value is None else 1 - value
+    values = [evaluate_levels(child, levels) for child in tree[1]]
+    if kind == "&" and 0 in values:
+        return 0
+    if kind == "|" and 1 in values:
+        return 1
+    if None in values:
+        return None
+    if kind == "&":
+        return 1
+    if kind == "|":
+        return 0
+    return sum(values) % 2
+
+
+def latch_lines(cell_name, latch, pins, where):
     if len(latch.args) not in (1, 2):
         raise VerilogError(f"{where}: latch group needs one or two state names")
     state = text(latch.args[0])
@@ -357,24 +409,38 @@ def latch_lines(latch, pins, where):
     lines += [
         f"  wire latch_enable = {translated['enable']};",
         f"  wire latch_data = {translated['data_in']};",
-        "",
     ]
+    one_sided = one_sided_write(cell_name, text(latch.get("enable")), inputs, where)
+    events = "latch_enable or latch_data"
+    if one_sided:
+        condition, written = one_sided
+        lines.append(f"  wire latch_one_sided = {condition};")
+        events += " or latch_one_sided"
+    lines.append("")
 
     # lose the state while the switched ground is off 0, and keep it lost until the next write
     branch = "if"
     if SWITCHED_GROUND in inputs:
-        lines += [f"  always @(latch_enable or latch_data or {SWITCHED_GROUND})",
+        lines += [f"  always @({events} or {SWITCHED_GROUND})",
                   f"    if ({SWITCHED_GROUND} !== 1'b0)",
                   f"      {state} = 1'bx;"]
         branch = "else if"
     else:
-        lines.append("  always @(latch_enable or latch_data)")
+        lines.append(f"  always @({events})")
     lines += [
         f"    {branch} (latch_enable === 1'b1)",
         f"      {state} = latch_data;",
         f"    else if (latch_enable !== 1'b0 && latch_data !== {state})",
         f"      {state} = 1'bx;",
     ]
+
+    # write X where only one device of the write gate conducts
+    if one_sided:
+        lines += [
+            f"    else if (latch_one_sided !== 1'b0 && latch_data !== 1'b{1 - written} && "
+            f"{state} !== 1'b{written})",
+            f"      {state} = 1'bx;",
+        ]
     return lines, translated["data_in"]
 
 
@@ -404,7 +470,7 @@ def cell_text(cell, templates, source):
     if len(latches) > 1:
         raise VerilogError(f"{where}: more than one latch group")
     if latches:
-        storage, data_source = latch_lines(latches[0], pins, where)
+        storage, data_source = latch_lines(name, latches[0], pins, where)
         body += storage + [""]
         states = [text(arg) for arg in latches[0].args]
 

@@ -15,13 +15,16 @@ module ugm_latbit_1 (D, GATE, GATE_N, Q, VVSS);
   reg IQ;
   wire latch_enable = GATE & ~GATE_N;
   wire latch_data = D;
+  wire latch_one_sided = GATE & GATE_N;
 
-  always @(latch_enable or latch_data or VVSS)
+  always @(latch_enable or latch_data or latch_one_sided or VVSS)
     if (VVSS !== 1'b0)
       IQ = 1'bx;
     else if (latch_enable === 1'b1)
       IQ = latch_data;
     else if (latch_enable !== 1'b0 && latch_data !== IQ)
+      IQ = 1'bx;
+    else if (latch_one_sided !== 1'b0 && latch_data !== 1'b1 && IQ !== 1'b0)
       IQ = 1'bx;
 
   assign Q = IQ;

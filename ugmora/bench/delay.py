@@ -24,18 +24,21 @@ SLEW_FLOOR_NS = 0.25
 SLEWS_JUDGED = (SLEW_NS, SLEW_FLOOR_NS)
 # The section's VVSS wire, from the routed block's four VVSS nets (doc/block.rst, VVSS nets; make block,
 # build/block/vvss.txt). Its resistance is the greatest from a footer to its farthest bit cell,
-# 274.1 ohm on vvss_0, spread over the N/2 = 16 bit widths of 4.32 um from the footer to the far
-# cells. It is OpenRCX's figure (6_final.spef), about 2.2 times the typical hand calculation of that
-# table, because its rules give each via the specification's largest value; the bench takes the
-# greater. The capacitance is the greatest per routed um, so the length sets the wire's capacitance.
+# spread over the N/2 = 16 bit widths of 4.32 um from the footer to the far cells: 274.1 ohm, seen on
+# vvss_0 of the route before the read stages were fixed beside their bit cells, and kept as a bound
+# over the later routes (216.8 ohm at most). It is OpenRCX's figure (6_final.spef), about 2.2 times
+# the typical hand calculation of that table, because its rules give each via the specification's
+# largest value; the bench takes the greater. The capacitance is the greatest per routed um over the
+# same routes (vvss_1 of the later one), so the length sets the wire's capacitance.
 WIRE_OHM_PER_UM = 274.1 / (16 * 4.32)
-WIRE_FF_PER_UM = 0.1260
+WIRE_FF_PER_UM = 0.1335
 # The poly link between the two MS halves, which the capacitance-only extraction leaves out
 # (doc/footer.rst, Layout: about 26 ohm by hand calculation). The bench puts it in series with the
 # whole switch, a bound: where a block joins VVSS to one half, only the other half's current crosses it.
 LINK_OHM = 26.0
 # Wire capacitance of a Q net to its read stage: the greatest of the block's 128 (6_final.spef,
-# net q_3[9]). The read stage itself is the kit's sg13g2_nand2_1, as a transistor netlist.
+# net q_3[9]) before the read stages were fixed beside their bit cells, a bound over the later routes
+# (1.95 fF at most). The read stage itself is the kit's sg13g2_nand2_1, as a transistor netlist.
 Q_WIRE_FF = 5.49
 # RC sections of the wire from the footer to the switching cells
 LADDER = 8

@@ -6,10 +6,11 @@ from ugmora.bench import BenchError
 from ugmora.bench.section import Levels
 from ugmora.bench.settle import settle
 
-# footer inputs of each mode; the bits hold their standby inputs throughout
+# inputs of each mode: the write enable is closed and D high, except in deep sleep, where GATE is
+# raised as well so that no write gate has a field across its oxide
 MODES = {
     "active": Levels(sleep=0, drowsy=0),
-    "sleep": Levels(sleep=1, drowsy=0),
+    "sleep": Levels(sleep=1, drowsy=0, gate=1),
     "drowsy": Levels(sleep=1, drowsy=1),
 }
 KEEPS_DATA = ("active", "drowsy")

@@ -25,8 +25,12 @@ def wake(setup, section, state):
     of VDD, peak ground current in mA)."""
     vdd = setup.corner.vdd
     ramp = ramp_ns(SLEEP_SLEW_NS) * 1e-9
-    levels = dataclasses.replace(
-        MODES[state.mode], sleep=f"PWL(0 {{vdd}} {DELAY:.6g} {{vdd}} {DELAY + ramp:.6g} 0)")
+    falling = f"PWL(0 {{vdd}} {DELAY:.6g} {{vdd}} {DELAY + ramp:.6g} 0)"
+    levels = dataclasses.replace(MODES[state.mode], sleep=falling)
+
+    # GATE, held high in deep sleep, falls with SLEEP, as the periphery's word-line drivers derive it
+    if MODES[state.mode].gate:
+        levels = dataclasses.replace(levels, gate=falling)
     body = [f'.include "{setup.netlist}"', *section.definitions(), *section.lines(levels)]
     body += [f".ic v({node})={value:.9g}" for node, value in sorted(state.voltages.items())]
     control = [f"tran {STEP:.6g} {DELAY + WINDOW:.6g} 0 {MAX_STEP:.6g}",

@@ -16,9 +16,11 @@ section_cells_max = 32           # N that the footer is sized for
 die_um = [0.0, 0.0, 140.64, 136.08]
 core_um = [20.16, 18.90, 120.48, 117.18]
 
-# width of the bit cell, which the floorplan checks against its LEF, and the pitch of the bit slices
-# in sites; the sites between bit cells hold the read stages and the read multiplexer
+# widths of the bit cell and the read stage, which the floorplan checks against their LEF, and the
+# pitch of the bit slices in sites; each read stage is fixed two sites to the right of its bit cell,
+# and the sites left between bit cells hold the read multiplexer
 bit_cell_sites = 9
+read_stage_sites = 4
 slice_sites = 19
 
 # footer columns: the first site of each section from the core's left edge, and the footers' rows.

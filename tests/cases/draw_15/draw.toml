@@ -14,10 +14,18 @@ footer-ms-l_um-least-at = ["inside", ""]
 footer-ms-l_um-greatest-at = ["inside", ""]
 footer-ms-finger_w_um-least-at = ["inside", ""]
 footer-ms-finger_w_um-greatest-at = ["inside", ""]
-footer-ms1-w_um-least-at = ["inside", ""]
-footer-ms1-w_um-greatest-at = ["inside", ""]
-footer-ms1-l_um-least-at = ["inside", ""]
-footer-ms1-l_um-greatest-at = ["inside", ""]
+footer-ms1-finger_w_um-sg13_lv_pmos-least-at = ["inside", ""]
+footer-ms1-finger_w_um-sg13_lv_pmos-greatest-at = ["inside", ""]
+footer-ms1-finger_w_um-sg13_hv_pmos-least-at = ["inside", ""]
+footer-ms1-finger_w_um-sg13_hv_pmos-greatest-at = ["inside", ""]
+footer-ms1-fingers-sg13_lv_pmos-least-at = ["inside", ""]
+footer-ms1-fingers-sg13_lv_pmos-greatest-at = ["inside", ""]
+footer-ms1-fingers-sg13_hv_pmos-least-at = ["inside", ""]
+footer-ms1-fingers-sg13_hv_pmos-greatest-at = ["inside", ""]
+footer-ms1-l_um-sg13_hv_pmos-least-at = ["inside", ""]
+footer-ms1-l_um-sg13_hv_pmos-greatest-at = ["inside", ""]
+footer-ms1-l_um-sg13_lv_pmos-least-at = ["inside", ""]
+footer-ms1-l_um-sg13_lv_pmos-greatest-at = ["inside", ""]
 footer-ms2-w_um-least-at = ["inside", ""]
 footer-ms2-w_um-greatest-at = ["inside", ""]
 footer-ms2-l_um-least-at = ["inside", ""]
@@ -40,14 +48,30 @@ footer-ms-finger_w_um-least-a = ["outside", "ms.w_um"]
 footer-ms-finger_w_um-least-b = ["outside", "ms.w_um"]
 footer-ms-finger_w_um-greatest-a = ["outside", "ms.w_um"]
 footer-ms-finger_w_um-greatest-b = ["outside", "ms.w_um"]
-footer-ms1-w_um-least-a = ["outside", "ms1.w_um"]
-footer-ms1-w_um-least-b = ["outside", "ms1.w_um"]
-footer-ms1-w_um-greatest-a = ["outside", "ms1.w_um"]
-footer-ms1-w_um-greatest-b = ["outside", "ms1.w_um"]
-footer-ms1-l_um-least-a = ["outside", "ms1.l_um"]
-footer-ms1-l_um-least-b = ["outside", "ms1.l_um"]
-footer-ms1-l_um-greatest-a = ["outside", "ms1.l_um"]
-footer-ms1-l_um-greatest-b = ["outside", "ms1.l_um"]
+footer-ms1-finger_w_um-sg13_lv_pmos-least-a = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_lv_pmos-least-b = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_lv_pmos-greatest-a = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_lv_pmos-greatest-b = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_hv_pmos-least-a = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_hv_pmos-least-b = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_hv_pmos-greatest-a = ["outside", "ms1.w_um"]
+footer-ms1-finger_w_um-sg13_hv_pmos-greatest-b = ["outside", "ms1.w_um"]
+footer-ms1-fingers-sg13_lv_pmos-least-a = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_lv_pmos-least-b = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_lv_pmos-greatest-a = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_lv_pmos-greatest-b = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_hv_pmos-least-a = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_hv_pmos-least-b = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_hv_pmos-greatest-a = ["outside", "ms1.fingers"]
+footer-ms1-fingers-sg13_hv_pmos-greatest-b = ["outside", "ms1.fingers"]
+footer-ms1-l_um-sg13_hv_pmos-least-a = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_hv_pmos-least-b = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_hv_pmos-greatest-a = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_hv_pmos-greatest-b = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_lv_pmos-least-a = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_lv_pmos-least-b = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_lv_pmos-greatest-a = ["outside", "ms1.l_um"]
+footer-ms1-l_um-sg13_lv_pmos-greatest-b = ["outside", "ms1.l_um"]
 footer-ms2-w_um-least-a = ["outside", "ms2.w_um"]
 footer-ms2-w_um-least-b = ["outside", "ms2.w_um"]
 footer-ms2-w_um-greatest-a = ["outside", "ms2.w_um"]
@@ -82,8 +106,6 @@ footer-inverter-wn_um-shared-a = ["outside", "same model, width and length"]
 footer-inverter-wn_um-shared-b = ["outside", "same model, width and length"]
 footer-ms-model-drawn-a = ["outside", "draws ms as sg13_hv_nmos"]
 footer-ms-model-drawn-b = ["outside", "draws ms as sg13_hv_nmos"]
-footer-ms1-model-drawn-a = ["outside", "draws ms1 as sg13_lv_pmos"]
-footer-ms1-model-drawn-b = ["outside", "draws ms1 as sg13_lv_pmos"]
 footer-ms2-model-drawn-a = ["outside", "draws ms2 as sg13_lv_nmos"]
 footer-ms2-model-drawn-b = ["outside", "draws ms2 as sg13_lv_nmos"]
 footer-md-model-drawn-a = ["outside", "draws md as sg13_hv_nmos"]

@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 14.56
-l_um = 0.765
-fingers = 16
+w_um = 1.26
+l_um = 0.755
+fingers = 4
 
 [ms1]
-model = "sg13_lv_pmos"
-w_um = 0.47
-l_um = 0.76
+model = "sg13_hv_pmos"
+w_um = 0.36
+l_um = 1.0
+fingers = 1
 
 [ms2]
 model = "sg13_lv_nmos"
-w_um = 0.385
-l_um = 0.43
+w_um = 0.555
+l_um = 0.36
 
 [md]
 model = "sg13_hv_nmos"
-w_um = 0.36
-l_um = 0.76
+w_um = 0.34
+l_um = 0.71
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.365
-wp_um = 0.535
-ln_um = 0.76
-lp_um = 0.5
+wn_um = 0.345
+wp_um = 0.595
+ln_um = 0.71
+lp_um = 0.745

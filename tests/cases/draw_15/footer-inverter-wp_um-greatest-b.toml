@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 55.58
-l_um = 0.515
-fingers = 28
+w_um = 32.16
+l_um = 0.555
+fingers = 16
 
 [ms1]
-model = "sg13_lv_pmos"
-w_um = 1.04
-l_um = 0.64
+model = "sg13_hv_pmos"
+w_um = 2.78
+l_um = 0.62
+fingers = 4
 
 [ms2]
 model = "sg13_lv_nmos"
-w_um = 0.57
-l_um = 0.54
+w_um = 0.375
+l_um = 0.38
 
 [md]
 model = "sg13_hv_nmos"
-w_um = 0.335
-l_um = 0.61
+w_um = 0.305
+l_um = 0.515
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.335
+wn_um = 0.305
 wp_um = 0.655
-ln_um = 0.61
-lp_um = 0.57
+ln_um = 0.515
+lp_um = 0.635

@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 18.96
-l_um = 0.56
+w_um = 7.32
+l_um = 0.695
 fingers = 12
 
 [ms1]
-model = "sg13_lv_pmos"
-w_um = 0.76
-l_um = 0.735
+model = "sg13_hv_pmos"
+w_um = 0.325
+l_um = 0.8
+fingers = 1
 
 [ms2]
 model = "sg13_lv_nmos"
-w_um = 0.745
-l_um = 0.725
+w_um = 0.705
+l_um = 0.585
 
 [md]
 model = "sg13_hv_nmos"
 w_um = 0.295
-l_um = 0.555
+l_um = 0.575
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
 wn_um = 0.295
-wp_um = 0.575
-ln_um = 0.555
-lp_um = 0.44
+wp_um = 0.64
+ln_um = 0.575
+lp_um = 0.62

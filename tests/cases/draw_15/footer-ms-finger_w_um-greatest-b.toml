@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 8.46
-l_um = 0.61
-fingers = 4
+w_um = 16.92
+l_um = 0.545
+fingers = 8
 
 [ms1]
-model = "sg13_lv_pmos"
-w_um = 0.465
-l_um = 0.765
+model = "sg13_hv_pmos"
+w_um = 0.8
+l_um = 0.94
+fingers = 1
 
 [ms2]
 model = "sg13_lv_nmos"
-w_um = 0.57
-l_um = 0.545
+w_um = 0.74
+l_um = 0.33
 
 [md]
 model = "sg13_hv_nmos"
-w_um = 0.315
-l_um = 0.885
+w_um = 0.35
+l_um = 0.575
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.315
-wp_um = 0.5
-ln_um = 0.885
-lp_um = 0.71
+wn_um = 0.35
+wp_um = 0.645
+ln_um = 0.575
+lp_um = 0.75

@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 40.32
-l_um = 0.96
+w_um = 23.94
+l_um = 0.51
 fingers = 36
 
 [ms1]
 model = "sg13_lv_pmos"
-w_um = 0.635
-l_um = 0.58
+w_um = 1.87
+l_um = 0.285
+fingers = 2
 
 [ms2]
 model = "sg13_lv_nmos"
-w_um = 0.585
-l_um = 0.61
+w_um = 0.235
+l_um = 0.405
 
 [md]
 model = "sg13_hv_nmos"
-w_um = 0.325
-l_um = 0.875
+w_um = 0.33
+l_um = 0.58
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.325
-wp_um = 0.51
-ln_um = 0.875
-lp_um = 0.46
+wn_um = 0.33
+wp_um = 0.5
+ln_um = 0.58
+lp_um = 0.445

@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 33.0
-l_um = 0.865
-fingers = 24
+w_um = 22.4
+l_um = 0.77
+fingers = 20
 
 [ms1]
 model = "sg13_lv_pmos"
-w_um = 0.855
-l_um = 0.93
+w_um = 4.88
+l_um = 0.91
+fingers = 4
 
 [ms2]
 model = "sg13_hv_nmos"
-w_um = 0.635
+w_um = 0.465
 l_um = 0.45
 
 [md]
 model = "sg13_hv_nmos"
-w_um = 0.335
-l_um = 0.925
+w_um = 0.36
+l_um = 0.545
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.335
-wp_um = 0.445
-ln_um = 0.925
-lp_um = 0.665
+wn_um = 0.36
+wp_um = 0.495
+ln_um = 0.545
+lp_um = 0.64

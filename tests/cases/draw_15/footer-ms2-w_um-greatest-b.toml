@@ -5,29 +5,30 @@ kit = "ihp-sg13g2"
 
 [ms]
 model = "sg13_hv_nmos"
-w_um = 23.2
-l_um = 0.53
-fingers = 20
+w_um = 24.64
+l_um = 0.78
+fingers = 32
 
 [ms1]
-model = "sg13_lv_pmos"
-w_um = 1.12
-l_um = 0.475
+model = "sg13_hv_pmos"
+w_um = 2.14
+l_um = 0.5
+fingers = 4
 
 [ms2]
 model = "sg13_lv_nmos"
 w_um = 0.795
-l_um = 0.365
+l_um = 0.845
 
 [md]
 model = "sg13_hv_nmos"
-w_um = 0.3
-l_um = 0.745
+w_um = 0.34
+l_um = 0.835
 
 [inverter]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.3
-wp_um = 0.435
-ln_um = 0.745
-lp_um = 0.46
+wn_um = 0.34
+wp_um = 0.51
+ln_um = 0.835
+lp_um = 0.47

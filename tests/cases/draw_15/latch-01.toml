@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.585
-wp_um = 0.365
-ln_um = 0.31
-lp_um = 0.31
+wn_um = 0.54
+wp_um = 0.815
+ln_um = 0.42
+lp_um = 0.42
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.545
-wp_um = 0.645
-ln_um = 0.775
-lp_um = 0.775
+wn_um = 0.16
+wp_um = 0.37
+ln_um = 0.95
+lp_um = 0.95
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.61
-wp_um = 0.43
-ln_um = 0.435
-lp_um = 0.435
-stack = 1
+wn_um = 0.535
+wp_um = 0.475
+ln_um = 0.26
+lp_um = 0.26
+stack = 4
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.36
-wp_um = 0.78
-ln_um = 0.675
-lp_um = 0.675
+wn_um = 0.605
+wp_um = 0.395
+ln_um = 0.4
+lp_um = 0.4

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.31
-wp_um = 0.715
-ln_um = 0.44
-lp_um = 0.44
+wn_um = 0.49
+wp_um = 0.485
+ln_um = 0.135
+lp_um = 0.135
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.63
-wp_um = 0.655
-ln_um = 0.31
-lp_um = 0.31
+wn_um = 0.205
+wp_um = 0.86
+ln_um = 0.315
+lp_um = 0.315
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.55
-wp_um = 0.24
-ln_um = 0.49
-lp_um = 0.49
-stack = 2
+wn_um = 0.49
+wp_um = 0.9
+ln_um = 0.545
+lp_um = 0.545
+stack = 3
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.485
-wp_um = 0.635
-ln_um = 0.925
-lp_um = 0.925
+wn_um = 0.49
+wp_um = 0.415
+ln_um = 0.295
+lp_um = 0.295

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.62
-wp_um = 0.215
-ln_um = 0.985
-lp_um = 0.985
+wn_um = 0.395
+wp_um = 0.35
+ln_um = 0.26
+lp_um = 0.26
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.545
-wp_um = 0.595
-ln_um = 0.76
-lp_um = 0.76
+wn_um = 0.18
+wp_um = 0.82
+ln_um = 0.215
+lp_um = 0.215
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.26
-wp_um = 0.4
-ln_um = 0.345
-lp_um = 0.345
-stack = 3
+wn_um = 0.255
+wp_um = 0.455
+ln_um = 0.865
+lp_um = 0.865
+stack = 2
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.215
-wp_um = 0.525
-ln_um = 0.27
-lp_um = 0.27
+wn_um = 0.52
+wp_um = 0.81
+ln_um = 0.48
+lp_um = 0.48

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.265
-wp_um = 0.455
-ln_um = 1.0
-lp_um = 1.0
+wn_um = 0.56
+wp_um = 0.39
+ln_um = 0.855
+lp_um = 0.855
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.52
-wp_um = 0.525
-ln_um = 0.295
-lp_um = 0.295
+wn_um = 0.255
+wp_um = 0.795
+ln_um = 0.535
+lp_um = 0.535
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.235
-wp_um = 0.87
-ln_um = 0.68
-lp_um = 0.68
-stack = 2
+wn_um = 0.565
+wp_um = 0.225
+ln_um = 0.195
+lp_um = 0.195
+stack = 4
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.305
-wp_um = 0.175
-ln_um = 0.745
-lp_um = 0.745
+wn_um = 0.22
+wp_um = 0.37
+ln_um = 0.665
+lp_um = 0.665

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.44
-wp_um = 0.22
-ln_um = 0.95
-lp_um = 0.95
+wn_um = 0.52
+wp_um = 0.91
+ln_um = 0.83
+lp_um = 0.83
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.57
-wp_um = 0.575
-ln_um = 0.75
-lp_um = 0.75
+wn_um = 0.195
+wp_um = 0.89
+ln_um = 0.765
+lp_um = 0.765
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.535
-wp_um = 0.36
-ln_um = 0.89
-lp_um = 0.89
+wn_um = 0.3
+wp_um = 0.755
+ln_um = 0.715
+lp_um = 0.715
 stack = 4
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.405
-wp_um = 0.615
-ln_um = 0.435
-lp_um = 0.435
+wn_um = 0.295
+wp_um = 0.44
+ln_um = 0.535
+lp_um = 0.535

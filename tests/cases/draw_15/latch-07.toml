@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.265
-wp_um = 0.81
-ln_um = 0.535
-lp_um = 0.535
+wn_um = 0.42
+wp_um = 0.845
+ln_um = 0.575
+lp_um = 0.575
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.6
-wp_um = 0.74
-ln_um = 0.655
-lp_um = 0.655
+wn_um = 0.53
+wp_um = 0.735
+ln_um = 0.74
+lp_um = 0.74
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.175
-wp_um = 0.295
-ln_um = 0.825
-lp_um = 0.825
-stack = 1
+wn_um = 0.57
+wp_um = 0.72
+ln_um = 0.76
+lp_um = 0.76
+stack = 3
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.395
-wp_um = 0.345
-ln_um = 0.255
-lp_um = 0.255
+wn_um = 0.285
+wp_um = 0.79
+ln_um = 0.38
+lp_um = 0.38

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.345
-wp_um = 0.63
-ln_um = 0.32
-lp_um = 0.32
+wn_um = 0.585
+wp_um = 0.48
+ln_um = 0.415
+lp_um = 0.415
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.495
-wp_um = 0.785
-ln_um = 0.555
-lp_um = 0.555
+wn_um = 0.555
+wp_um = 0.765
+ln_um = 0.845
+lp_um = 0.845
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
 wn_um = 0.42
-wp_um = 0.495
-ln_um = 0.935
-lp_um = 0.935
-stack = 4
+wp_um = 0.39
+ln_um = 0.975
+lp_um = 0.975
+stack = 2
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.26
-wp_um = 0.545
-ln_um = 0.805
-lp_um = 0.805
+wn_um = 0.355
+wp_um = 0.43
+ln_um = 0.715
+lp_um = 0.715

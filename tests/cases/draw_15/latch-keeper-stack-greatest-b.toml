@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.34
-wp_um = 0.475
-ln_um = 0.305
-lp_um = 0.305
+wn_um = 0.44
+wp_um = 0.68
+ln_um = 0.145
+lp_um = 0.145
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.225
-wp_um = 0.53
-ln_um = 0.855
-lp_um = 0.855
+wn_um = 0.46
+wp_um = 0.465
+ln_um = 0.215
+lp_um = 0.215
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.545
-wp_um = 0.835
-ln_um = 0.485
-lp_um = 0.485
+wn_um = 0.26
+wp_um = 0.22
+ln_um = 0.13
+lp_um = 0.13
 stack = 5
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.46
-wp_um = 0.61
-ln_um = 0.43
-lp_um = 0.43
+wn_um = 0.435
+wp_um = 0.745
+ln_um = 0.31
+lp_um = 0.31

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.52
-wp_um = 0.91
-ln_um = 0.83
-lp_um = 0.83
+wn_um = 0.28
+wp_um = 0.66
+ln_um = 0.36
+lp_um = 0.36
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.195
-wp_um = 0.89
-ln_um = 0.765
-lp_um = 0.765
+wn_um = 0.25
+wp_um = 0.415
+ln_um = 0.855
+lp_um = 0.855
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.3
-wp_um = 0.755
-ln_um = 0.715
-lp_um = 0.715
+wn_um = 0.565
+wp_um = 0.51
+ln_um = 0.295
+lp_um = 0.295
 stack = 0
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.295
-wp_um = 0.44
-ln_um = 0.535
-lp_um = 0.535
+wn_um = 0.42
+wp_um = 0.545
+ln_um = 0.555
+lp_um = 0.555

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.56
-wp_um = 0.39
-ln_um = 0.855
-lp_um = 0.855
+wn_um = 0.46
+wp_um = 0.8
+ln_um = 0.64
+lp_um = 0.64
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.255
-wp_um = 0.795
-ln_um = 0.535
-lp_um = 0.535
+wn_um = 0.345
+wp_um = 0.5
+ln_um = 0.995
+lp_um = 0.995
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.565
-wp_um = 0.225
-ln_um = 0.195
-lp_um = 0.195
+wn_um = 0.38
+wp_um = 0.48
+ln_um = 0.215
+lp_um = 0.215
 stack = 4
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.22
-wp_um = 0.37
+wn_um = 0.425
+wp_um = 0.955
 ln_um = 1.005
 lp_um = 1.005

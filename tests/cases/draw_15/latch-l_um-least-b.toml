@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.395
-wp_um = 0.35
-ln_um = 0.26
-lp_um = 0.26
+wn_um = 0.47
+wp_um = 0.325
+ln_um = 0.62
+lp_um = 0.62
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.18
-wp_um = 0.82
-ln_um = 0.215
-lp_um = 0.215
+wn_um = 0.29
+wp_um = 0.965
+ln_um = 0.425
+lp_um = 0.425
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.255
-wp_um = 0.455
-ln_um = 0.865
-lp_um = 0.865
-stack = 2
+wn_um = 0.31
+wp_um = 0.595
+ln_um = 0.35
+lp_um = 0.35
+stack = 1
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.52
-wp_um = 0.81
+wn_um = 0.315
+wp_um = 0.905
 ln_um = 0.125
 lp_um = 0.125

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.43
-wp_um = 0.6
-ln_um = 0.92
-lp_um = 0.92
+wn_um = 0.325
+wp_um = 0.45
+ln_um = 0.845
+lp_um = 0.845
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.335
-wp_um = 0.875
-ln_um = 0.45
-lp_um = 0.455
+wn_um = 0.43
+wp_um = 0.795
+ln_um = 0.915
+lp_um = 0.92
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.195
-wp_um = 0.625
-ln_um = 0.55
-lp_um = 0.55
+wn_um = 0.2
+wp_um = 0.18
+ln_um = 0.305
+lp_um = 0.305
 stack = 3
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.41
-wp_um = 0.735
-ln_um = 0.67
-lp_um = 0.67
+wn_um = 0.15
+wp_um = 0.195
+ln_um = 0.62
+lp_um = 0.62

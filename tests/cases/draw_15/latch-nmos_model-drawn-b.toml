@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_hv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.585
-wp_um = 0.48
-ln_um = 0.45
-lp_um = 0.45
+wn_um = 0.49
+wp_um = 0.39
+ln_um = 0.505
+lp_um = 0.505
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.555
-wp_um = 0.765
-ln_um = 0.845
-lp_um = 0.845
+wn_um = 0.21
+wp_um = 0.25
+ln_um = 0.785
+lp_um = 0.785
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.42
-wp_um = 0.39
-ln_um = 0.975
-lp_um = 0.975
-stack = 2
+wn_um = 0.365
+wp_um = 0.325
+ln_um = 0.76
+lp_um = 0.76
+stack = 3
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.355
-wp_um = 0.43
-ln_um = 0.715
-lp_um = 0.715
+wn_um = 0.5
+wp_um = 0.845
+ln_um = 0.675
+lp_um = 0.675

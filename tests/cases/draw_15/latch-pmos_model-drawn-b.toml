@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_hv_pmos"
-wn_um = 0.24
-wp_um = 0.42
-ln_um = 0.4
-lp_um = 0.4
+wn_um = 0.48
+wp_um = 0.3
+ln_um = 0.775
+lp_um = 0.775
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.35
-wp_um = 0.945
-ln_um = 0.92
-lp_um = 0.92
+wn_um = 0.46
+wp_um = 0.64
+ln_um = 0.28
+lp_um = 0.28
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.4
-wp_um = 0.2
-ln_um = 0.56
-lp_um = 0.56
-stack = 1
+wn_um = 0.29
+wp_um = 0.385
+ln_um = 0.88
+lp_um = 0.88
+stack = 4
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.475
-wp_um = 0.765
-ln_um = 0.35
-lp_um = 0.35
+wn_um = 0.44
+wp_um = 0.79
+ln_um = 0.765
+lp_um = 0.765

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.29
-wp_um = 0.155
-ln_um = 0.505
-lp_um = 0.505
+wn_um = 0.24
+wp_um = 0.42
+ln_um = 0.23
+lp_um = 0.23
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.39
-wp_um = 0.44
-ln_um = 0.6
-lp_um = 0.6
+wn_um = 0.35
+wp_um = 0.945
+ln_um = 0.92
+lp_um = 0.92
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.385
-wp_um = 0.96
-ln_um = 0.645
-lp_um = 0.645
-stack = 2
+wn_um = 0.4
+wp_um = 0.2
+ln_um = 0.56
+lp_um = 0.56
+stack = 1
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
 wn_um = 0.145
-wp_um = 0.16
-ln_um = 0.455
-lp_um = 0.455
+wp_um = 0.765
+ln_um = 0.35
+lp_um = 0.35

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.42
-wp_um = 0.88
-ln_um = 0.575
-lp_um = 0.575
+wn_um = 0.27
+wp_um = 0.83
+ln_um = 0.67
+lp_um = 0.67
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.53
-wp_um = 0.735
-ln_um = 0.74
-lp_um = 0.74
+wn_um = 0.62
+wp_um = 0.43
+ln_um = 0.205
+lp_um = 0.205
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.57
-wp_um = 0.72
-ln_um = 0.76
-lp_um = 0.76
-stack = 3
+wn_um = 0.235
+wp_um = 0.315
+ln_um = 0.67
+lp_um = 0.67
+stack = 2
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.285
-wp_um = 0.79
-ln_um = 0.38
-lp_um = 0.38
+wn_um = 0.585
+wp_um = 0.7
+ln_um = 0.405
+lp_um = 0.405

@@ -6,32 +6,32 @@ kit = "ihp-sg13g2"
 [write]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.54
-wp_um = 0.815
-ln_um = 0.42
-lp_um = 0.42
+wn_um = 0.195
+wp_um = 0.195
+ln_um = 0.225
+lp_um = 0.225
 
 [forward]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.16
-wp_um = 0.37
-ln_um = 0.95
-lp_um = 0.95
+wn_um = 0.53
+wp_um = 0.25
+ln_um = 0.455
+lp_um = 0.455
 
 [keeper]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.535
-wp_um = 0.475
-ln_um = 0.26
-lp_um = 0.26
-stack = 4
+wn_um = 0.3
+wp_um = 0.23
+ln_um = 0.94
+lp_um = 0.94
+stack = 1
 
 [output]
 nmos_model = "sg13_lv_nmos"
 pmos_model = "sg13_lv_pmos"
-wn_um = 0.605
+wn_um = 0.17
 wp_um = 0.145
-ln_um = 0.4
-lp_um = 0.4
+ln_um = 0.83
+lp_um = 0.83

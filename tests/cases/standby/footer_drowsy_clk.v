@@ -20,8 +20,10 @@ module ugm_latch_array(CLK, WE, WA, RA, DIN, DOUT, SLEEP, DROWSY);
   wire \din_q[1] ;
   wire \d[0] ;
   wire \d[1] ;
-  wire open_;
   wire wen;
+  wire awake;
+  wire [1:0] enable_n;
+  wire [1:0] close;
   wire [1:0] gate;
   wire [1:0] gate_n;
   wire [1:0] rsel;
@@ -53,13 +55,19 @@ module ugm_latch_array(CLK, WE, WA, RA, DIN, DOUT, SLEEP, DROWSY);
   sg13g2_dfrbpq_1 \din_q[0]$_DFF_P_  (.CLK(CLK), .D(DIN[0]), .Q(\din_q[0] ), .RESET_B(1'b1));
   sg13g2_dfrbpq_1 \din_q[1]$_DFF_P_  (.CLK(CLK), .D(DIN[1]), .Q(\din_q[1] ), .RESET_B(tie_hi));
 
-  // write gates, shut by SLEEP
-  sg13g2_nor2_1 _02_ (.A(CLK), .B(SLEEP), .Y(open_));
-  sg13g2_and2_1 _03_ (.A(open_), .B(we_q), .X(wen));
-  sg13g2_nor2b_1 _04_ (.A(wa_q), .B_N(wen), .Y(gate[0]));
-  sg13g2_nand2b_1 _05_ (.A_N(wa_q), .B(wen), .Y(gate_n[0]));
-  sg13g2_and2_1 _06_ (.A(wa_q), .B(wen), .X(gate[1]));
-  sg13g2_nand2_1 _07_ (.A(wa_q), .B(wen), .Y(gate_n[1]));
+  // word enables, shut by SLEEP
+  sg13g2_nor2b_1 _02_ (.A(SLEEP), .B_N(we_q), .Y(wen));
+  sg13g2_nand2b_1 _03_ (.A_N(wa_q), .B(wen), .Y(enable_n[0]));
+  sg13g2_nand2_1 _04_ (.A(wa_q), .B(wen), .Y(enable_n[1]));
+
+  // word lines, low in drowsy mode and high in deep sleep
+  sg13g2_nand2b_1 _05_ (.A_N(DROWSY), .B(SLEEP), .Y(awake));
+  sg13g2_and2_1 _06_ (.A(enable_n[0]), .B(awake), .X(close[0]));
+  sg13g2_and2_1 _07_ (.A(enable_n[1]), .B(awake), .X(close[1]));
+  sg13g2_a21oi_1 _14_ (.A1(CLK), .A2(awake), .B1(close[0]), .Y(gate[0]));
+  sg13g2_a21oi_1 _15_ (.A1(CLK), .A2(awake), .B1(close[1]), .Y(gate[1]));
+  sg13g2_or2_1 _16_ (.A(CLK), .B(enable_n[0]), .X(gate_n[0]));
+  sg13g2_or2_1 _17_ (.A(CLK), .B(enable_n[1]), .X(gate_n[1]));
 
   // data held high in standby
   sg13g2_or2_1 _08_ (.A(\din_q[0] ), .B(SLEEP), .X(\d[0] ));

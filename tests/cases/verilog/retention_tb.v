@@ -52,12 +52,14 @@ module retention_tb;
     d = 8'h00;
     #5;
 
-    // hold a word through drowsy mode
+    // hold a word through drowsy mode, D high and the word line closed
     write_word(8'hA5);
     check_word("written", 8'hA5);
     drowsy = 1'b1;
     #5 sleep = 1'b1;
+    d = 8'hFF;
     #20 sleep = 1'b0;
+    d = 8'h00;
     #5 drowsy = 1'b0;
     #5;
     check_word("drowsy", 8'hA5);
@@ -67,8 +69,14 @@ module retention_tb;
     check_word("written", 8'h5A);
     drowsy = 1'b1;
     #5 sleep = 1'b1;
+    d = 8'hFF;
     #5 drowsy = 1'b0;
+
+    // raise GATE only once DROWSY has fallen, with GATE_N and D already high
+    #1 gate = 1'b1;
     #20 sleep = 1'b0;
+    gate = 1'b0;
+    d = 8'h00;
     #5;
     check_word("deep sleep", 8'hxx);
 

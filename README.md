@@ -10,7 +10,7 @@ tools extract and check them.
 
 | Cell | Size | Description |
 |---|---|---|
-| `ugm_tmfooter_hv_1` | 8.16 x 7.56 um, two rows | tri-modal footer, doc/footer.rst |
+| `ugm_tmfooter_hv_1` | 8.64 x 7.56 um, 65.32 um2, two rows | tri-modal footer, doc/footer.rst |
 | `ugm_latbit_1` | 4.32 x 3.78 um, 16.33 um2 | latch-array bit on VVSS, doc/latch.rst |
 
 ## Building
@@ -32,7 +32,7 @@ Other targets:
 | `make lib` | characterises the extracted cells at tt and ss into `build/lib/` |
 | `make verilog` | writes the Verilog models from `lib/ugmora_tt_1p20V_25C.lib` into `build/verilog/` |
 | `make bench` | runs the footer's section benches `modes`, `wakeup` and `delay_loss` at tt and ss on the extracted netlists and prints their figures (doc/footer.rst, Benches; doc/sizing.rst) |
-| `make size` | runs the sizing loop on `params/ugm_tmfooter_hv_1.toml` and writes the resolved set `params/resolved/ugm_tmfooter_hv_1.toml` and `doc/sizing_steps.rst` (doc/sizing.rst) |
+| `make size` | runs the sizing loop on `params/ugm_tmfooter_hv_1.toml` and writes the resolved set `params/resolved/ugm_tmfooter_hv_1.toml`, the pages `doc/sizing_*.rst`, the sweep `doc/sizing_ms1.csv` and its plot `doc/sizing_ms1.png` (doc/sizing.rst) |
 | `make views` | copies the rebuilt LEF and Liberty over the committed ones and writes `cells/CELL/CELL.v` from them |
 | `make pictures` | draws `doc/footer.png` and `doc/latch.png` from the built GDS with `scripts/cell_picture.py` |
 | `make block` | places and routes the latch array `ugm_latch_array` with OpenROAD-flow-scripts under `build/block/`, then checks its standby levels and writes its slow-corner timing and VVSS reports (doc/block.rst) |
@@ -178,12 +178,16 @@ and the figures.
 main switch MS: it bisects MS's finger count until the delay that the footer
 adds to the latch bit's write (`python -m ugmora.bench delay_loss`, with two
 cells switching at the far end of the section's VVSS wire) is within the
-specification's 5% at ss and tt. It then finds the load on Q and the number
-of cells switching at once at which the loss reaches 5%, and writes them with
-the chosen MS into the resolved set. The Liberty gives Q that load as its
-`max_capacitance`, and the block generator refuses a section with more cells
-switching at once. doc/sizing.rst gives the method, the steps and the
-figures.
+specification's 5% at ss and tt. It then sweeps MS1 over fixed widths of
+sg13_hv_pmos and sg13_lv_pmos at ss, takes for each device the narrowest
+width that wakes the section within 80% of the wakeup limit, and keeps the
+device that leaks less in deep sleep. On the sized footer it finds the load
+on Q and the number of cells switching at once at which the loss reaches 5%,
+writes them with the chosen MS and MS1 into the resolved set, and writes the
+leakage and area report and the sweep's plot (matplotlib) under `doc/`. The
+Liberty gives Q that load as its `max_capacitance`, and the block generator
+refuses a section with more cells switching at once. doc/sizing.rst gives the
+method, the steps and the figures.
 
 ## Routed block
 
