@@ -76,7 +76,7 @@ wire, of which at most 2 cells switch at once (K), each driving at most 9.09
 fF on Q, with D no faster than 0.25 ns. Within these, the footer slows the
 bit's write by at most 5% at tt and ss, the specification's delay_loss limit,
 and the block's 5% late derate on the bit cells holds. Three cells switching
-at once lose 6.53% at ss. The figures come from the resolved set
+at once lose 6.49% at ss. The figures come from the resolved set
 params/resolved/ugm_tmfooter_hv_1.toml (``[sized]``), and doc/sizing.rst gives
 how the loop found them. The bit's Liberty gives Q the load limit as its
 ``max_capacitance``, and ``python -m ugmora.block`` refuses a block whose
