@@ -9,7 +9,7 @@ import pytest
 
 from ugmora import params as parameters
 from ugmora.bench import delay
-from ugmora.size import (FINGER_STEPS, MS1_WIDTHS, SizeError, Point, Step, choose_ms1, doc_table, largest_k,
+from ugmora.size import (FINGER_STEPS, MS1_WIDTHS, SizeError, Point, Step, choose_ms1, copied, doc_table, largest_k,
                          largest_passing_load, least_of, least_passing, legal_counts, loss_limit, parse_widths,
                          report_text, toml_text, wake_limit)
 
@@ -156,7 +156,7 @@ def test_resolved_set_is_read(tmp_path):
 
 def without_sizes(table):
     """A set's tables but [sized] and [ms1], and [ms] but its finger count and width."""
-    table = {key: dict(item) if isinstance(item, dict) else item for key, item in table.items()}
+    table = copied(table)
     table.pop("sized", None)
     table.pop("ms1", None)
     for key in ("fingers", "w_um"):

@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 from liberty.types import EscapedString
 
-from ugmora.verilog import VerilogError, names_in, parse_function
+from ugmora.verilog import X, Z, VerilogError, evaluate, names_in, parse_function
 
 BIT_CELL = "ugm_latbit_1"
 READ_STAGE = "sg13g2_nand2_1"
@@ -19,10 +19,6 @@ READ_STAGE = "sg13g2_nand2_1"
 FOOTER = "ugm_tmfooter_hv_1"
 FOOTER_INPUTS = {"SLEEP": "SLEEP", "DROWSY": "DROWSY"}
 VVSS = "VVSS"
-
-# unknown level, and a released three-state output
-X = "X"
-Z = "Z"
 
 BIT_Q = "Q"
 BIT_INPUTS = ("GATE", "GATE_N", "D")
@@ -90,31 +86,6 @@ def parse_expression(expression, where="expression"):
         return parse_function(expression, where)
     except VerilogError as error:
         raise StandbyError(str(error)) from None
-
-
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "const":
-        return int(tree[1])
-    if kind == "name":
-        value = values.get(tree[1], X)
-        return X if value == Z else value
-    if kind == "!":
-        value = evaluate(tree[1], values)
-        return X if value == X else 1 - value
-
-    levels = [evaluate(child, values) for child in tree[1]]
-    if kind == "&":
-        if 0 in levels:
-            return 0
-        return 1 if all(level == 1 for level in levels) else X
-    if kind == "|":
-        if 1 in levels:
-            return 1
-        return 0 if all(level == 0 for level in levels) else X
-    if X in levels:
-        return X
-    return sum(levels) % 2
 
 
 # Liberty cells

@@ -29,6 +29,9 @@ FOOTER_MODES = {
     (1, 0): ("x", "deep sleep"),
 }
 SWITCHED_GROUND = "VVSS"
+# unknown level, and a released three-state output
+X = "X"
+Z = "Z"
 FOOTER_INPUTS = ("SLEEP", "DROWSY")
 
 # Latch inputs that the Liberty enable counts as closed but that still write one data level, by cell:
@@ -85,6 +88,32 @@ def source_name(path):
 
 
 # Liberty functions
+
+def evaluate(tree, values):
+    """A parsed function in three-valued logic; a pin missing from values, or released (Z), is X."""
+    kind = tree[0]
+    if kind == "const":
+        return int(tree[1])
+    if kind == "name":
+        value = values.get(tree[1], X)
+        return X if value == Z else value
+    if kind == "!":
+        value = evaluate(tree[1], values)
+        return X if value == X else 1 - value
+
+    levels = [evaluate(child, values) for child in tree[1]]
+    if kind == "&":
+        if 0 in levels:
+            return 0
+        return 1 if all(level == 1 for level in levels) else X
+    if kind == "|":
+        if 1 in levels:
+            return 1
+        return 0 if all(level == 0 for level in levels) else X
+    if X in levels:
+        return X
+    return sum(levels) % 2
+
 
 def parse_function(expression, where):
     tokens = TOKEN.findall(expression)
@@ -362,34 +391,10 @@ def one_sided_write(cell_name, enable, inputs, where):
 
     # refuse levels that the Liberty enable already opens
     tree = parse_function(enable, where)
-    if evaluate_levels(tree, levels) != 0:
+    if evaluate(tree, levels) != 0:
         raise VerilogError(f"{where}: the latch enable {enable!r} is not 0 at {levels}")
     terms = [pin if level else f"~{pin}" for pin, level in levels.items()]
     return " & ".join(terms), written
-
-
-def evaluate_levels(tree, levels):
-    """A Liberty function at 0 or 1 on the named pins, or None where another pin decides it."""
-    kind = tree[0]
-    if kind == "const":
-        return int(tree[1])
-    if kind == "name":
-        return levels.get(tree[1])
-    if kind == "!":
-        value = evaluate_levels(tree[1], levels)
-        return None if value is None else 1 - value
-    values = [evaluate_levels(child, levels) for child in tree[1]]
-    if kind == "&" and 0 in values:
-        return 0
-    if kind == "|" and 1 in values:
-        return 1
-    if None in values:
-        return None
-    if kind == "&":
-        return 1
-    if kind == "|":
-        return 0
-    return sum(values) % 2
 
 
 def latch_lines(cell_name, latch, pins, where):
