@@ -39,8 +39,10 @@ and DROWSY.
 SLEEP and DROWSY must change only while CLK is high and WE has been low in
 the cycle before, so that no word is open when the mode changes. The mode
 order of doc/footer.rst holds for all four footers at once. After SLEEP falls,
-no write may start until the footers have woken up (the wakeup bench of the
-footer gives that time).
+no write may start until the footers have woken up. The footer's wakeup bench
+(doc/footer.rst, Benches) leaves out the block's own sequence, which makes the
+wake later and the rush higher, and the block's wake time is not measured yet
+(brief:loop:sizing:wake_sequence on the open list).
 
 In standby (SLEEP high) nothing is read or written. The periphery holds the
 bit cells' inputs and the read selects at these levels:

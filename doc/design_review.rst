@@ -873,9 +873,9 @@ then mended as below.
        0.85 to 2.55 ns against the bench's 1.40 ns, because the cells
        resolve from deep sleep while their write NMOS is still on.
      - moderate
-     - Not built. The bench keeps the footer's own figure (GATE falls with
-       SLEEP, the spec row's definition), and the block's first write after
-       SLEEP falls must allow for its periphery's lags.
+     - Not built. The footer page states that the bench's figure holds only
+       for its own SLEEP edge, with GATE falling with SLEEP and D at VDD, and
+       the block page that the block's wake is not measured yet.
      - Open: brief:loop:sizing:wake_sequence on signoff/pending; the
        reviewer's replay run.
    * - R18-4

@@ -423,18 +423,26 @@ off write devices.
 
 wakeup starts each transient from a settled state, given as ``.ic`` of every
 circuit node, and lowers SLEEP with a straight ramp of the kit's middle index
-slew (0.3294 ns, 20 to 80%). From deep sleep GATE falls on the same ramp and D
-stays at VDD. Note that the routed block lowers GATE 0.4 to 1.1 ns after SLEEP
-and may lower D to the captured data in between, and that a cell whose write
-NMOS is still on while its VVSS falls resolves late and holds VVSS up. Replayed
-with those lags on the first-cut footer, the wakeup at ss took up to 2.55 ns
-against the bench's 1.40 ns (design review R18-3). The bench's figure is the
-footer's own, as the wakeup row defines it, and a block must allow for its
-periphery's lags before its first write (brief:loop:sizing:wake_sequence). ``t_wake_ns`` runs from SLEEP at 50% to VVSS at
-5% of VDD after deep sleep, and ``t_ready_ns`` the same after drowsy mode. A
-drowsy VVSS that already starts below 5% counts as a ready time of 0.
-``rush_peak_ma`` is the peak current in the VSS supply over either wakeup.
-VVSS must fall within 40 ns, or the bench fails.
+slew (0.3294 ns, 20 to 80%). From deep sleep GATE falls on the same ramp, so
+the word lines close with SLEEP, and D stays at VDD. ``t_wake_ns`` runs from
+SLEEP at 50% to VVSS at 5% of VDD after deep sleep, and ``t_ready_ns`` the
+same after drowsy mode. A drowsy VVSS that already starts below 5% counts as a
+ready time of 0. ``rush_peak_ma`` is the peak current in the VSS supply over
+either wakeup. VVSS must fall within 40 ns, or the bench fails.
+
+The wakeup figures hold for this SLEEP edge and this sequence only. A slower
+SLEEP wakes later, because the hv MS1 conducts only once SLEEP is well below
+its 50% point. At ss a SLEEP edge at the max_transition that the footer's
+Liberty gives SLEEP (2.5074 ns) fails the wakeup row.
+
+The routed block closes its word lines 0.4 to 1.1 ns after SLEEP and may
+lower D to the captured data while they are still open (design review R18-3).
+A cell whose write NMOS is still on while its VVSS falls is written as it
+wakes, resolves late and holds VVSS up, and the section wakes later than the
+bench's figure. At ss, with the word lines closing soon after SLEEP, such a
+periphery fails the wakeup row. The block's own wake time is not measured yet
+(brief:loop:sizing:wake_sequence), and a block must allow for its periphery's
+sequence before its first write.
 
 Both stored values are run, and each figure is the worse of the two: the
 lower deep-sleep VVSS, the higher drowsy VVSS, the smaller
@@ -481,6 +489,10 @@ leaked 42 pA and whose write NMOS, with GATE held low, tunnelled 19.5 pA. At
 ss it draws 156 pA, mostly MS's off-current and the leakage of the section's
 diffusions near VDD, and the ratio of a stored 1, whose ungated section draws
 9.66 nA, is 0.0162 (doc/sizing.rst, The sized section).
+
+The wakeup figures hold for the bench's SLEEP edge and sequence alone, and a
+slower SLEEP or a periphery that lowers D before its word lines close wakes
+later (Benches).
 
 Two figures are compared at tt with a second method in
 tests/test_bench_figures.py. The drowsy VVSS of a stored 0 agrees within
