@@ -433,7 +433,8 @@ either wakeup. VVSS must fall within 40 ns, or the bench fails.
 The wakeup figures hold for this SLEEP edge and this sequence only. A slower
 SLEEP wakes later, because the hv MS1 conducts only once SLEEP is well below
 its 50% point. At ss a SLEEP edge at the max_transition that the footer's
-Liberty gives SLEEP (2.5074 ns) fails the wakeup row.
+Liberty gives SLEEP (2.5074 ns) fails the wakeup row
+(brief:loop:sizing:sleep_edge).
 
 The routed block closes its word lines 0.4 to 1.1 ns after SLEEP and may
 lower D to the captured data while they are still open (design review R18-3).

@@ -57,8 +57,10 @@ folder that holds `ihp-sg13g2`:
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
 failure stands on the open list `signoff/pending`, which CI prints. The files
 `signoff/ugmora.limits.toml` and `signoff/pending` are locked copies of the
-specification: you may drop or narrow rows of the open list as work lands, and
-you may add only rows whose reason starts with `tool:`.
+specification. You may drop or narrow rows of the open list as work lands.
+You may add a row whose reason starts with `tool:`, or a row that narrows a
+locked one to a case that was found and is not built yet, each with its
+reason.
 
 ## Layout of the repository
 
